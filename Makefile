@@ -1,0 +1,50 @@
+# hagstone-cache build and checks
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CONFIG := signoff/hagstone.toml
+
+CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch \
+         hc_wldrv hc_predec hc_colsel hc_ctlbuf
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+GENERATED := spice/hc_core.sp benches/pattern_stimulus.sp benches/access_stimulus.sp benches/power_stimulus.sp
+
+# xschem wants a writable ~/.xschem, and more than a few starting together can
+# exit with no netlist unless undo is kept in memory.
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
+          --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists pattern test unit signoff clean
+
+all: netlists pattern
+
+netlists: $(NETLISTS) $(GENERATED)
+
+build/cells/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/cells $< > build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; exit 1; }
+
+spice/hc_core.sp: spice/gen_core.py
+	$(PYTHON) $<
+
+benches/pattern_stimulus.sp benches/access_stimulus.sp benches/power_stimulus.sp &: benches/stimulus.py
+	$(PYTHON) $<
+
+# The typical pattern run, timed; ngspice runs on one thread
+pattern: netlists
+	@mkdir -p build
+	/usr/bin/time -f "pattern at tt: %e s" signoff sim $(CONFIG) pattern --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: netlists unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* access: far-cell reads in both polarities at 200 MHz, each after a read of the opposite data
+.include spice/hc_core.sp
+.include spice/hc_rowdec.sp
+.include spice/hc_io.sp
+.include spice/hc_sram.sp
+.include benches/access_stimulus.sp
+.include benches/macro_drive.sp
+
+.tran 20p {stop_time}
+
+.control
+save time v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7)
+.endc
+.end

@@ -1,0 +1,68 @@
+"""access: read access of the slower polarity and bitline split of the smaller one, far cell of bit 7."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError
+from measure.pattern import sample_bits
+from measure.report import emit, fail
+from measure.waveform import access_time, crossing, split_at_edge, worst
+from measure.wrdata import read_vectors, require
+import stimulus
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vectors = read_vectors(run / "access.dat")
+    t = require(vectors, "time")
+    clk = require(vectors, "v(clk)")
+    douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]
+    sense_en = require(vectors, "v(xsram.sense_eni)")
+    dl, dlb = require(vectors, "v(xsram.xio.dl7)"), require(vectors, "v(xsram.xio.dlb7)")
+
+    cycles = stimulus.access_cycles()
+    starts = [cycle.start(index) for index, cycle in enumerate(cycles)]
+
+    # every read returns its word, and dout holds across the writes that follow (DR1)
+    problems = []
+    for index, cycle in enumerate(cycles):
+        want = cycle.data if cycle.operation == "read" else None
+        if want is None:
+            last_read = max((i for i in range(index) if cycles[i].operation == "read"), default=None)
+            if last_read is None:
+                continue
+            want = cycles[last_read].data
+        bits = sample_bits(t, douts, vdd, starts[index] + stimulus.SAMPLE)
+        if bits != [(want >> bit) & 1 for bit in range(stimulus.BITS)]:
+            problems.append(f"cycle {index} ({cycle.operation} word {cycle.word}): dout {bits}, expected {want:08b}")
+    if problems:
+        raise MeasureError("; ".join(problems))
+
+    # measured reads: the far word after a read of the opposite data
+    accesses, splits, settings = [], [], []
+    for index, cycle in enumerate(cycles):
+        if cycle.operation != "read" or cycle.word != stimulus.ACCESS_FAR:
+            continue
+        edge = starts[index] - stimulus.PERIOD / 4
+        accesses.append(access_time(t, clk, douts[7], vdd, edge, stimulus.PERIOD))
+        splits.append(split_at_edge(t, sense_en, dl, dlb, vdd, starts[index]))
+        sense = crossing(t, sense_en, vdd / 2, "rise", after=starts[index], name="sense_en")
+        settings.append(round((sense - starts[index] - stimulus.LAUNCH) / stimulus.STEP))
+
+    if len(set(settings)) != 1:
+        raise MeasureError(f"sense_en came at different steps {settings}")
+    emit("sense_step", settings[0], ".0f")
+    emit("read_access_ns", worst(accesses, "max") * 1e9)
+    emit("split_mv", worst(splits, "min") * 1e3, ".1f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        fail(f"access: {error}")
