@@ -8,7 +8,8 @@ CONFIG := signoff/hagstone.toml
 CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch \
          hc_wldrv hc_predec hc_colsel hc_ctlbuf
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-GENERATED := spice/hc_core.sp benches/pattern_stimulus.sp benches/access_stimulus.sp benches/power_stimulus.sp
+STIMULI := $(foreach bench,pattern access power leakage,benches/$(bench)_stimulus.sp)
+GENERATED := spice/hc_core.sp $(STIMULI)
 
 # xschem wants a writable ~/.xschem, and more than a few starting together can
 # exit with no netlist unless undo is kept in memory.
@@ -30,7 +31,7 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 spice/hc_core.sp: spice/gen_core.py
 	$(PYTHON) $<
 
-benches/pattern_stimulus.sp benches/access_stimulus.sp benches/power_stimulus.sp &: benches/stimulus.py
+$(STIMULI) &: benches/stimulus.py
 	$(PYTHON) $<
 
 # The typical pattern run, timed; ngspice runs on one thread

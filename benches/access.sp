@@ -10,11 +10,11 @@
 
 .control
 save time v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7)
++ v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7) v(sense_en_source)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7)
++ v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7) v(sense_en_source)
 .endc
 .end

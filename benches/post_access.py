@@ -24,6 +24,7 @@ def main():
     douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]
     sense_en = require(vectors, "v(xsram.sense_eni)")
     dl, dlb = require(vectors, "v(xsram.xio.dl7)"), require(vectors, "v(xsram.xio.dlb7)")
+    sense_source = require(vectors, "v(sense_en_source)")
 
     cycles = stimulus.access_cycles()
     starts = [cycle.start(index) for index, cycle in enumerate(cycles)]
@@ -40,8 +41,6 @@ def main():
         bits = sample_bits(t, douts, vdd, starts[index] + stimulus.SAMPLE)
         if bits != [(want >> bit) & 1 for bit in range(stimulus.BITS)]:
             problems.append(f"cycle {index} ({cycle.operation} word {cycle.word}): dout {bits}, expected {want:08b}")
-    if problems:
-        raise MeasureError("; ".join(problems))
 
     # measured reads: the far word after a read of the opposite data
     accesses, splits, settings = [], [], []
@@ -49,15 +48,34 @@ def main():
         if cycle.operation != "read" or cycle.word != stimulus.ACCESS_FAR:
             continue
         edge = starts[index] - stimulus.PERIOD / 4
-        accesses.append(access_time(t, clk, douts[7], vdd, edge, stimulus.PERIOD))
+        sensed = crossing(t, sense_en, vdd / 2, "rise", after=starts[index], name="sense_en")
+        try:
+            access = access_time(t, clk, douts[7], vdd, edge, stimulus.PERIOD)
+        except MeasureError as error:
+            problems.append(f"cycle {index} (read word {cycle.word}): {error}")
+        else:
+            clock = crossing(t, clk, vdd / 2, "rise", after=edge, name="clock")
+            if clock + access < sensed:
+                problems.append(f"cycle {index} (read word {cycle.word}): dout moved before sense_en")
+            accesses.append(access)
         splits.append(split_at_edge(t, sense_en, dl, dlb, vdd, starts[index]))
-        sense = crossing(t, sense_en, vdd / 2, "rise", after=starts[index], name="sense_en")
-        settings.append(round((sense - starts[index] - stimulus.LAUNCH) / stimulus.STEP))
+        # the setting is read at the bench source, ahead of the buffers' corner-dependent delay
+        launch = crossing(t, sense_source, vdd / 2, "rise", after=starts[index], name="sense_en source")
+        settings.append(round((launch - starts[index] - stimulus.LAUNCH) / stimulus.STEP))
 
     if len(set(settings)) != 1:
         raise MeasureError(f"sense_en came at different steps {settings}")
     emit("sense_step", settings[0], ".0f")
-    emit("read_access_ns", worst(accesses, "max") * 1e9)
+
+    # A read path that returns no data, wrong data, or lets dout move outside
+    # sensing has no access time. We report it as one whole cycle, which fails
+    # every limit, and log why, so that it can never pass as a number.
+    if problems:
+        for problem in problems:
+            print(problem, file=sys.stderr)
+        emit("read_access_ns", stimulus.PERIOD * 1e9)
+    else:
+        emit("read_access_ns", worst(accesses, "max") * 1e9)
     emit("split_mv", worst(splits, "min") * 1e3, ".1f")
 
 

@@ -267,7 +267,7 @@ vdin7_source din7_source 0 pwl(
 + {3.755000e-08} {1*vdd}
 + {3.755000e-08+8.000e-11} {0*vdd})
 
-* initial cell contents
+* initial cell and output latch contents
 .ic v(xsram.xcore.xcell_0_0.q)={1*vdd} v(xsram.xcore.xcell_0_0.qb)={0*vdd}
 .ic v(xsram.xcore.xcell_0_1.q)={1*vdd} v(xsram.xcore.xcell_0_1.qb)={0*vdd}
 .ic v(xsram.xcore.xcell_0_2.q)={1*vdd} v(xsram.xcore.xcell_0_2.qb)={0*vdd}
@@ -524,3 +524,11 @@ vdin7_source din7_source 0 pwl(
 .ic v(xsram.xcore.xcell_15_13.q)={1*vdd} v(xsram.xcore.xcell_15_13.qb)={0*vdd}
 .ic v(xsram.xcore.xcell_15_14.q)={1*vdd} v(xsram.xcore.xcell_15_14.qb)={0*vdd}
 .ic v(xsram.xcore.xcell_15_15.q)={1*vdd} v(xsram.xcore.xcell_15_15.qb)={0*vdd}
+.ic v(xsram.xio.xlatch0.hold)=0 v(xsram.xio.xlatch0.hold_b)={vdd}
+.ic v(xsram.xio.xlatch1.hold)=0 v(xsram.xio.xlatch1.hold_b)={vdd}
+.ic v(xsram.xio.xlatch2.hold)=0 v(xsram.xio.xlatch2.hold_b)={vdd}
+.ic v(xsram.xio.xlatch3.hold)=0 v(xsram.xio.xlatch3.hold_b)={vdd}
+.ic v(xsram.xio.xlatch4.hold)=0 v(xsram.xio.xlatch4.hold_b)={vdd}
+.ic v(xsram.xio.xlatch5.hold)=0 v(xsram.xio.xlatch5.hold_b)={vdd}
+.ic v(xsram.xio.xlatch6.hold)=0 v(xsram.xio.xlatch6.hold_b)={vdd}
+.ic v(xsram.xio.xlatch7.hold)=0 v(xsram.xio.xlatch7.hold_b)={vdd}

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Bench-timed controls for the pattern, access and power benches.
+"""Bench-timed controls for the pattern, access and power benches, and the standby state.
 
 Until the sequencer exists the testbenches drive precharge_b, wl_en, write_en,
 sense_en, the address and the data from PWL sources, each followed by a kit
 buffer. Every source edge is launched LAUNCH after its 625 ps step edge, so
 that with the buffer the control reaches the macro about 0.65 ns after the
-step. python3 benches/stimulus.py writes the three stimulus files,
-benches/pattern_stimulus.sp, access_stimulus.sp and power_stimulus.sp.
+step. python3 benches/stimulus.py writes the stimulus files
+benches/pattern_stimulus.sp, access_stimulus.sp, power_stimulus.sp and
+leakage_stimulus.sp.
 """
 
 from dataclasses import dataclass
@@ -151,6 +152,16 @@ def clock(cycles):
     return pwl("vclk_source", "clk_source", edges, 0)
 
 
+def latch_conditions():
+    """Output latches start at 0. Nothing sets them before the first read, and from
+    the operating point they sit metastable, drawing about 100 uA at sf."""
+    lines = []
+    for bit in range(BITS):
+        latch = f"xsram.xio.xlatch{bit}"
+        lines.append(f".ic v({latch}.hold)=0 v({latch}.hold_b)={{vdd}}")
+    return lines
+
+
 def cell_conditions(contents):
     """.ic lines: contents maps (row, column) to 0 or 1; other cells hold 1."""
     lines = []
@@ -184,8 +195,28 @@ def stimulus(title, cycles, contents):
     for name, edges in address_edges(cycles).items():
         lines.append(pwl(f"v{name}_source", f"{name}_source", edges, 0))
     lines.append("")
-    lines.append("* initial cell contents")
+    lines.append("* initial cell and output latch contents")
     lines.extend(cell_conditions(contents))
+    lines.extend(latch_conditions())
+    return "\n".join(lines) + "\n"
+
+
+def checkerboard():
+    return {(row, column): (row + column + 1) % 2 for row in range(ROWS) for column in range(2 * BITS)}
+
+
+def standby(title):
+    """Static inputs: precharge on, wordlines, write and sense off, a checkerboard stored."""
+    lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
+    lines.append("* standby inputs")
+    names = ["clk", "precharge_b", "wl_en", "write_en", "sense_en"]
+    names += [f"a{bit}" for bit in range(5)] + [f"din{bit}" for bit in range(BITS)]
+    for name in names:
+        lines.append(f"v{name}_source {name}_source 0 0")
+    lines.append("")
+    lines.append("* checkerboard, q high where row plus column is even")
+    lines.extend(cell_conditions(checkerboard()))
+    lines.extend(latch_conditions())
     return "\n".join(lines) + "\n"
 
 
@@ -205,6 +236,7 @@ def main():
         stimulus("access stimulus", access_cycles(), {}))
     (here / "power_stimulus.sp").write_text(
         stimulus("power stimulus", power_cycles(), {}))
+    (here / "leakage_stimulus.sp").write_text(standby("leakage stimulus"))
 
 
 if __name__ == "__main__":

@@ -30,8 +30,12 @@ First review
        output latch sets and resets only through NANDs with sense_en
        (hc_outlatch).
      - Now: the access bench checks that dout holds across the writes that
-       follow each measured read, and the planted fault
-       ``tests/faults/sa_open_tail.patch`` must fail read_access.
+       follow each measured read and never moves before sense_en, and the
+       planted fault ``tests/faults/sa_open_tail.patch`` must fail
+       read_access. Note that the fault fails read_access at tt, ss, sf and
+       fs but not at ff. There the bitline swings fully before sense_en at
+       step 2, and the isolation devices pass that low level straight onto
+       the latch, which then needs no tail to hold it.
    * - DR2
      - Logic between clk8 flops does not fit a 625 ps step at the slow
        Liberty with 5% derate.

@@ -1,0 +1,24 @@
+* leakage: standby supply current of the macro with a checkerboard stored
+.include spice/hc_core.sp
+.include spice/hc_rowdec.sp
+.include spice/hc_io.sp
+.include spice/hc_sram.sp
+.include benches/leakage_stimulus.sp
+.include benches/macro_drive.sp
+
+* The cells and output latches are set by .ic, so the operating point starts
+* from the written state and the transient lets every node settle before the
+* current is taken.
+
+.tran 10p 3n
+
+.control
+save time i(vdd_macro) v(xsram.xcore.xcell_0_0.q) v(xsram.xcore.xcell_0_15.q)
++ v(xsram.xcore.xcell_15_0.q) v(xsram.xcore.xcell_15_15.q)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata leakage.dat i(vdd_macro) v(xsram.xcore.xcell_0_0.q) v(xsram.xcore.xcell_0_15.q)
++ v(xsram.xcore.xcell_15_0.q) v(xsram.xcore.xcell_15_15.q)
+.endc
+.end
