@@ -1,6 +1,5 @@
 """access: read access of the slower polarity and bitline split of the smaller one, far cell of bit 7."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,15 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError
 from measure.pattern import sample_bits
-from measure.report import emit, fail
+from measure.report import emit, run_post
 from measure.waveform import access_time, crossing, split_at_edge, worst
 from measure.wrdata import read_vectors, require
 import stimulus
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run, vdd):
     vectors = read_vectors(run / "access.dat")
     t = require(vectors, "time")
     clk = require(vectors, "v(clk)")
@@ -39,7 +36,7 @@ def main():
                 continue
             want = cycles[last_read].data
         bits = sample_bits(t, douts, vdd, starts[index] + stimulus.SAMPLE)
-        if bits != [(want >> bit) & 1 for bit in range(stimulus.BITS)]:
+        if bits != stimulus.data_bits(want):
             problems.append(f"cycle {index} ({cycle.operation} word {cycle.word}): dout {bits}, expected {want:08b}")
 
     # measured reads: the far word after a read of the opposite data
@@ -80,7 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        fail(f"access: {error}")
+    run_post("access", main)

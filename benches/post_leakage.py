@@ -1,6 +1,5 @@
 """leakage: standby supply current of the macro over its 512 bits, in nA per bit."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError
-from measure.report import emit, fail
+from measure.report import emit, run_post
 from measure.waveform import mean_over, value_at
 from measure.wrdata import read_vectors, require
 
@@ -21,9 +20,7 @@ SETTLED = 0.05
 CORNER_CELLS = {(0, 0): 1, (0, 15): 0, (15, 0): 0, (15, 15): 1}
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run, vdd):
     vectors = read_vectors(run / "leakage.dat")
     t = require(vectors, "time")
     supply = -require(vectors, "i(vdd_macro)")
@@ -47,7 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        fail(f"leakage: {error}")
+    run_post("leakage", main)

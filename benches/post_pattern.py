@@ -1,6 +1,5 @@
 """pattern: bits read back wrong out of 128, and a check that each access raises one wordline."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,14 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError
 from measure.pattern import bit_errors, count_wordline_pulses, sample_bits
-from measure.report import emit, fail
+from measure.report import emit, run_post
 from measure.wrdata import read_vectors, require
 import stimulus
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run, vdd):
     vectors = read_vectors(run / "pattern.dat")
     t = require(vectors, "time")
     douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]
@@ -36,7 +33,7 @@ def main():
             continue
         bits = sample_bits(t, douts, vdd, starts[index] + stimulus.SAMPLE)
         reads.append((index, bits))
-        expected[index] = [(cycle.data >> bit) & 1 for bit in range(stimulus.BITS)]
+        expected[index] = stimulus.data_bits(cycle.data)
         if bits != expected[index]:
             got = "".join("x" if bit is None else str(bit) for bit in reversed(bits))
             print(f"cycle {index}: read word {cycle.word} as {got}, wrote {cycle.data:08b}", file=sys.stderr)
@@ -51,7 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        fail(f"pattern: {error}")
+    run_post("pattern", main)

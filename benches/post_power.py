@@ -1,6 +1,5 @@
 """power: mean macro supply power over whole write-read pairs, reads checked."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,15 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError
 from measure.pattern import sample_bits
-from measure.report import emit, fail
+from measure.report import emit, run_post
 from measure.waveform import mean_over
 from measure.wrdata import read_vectors, require
 import stimulus
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run, vdd):
     vectors = read_vectors(run / "power.dat")
     t = require(vectors, "time")
     douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]
@@ -28,7 +25,7 @@ def main():
     for index, cycle in enumerate(cycles):
         if cycle.operation == "read":
             bits = sample_bits(t, douts, vdd, cycle.start(index) + stimulus.SAMPLE)
-            if bits != [(cycle.data >> bit) & 1 for bit in range(stimulus.BITS)]:
+            if bits != stimulus.data_bits(cycle.data):
                 raise MeasureError(f"cycle {index} read word {cycle.word} as {bits}, wrote {cycle.data:08b}")
 
     start = cycles[stimulus.POWER_FIRST].start(stimulus.POWER_FIRST)
@@ -39,7 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        fail(f"power: {error}")
+    run_post("power", main)

@@ -1,6 +1,5 @@
 """rnm: Seevinck read noise margin of the bitcell from its two forced sweeps, in mV."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError
 from measure.butterfly import read_noise_margin
-from measure.report import emit, fail
+from measure.report import emit, run_post
 from measure.wrdata import read_vectors, require
 
 
@@ -26,16 +25,11 @@ def sweep(path, forced, measured, vdd):
     return x, y
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run, vdd):
     q1, qb1 = sweep(run / "rnm_q.dat", "v(xcell.q)", "v(xcell.qb)", vdd)
     qb2, q2 = sweep(run / "rnm_qb.dat", "v(xcell.qb)", "v(xcell.q)", vdd)
     emit("rnm_mv", read_noise_margin(q1, qb1, qb2, q2) * 1e3, ".1f")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        fail(f"rnm: {error}")
+    run_post("rnm", main)

@@ -1,6 +1,5 @@
 """saoffset: input offset of the sense amplifier from the bisection trials, signed, in mV."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError
-from measure.report import emit, fail
+from measure.report import emit, run_post
 from measure.waveform import crossing, value_at
 from measure.wrdata import read_vectors, require
 
@@ -33,9 +32,7 @@ def trial(path, vdd):
     return float(difference[0]), split
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run, vdd):
     trials = [trial(run / f"saoffset_{number}.dat", vdd) for number in range(TRIALS)]
 
     # The ends of the search must resolve fully, and each its own way
@@ -57,7 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        fail(f"saoffset: {error}")
+    run_post("saoffset", main)

@@ -1,6 +1,5 @@
 """writedelay: wordline to storage node delay of a write 0 over 1 and a write 1 over 0, mean in ps."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError
-from measure.report import emit, fail
+from measure.report import emit, run_post
 from measure.waveform import crossing, find_crossing, value_at, write_delay
 from measure.wrdata import read_vectors, require
 
@@ -37,9 +36,7 @@ def level(value, vdd):
     return None
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(run, vdd):
     vectors = read_vectors(run / "writedelay.dat")
     t = require(vectors, "time")
     wl = require(vectors, "v(wl)")
@@ -66,7 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        fail(f"writedelay: {error}")
+    run_post("writedelay", main)

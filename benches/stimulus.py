@@ -40,6 +40,11 @@ class Cycle:
         return START + index * PERIOD
 
 
+def data_bits(data):
+    """The bits of a data word, bit 0 first, in the order of dout."""
+    return [(data >> bit) & 1 for bit in range(BITS)]
+
+
 def pattern_cycles():
     """Write 0 over 1, write 0 over 0, read 0, write 1 over 0, write 1 over 1, read 1."""
     cycles = []

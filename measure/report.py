@@ -2,11 +2,14 @@
 
     emit(name, value, fmt=".4f")
     fail(message)
+    run_post(bench, measure)
 """
 
 import math
+import os
 import re
 import sys
+from pathlib import Path
 
 from measure import MeasureError
 
@@ -34,3 +37,14 @@ def fail(message):
     """Print message on stderr and exit with status 1."""
     print(message, file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def run_post(bench, measure):
+    """Call measure(run, vdd) with signoff's run folder (SIGNOFF_DIR, default ".") and
+    supply (SIGNOFF_VDD). A measurement that cannot be made fails the bench."""
+    try:
+        run = Path(os.environ.get("SIGNOFF_DIR", "."))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        measure(run, vdd)
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        fail(f"{bench}: {error}")

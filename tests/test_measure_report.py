@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import pytest
 
 from measure import MeasureError
-from measure.report import emit, fail
+from measure.report import emit, fail, run_post
 
 
 def test_emit_prints_one_plain_line(capsys):
@@ -31,3 +33,35 @@ def test_fail_exits_with_status_one(capsys):
     captured = capsys.readouterr()
     assert captured.err == "rnm: curve 1 holds nan or inf\n"
     assert captured.out == ""
+
+
+def test_run_post_passes_run_folder_and_supply(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", "/runs/access/ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    run_post("access", lambda run, vdd: emit("seen_vdd", vdd))
+    assert capsys.readouterr().out == "seen_vdd = 1.0800\n"
+    seen = []
+    run_post("access", lambda run, vdd: seen.append(run))
+    assert seen == [Path("/runs/access/ss")]
+
+
+def missing_vectors(run, vdd):
+    raise MeasureError("access.dat: no such file")
+
+
+@pytest.mark.parametrize("vdd, measure, message", [
+    ("1.2", missing_vectors, "access: access.dat: no such file"),
+    (None, lambda run, vdd: None, "access: 'SIGNOFF_VDD'"),
+    ("1,2", lambda run, vdd: None, "access: could not convert"),
+])
+def test_run_post_fails_the_bench(monkeypatch, capsys, vdd, measure, message):
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(SystemExit) as exit_info:
+        run_post("access", measure)
+    assert exit_info.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(message)
