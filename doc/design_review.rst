@@ -133,7 +133,8 @@ written into its description (``doc/sequencer.rst``) and both cases stand in
      - The sequencer sees only clk8 and an asynchronous reset, so nothing tells
        it which of the eight clk8 edges in a CLK period is step 0. A reset
        released in another step puts step 0 up to 1.25 ns after CLK, and read
-       access at ss becomes about 3.45 ns against 3.0 ns.
+       access at ss becomes about 3.45 ns against 3.0 ns (the review's sum of
+       the plan's 2.2 ns and 1.25 ns, not a run).
      - Serious
      - CLK becomes a data input sampled by clk8 one step later, and the
        counter starts from its detected rise.

@@ -6,8 +6,8 @@ Each failure met while building the macro, with its cause and its fix.
 Pattern testbench far over its CPU budget
 -----------------------------------------
 
-What failed: a first transient of the bare array (256 cells and the precharge
-row) with a 5 ps print step ran 50 ns in 4 min 45 s single-threaded. At that
+What failed: a first transient of the bare schematic array (256 cells and the
+precharge row) with a 5 ps print step ran 50 ns in 4 min 45 s single-threaded. At that
 rate the 240 ns pattern would have taken over 20 minutes, against the
 12-minute budget.
 
@@ -21,8 +21,8 @@ The whole typical pattern run then takes about 10 minutes.
 Output latches metastable in standby
 ------------------------------------
 
-What failed: the first leakage run read 188 nA per bit at sf, far above every
-other corner.
+What failed: the first leakage run (``signoff sim`` of the leakage bench on the
+schematic) read 188 nA per bit at sf, far above every other corner.
 
 Cause: nothing sets hc_outlatch before the first read, and its two NAND gates
 are symmetric, so the operating point put both latch nodes at about 0.55 V.
