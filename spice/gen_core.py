@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
-"""Types out hc_core.sp, the 16 x 16 array with its precharge row."""
+"""Types out hc_core.sp, the 16 x 16 array with its precharge row.
+
+The netlist is the reference for LVS of the drawn core, so it carries no wire
+loads: the benches simulate the extracted core with its own capacitance.
+"""
 
 import sys
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-
-# Wire estimates until the core is drawn and extracted. The thin cell is
-# taken as 3.8 um along the wordline and 1.3 um along the bitline.
-BITLINE_WIRE_FF = 5.0   # 16 x 1.3 um plus 3 um of precharge row on Metal2, 0.2 fF/um with both neighbours
-WORDLINE_WIRE_FF = 9.0  # 16 x 3.8 um on Metal3, 0.15 fF/um
 
 
 def netlist():
@@ -30,13 +29,6 @@ def netlist():
     lines.append("* precharge row")
     for column in range(COLUMNS):
         lines.append(f"xprecharge_{column} bl{column} blb{column} precharge_b vdd hc_precharge")
-
-    lines.append("* estimated wire loads")
-    for column in range(COLUMNS):
-        lines.append(f"xcbl{column} bl{column} vss cparasitic c={BITLINE_WIRE_FF}f")
-        lines.append(f"xcblb{column} blb{column} vss cparasitic c={BITLINE_WIRE_FF}f")
-    for row in range(ROWS):
-        lines.append(f"xcwl{row} wl{row} vss cparasitic c={WORDLINE_WIRE_FF}f")
 
     lines.append(".ends hc_core")
     return "\n".join(lines) + "\n"

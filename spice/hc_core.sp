@@ -274,53 +274,4 @@ xprecharge_12 bl12 blb12 precharge_b vdd hc_precharge
 xprecharge_13 bl13 blb13 precharge_b vdd hc_precharge
 xprecharge_14 bl14 blb14 precharge_b vdd hc_precharge
 xprecharge_15 bl15 blb15 precharge_b vdd hc_precharge
-* estimated wire loads
-xcbl0 bl0 vss cparasitic c=5.0f
-xcblb0 blb0 vss cparasitic c=5.0f
-xcbl1 bl1 vss cparasitic c=5.0f
-xcblb1 blb1 vss cparasitic c=5.0f
-xcbl2 bl2 vss cparasitic c=5.0f
-xcblb2 blb2 vss cparasitic c=5.0f
-xcbl3 bl3 vss cparasitic c=5.0f
-xcblb3 blb3 vss cparasitic c=5.0f
-xcbl4 bl4 vss cparasitic c=5.0f
-xcblb4 blb4 vss cparasitic c=5.0f
-xcbl5 bl5 vss cparasitic c=5.0f
-xcblb5 blb5 vss cparasitic c=5.0f
-xcbl6 bl6 vss cparasitic c=5.0f
-xcblb6 blb6 vss cparasitic c=5.0f
-xcbl7 bl7 vss cparasitic c=5.0f
-xcblb7 blb7 vss cparasitic c=5.0f
-xcbl8 bl8 vss cparasitic c=5.0f
-xcblb8 blb8 vss cparasitic c=5.0f
-xcbl9 bl9 vss cparasitic c=5.0f
-xcblb9 blb9 vss cparasitic c=5.0f
-xcbl10 bl10 vss cparasitic c=5.0f
-xcblb10 blb10 vss cparasitic c=5.0f
-xcbl11 bl11 vss cparasitic c=5.0f
-xcblb11 blb11 vss cparasitic c=5.0f
-xcbl12 bl12 vss cparasitic c=5.0f
-xcblb12 blb12 vss cparasitic c=5.0f
-xcbl13 bl13 vss cparasitic c=5.0f
-xcblb13 blb13 vss cparasitic c=5.0f
-xcbl14 bl14 vss cparasitic c=5.0f
-xcblb14 blb14 vss cparasitic c=5.0f
-xcbl15 bl15 vss cparasitic c=5.0f
-xcblb15 blb15 vss cparasitic c=5.0f
-xcwl0 wl0 vss cparasitic c=9.0f
-xcwl1 wl1 vss cparasitic c=9.0f
-xcwl2 wl2 vss cparasitic c=9.0f
-xcwl3 wl3 vss cparasitic c=9.0f
-xcwl4 wl4 vss cparasitic c=9.0f
-xcwl5 wl5 vss cparasitic c=9.0f
-xcwl6 wl6 vss cparasitic c=9.0f
-xcwl7 wl7 vss cparasitic c=9.0f
-xcwl8 wl8 vss cparasitic c=9.0f
-xcwl9 wl9 vss cparasitic c=9.0f
-xcwl10 wl10 vss cparasitic c=9.0f
-xcwl11 wl11 vss cparasitic c=9.0f
-xcwl12 wl12 vss cparasitic c=9.0f
-xcwl13 wl13 vss cparasitic c=9.0f
-xcwl14 wl14 vss cparasitic c=9.0f
-xcwl15 wl15 vss cparasitic c=9.0f
 .ends hc_core
