@@ -2,8 +2,15 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/hagstone.toml
+
+# Python for the measurements, their tests and the benches' post scripts.
+# signoff runs the post scripts as python3, so the venv goes first on PATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_PACKAGES := numpy pytest klayout
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch \
          hc_wldrv hc_predec hc_colsel hc_ctlbuf
@@ -17,6 +24,8 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
+include layout/layout.mk
+
 .PHONY: all netlists pattern test unit signoff clean
 
 all: netlists pattern
@@ -28,21 +37,26 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 	$(XSCHEM) -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; exit 1; }
 
-spice/hc_core.sp: spice/gen_core.py
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
+
+spice/hc_core.sp: spice/gen_core.py | $(VENV)/ready
 	$(PYTHON) $<
 
-$(STIMULI) &: benches/stimulus.py
+$(STIMULI) &: benches/stimulus.py | $(VENV)/ready
 	$(PYTHON) $<
 
 # The typical pattern run, timed; ngspice runs on one thread
-pattern: netlists
+pattern: netlists $(VENV)/ready
 	@mkdir -p build
 	/usr/bin/time -f "pattern at tt: %e s" signoff sim $(CONFIG) pattern --corner tt
 
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(VENV)/ready
 	signoff run $(CONFIG)
 
 test: netlists unit signoff
