@@ -4,40 +4,56 @@ K {}
 V {}
 S {}
 E {}
-T {Control buffer at each macro control input, so the sequencer sees a small fixed pin load} -400 -400 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -380 -340 0 0 {name=p1 lab=a}
-C {devices/opin.sym} -380 -320 0 0 {name=p2 lab=y}
-C {devices/iopin.sym} -380 -300 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -380 -280 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Control buffer at each macro control input, so the sequencer sees a small fixed pin load} -200 -420 0 0 0.3 0.3 {}
+T {1.00/0.13: first
+stage, about 2.5 fF
+on the pin} 122 -245 0 0 0.2 0.2 {}
+T {0.50/0.13:
+first stage} 122 75 0 0 0.2 0.2 {}
+T {6.00/0.13 in two fingers:
+up to 100 fF of control
+net in 80 ps at tt} 542 -245 0 0 0.2 0.2 {}
+T {3.00/0.13 in two
+fingers: second stage} 542 75 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=a}
+C {devices/opin.sym} 730 -40 0 0 {name=p2 lab=y}
+C {devices/iopin.sym} -200 -300 0 1 {name=p3 lab=vdd}
+C {devices/iopin.sym} -200 240 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {1.00/0.13: first stage, about 2.5 fF on the pin} 40 -350 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=a}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=mid}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MN1 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {0.50/0.13: first stage} 40 -210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -190 0 0 {name=l5 lab=mid}
-C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=a}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 -160 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP2 l=0.13u w=6.00u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=MP2 l=0.13u w=6.00u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.14p ps=7.36u pd=6.38u}
-T {6.00/0.13 in two fingers: up to 100 fF of control net in 80 ps at tt} 340 -350 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 -330 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l10 lab=mid}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l11 lab=y}
-C {devices/lab_pin.sym} 320 -300 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=MN2 l=0.13u w=3.00u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 100 0 0 {name=MN2 l=0.13u w=3.00u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.57p ps=4.36u pd=3.38u}
-T {3.00/0.13 in two fingers: second stage} 340 -210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 -190 0 0 {name=l13 lab=y}
-C {devices/lab_pin.sym} 280 -160 0 0 {name=l14 lab=mid}
-C {devices/lab_pin.sym} 320 -130 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 320 -160 0 0 {name=l16 lab=vss}
+N 20 -230 20 -300 {}
+N 20 130 20 240 {}
+N 20 -170 20 70 {}
+N 20 -200 110 -200 {}
+N 110 -200 110 -300 {}
+N 20 100 110 100 {}
+N 110 100 110 240 {}
+N -20 -200 -40 -200 {}
+N -40 -200 -40 100 {}
+N -40 100 -20 100 {}
+N 440 -230 440 -300 {}
+N 440 130 440 240 {}
+N 440 -170 440 70 {}
+N 440 -200 530 -200 {}
+N 530 -200 530 -300 {}
+N 440 100 530 100 {}
+N 530 100 530 240 {}
+N 400 -200 380 -200 {}
+N 380 -200 380 100 {}
+N 380 100 400 100 {}
+N -200 -40 -40 -40 {}
+N 20 -40 380 -40 {}
+N 440 -40 730 -40 {}
+N -200 -300 530 -300 {}
+N -200 240 530 240 {}
+C {devices/lab_wire.sym} 180 -40 0 0 {name=l1 sig_type=std_logic lab=mid}
