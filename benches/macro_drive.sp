@@ -5,6 +5,14 @@
 vdd_macro vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}
 
+.csparam half={vdd/2}
+
+* launch probe: the controls' kit buffer and pin load, timed by each deck at its own corner
+vprobe_source probe_source 0 pwl(0 0 0.3n 0 0.38n {vdd})
+xbuf_probe probe_pin probe_source vddb 0 sg13g2_buf_4
+xprobe_load probe_pin probe_out vddb 0 hc_ctlbuf
+xcprobe probe_out 0 cparasitic c=60f
+
 * clock reference
 xbuf_clk clk clk_source vddb 0 sg13g2_buf_2
 xload_clk clk_load clk vddb 0 sg13g2_buf_1

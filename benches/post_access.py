@@ -13,6 +13,9 @@ from measure.waveform import access_time, crossing, split_at_edge, worst
 from measure.wrdata import read_vectors, require
 import stimulus
 
+# the launch is set from the rising edge, and falling edges of the kit buffer are up to 15 ps faster
+ARRIVAL_TOLERANCE = 20e-12
+
 
 def main(run, vdd):
     vectors = read_vectors(run / "access.dat")
@@ -21,7 +24,7 @@ def main(run, vdd):
     douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]
     sense_en = require(vectors, "v(xsram.sense_eni)")
     dl, dlb = require(vectors, "v(xsram.xio.dl7)"), require(vectors, "v(xsram.xio.dlb7)")
-    sense_source = require(vectors, "v(sense_en_source)")
+    sense_pin = require(vectors, "v(sense_en)")
 
     cycles = stimulus.access_cycles()
     starts = [cycle.start(index) for index, cycle in enumerate(cycles)]
@@ -40,29 +43,36 @@ def main(run, vdd):
             problems.append(f"cycle {index} ({cycle.operation} word {cycle.word}): dout {bits}, expected {want:08b}")
 
     # measured reads: the far word after a read of the opposite data
-    accesses, splits, settings = [], [], []
+    accesses, splits, settings, arrivals = [], [], [], []
     for index, cycle in enumerate(cycles):
         if cycle.operation != "read" or cycle.word != stimulus.ACCESS_FAR:
             continue
         edge = starts[index] - stimulus.PERIOD / 4
+        clock = crossing(t, clk, vdd / 2, "rise", after=edge, name="clock")
         sensed = crossing(t, sense_en, vdd / 2, "rise", after=starts[index], name="sense_en")
         try:
             access = access_time(t, clk, douts[7], vdd, edge, stimulus.PERIOD)
         except MeasureError as error:
             problems.append(f"cycle {index} (read word {cycle.word}): {error}")
         else:
-            clock = crossing(t, clk, vdd / 2, "rise", after=edge, name="clock")
             if clock + access < sensed:
                 problems.append(f"cycle {index} (read word {cycle.word}): dout moved before sense_en")
             accesses.append(access)
         splits.append(split_at_edge(t, sense_en, dl, dlb, vdd, starts[index]))
-        # the setting is read at the bench source, ahead of the buffers' corner-dependent delay
-        launch = crossing(t, sense_source, vdd / 2, "rise", after=starts[index], name="sense_en source")
-        settings.append(round((launch - starts[index] - stimulus.LAUNCH) / stimulus.STEP))
+
+        # the setting is read at the macro pin, where the launch puts every control ARRIVAL after its step
+        pin = crossing(t, sense_pin, vdd / 2, "rise", after=clock, name="sense_en pin")
+        setting = round((pin - clock - stimulus.ARRIVAL) / stimulus.STEP)
+        settings.append(setting)
+        arrivals.append(pin - clock - setting * stimulus.STEP)
 
     if len(set(settings)) != 1:
         raise MeasureError(f"sense_en came at different steps {settings}")
     emit("sense_step", settings[0], ".0f")
+    late = worst([abs(arrival - stimulus.ARRIVAL) for arrival in arrivals], "max")
+    if late > ARRIVAL_TOLERANCE:
+        raise MeasureError(f"sense_en reached its pin {late * 1e12:.0f} ps away from {stimulus.ARRIVAL * 1e9:.2f} ns after its step")
+    emit("control_delay_ns", worst(arrivals, "max") * 1e9, ".3f")
 
     # A read path that returns no data, wrong data, or lets dout move outside
     # sensing has no access time. We report it as one whole cycle, which fails

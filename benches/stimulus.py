@@ -3,9 +3,11 @@
 
 Until the sequencer exists the testbenches drive precharge_b, wl_en, write_en,
 sense_en, the address and the data from PWL sources, each followed by a kit
-buffer. Every source edge is launched LAUNCH after its 625 ps step edge, so
-that with the buffer the control reaches the macro about 0.65 ns after the
-step. python3 benches/stimulus.py writes the stimulus files
+buffer. Every control reaches its macro pin ARRIVAL (0.95 ns) after its 625 ps
+step edge, taken from CLK as the macro sees it, at every corner. This is the
+sequencer's delay at the slow corner. The source edges are written relative to
+the deck parameter launch, which each deck sets from the delays of the control
+and clock buffers, measured at its own corner before the main transient. python3 benches/stimulus.py writes the stimulus files
 benches/pattern_stimulus.sp, access_stimulus.sp, power_stimulus.sp and
 leakage_stimulus.sp.
 """
@@ -15,7 +17,8 @@ from pathlib import Path
 
 PERIOD = 5e-9
 STEP = 625e-12
-LAUNCH = 0.55e-9
+ARRIVAL = 0.95e-9     # control at the macro pin, after its step edge
+BUFFER_GUESS = 70e-12  # kit buffer delay before the deck measures it
 EDGE = 80e-12
 START = 2e-9
 SENSE_STEP = 2
@@ -97,13 +100,13 @@ def control_edges(cycles):
     """(time expression, level) lists for each control. Times are ngspice expressions of sense_step."""
     edges = {"precharge_b": [], "wl_en": [], "write_en": [], "sense_en": []}
     for index, cycle in enumerate(cycles):
-        start = START + index * PERIOD + LAUNCH
+        start = START + index * PERIOD
 
         def at(step, start=start):
-            return f"{start + step * STEP:.6e}"
+            return f"launch+{start + step * STEP:.6e}"
 
         def at_sense(offset, start=start):
-            return f"{start + offset * STEP:.6e}+sense_step*{STEP:.6e}"
+            return f"launch+{start + offset * STEP:.6e}+sense_step*{STEP:.6e}"
 
         edges["precharge_b"].append((at(0), 1))
         edges["wl_en"].append((at(1), 1))
@@ -125,7 +128,7 @@ def address_edges(cycles):
     lines = {f"a{bit}": [] for bit in range(5)}
     lines.update({f"din{bit}": [] for bit in range(BITS)})
     for index, cycle in enumerate(cycles):
-        start = f"{START + index * PERIOD + LAUNCH:.6e}"
+        start = f"launch+{START + index * PERIOD:.6e}"
         for bit in range(5):
             lines[f"a{bit}"].append((start, (cycle.word >> bit) & 1))
         for bit in range(BITS):
@@ -168,13 +171,17 @@ def latch_conditions():
 
 
 def cell_conditions(contents):
-    """.ic lines: contents maps (row, column) to 0 or 1; other cells hold 1."""
+    """.ic lines: contents maps (row, column) to 0 or 1; other cells hold 1.
+
+    The names are those of the extracted core, which is flat: the storage node
+    q of instance xcell_R_C is the net xcell_R_C_q.
+    """
     lines = []
     for row in range(ROWS):
         for column in range(2 * BITS):
             value = contents.get((row, column), 1)
             cell = f"xsram.xcore.xcell_{row}_{column}"
-            lines.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}}")
+            lines.append(f".ic v({cell}_q)={{{value}*vdd}} v({cell}_qb)={{{1 - value}*vdd}}")
     return lines
 
 
@@ -186,6 +193,8 @@ def word_cells(word, data):
 def stimulus(title, cycles, contents):
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(f".param sense_step={SENSE_STEP}")
+    lines.append(f".param launch={ARRIVAL - EDGE / 2 - BUFFER_GUESS:.6e}")
+    lines.append(f".csparam arrival={ARRIVAL:.6e}")
     lines.append(f".param stop_time={stop_time(cycles):.6e}")
     lines.append("")
     lines.append("* bench clock, the reference for read access")

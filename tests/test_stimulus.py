@@ -57,10 +57,10 @@ def test_controls_follow_the_step_table():
     cycles = [stimulus.Cycle("read", 0, 0), stimulus.Cycle("write", 0, 0)]
     edges = stimulus.control_edges(cycles)
     step = stimulus.STEP
-    start = stimulus.START + stimulus.LAUNCH
+    start = stimulus.START
 
     def times(name, level):
-        return [eval(when, {"sense_step": stimulus.SENSE_STEP}) for when, new in edges[name] if new == level]
+        return [eval(when, {"sense_step": stimulus.SENSE_STEP, "launch": 0}) for when, new in edges[name] if new == level]
 
     assert times("sense_en", 1) == pytest.approx([start + 2 * step], abs=1e-15)
     assert times("wl_en", 1) == pytest.approx([start + step, start + stimulus.PERIOD + step], abs=1e-15)
