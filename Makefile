@@ -4,6 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/hagstone.toml
+CORE_CONFIG := signoff/hc_core.toml
 
 # Python for the measurements, their tests and the benches' post scripts.
 # signoff runs the post scripts as python3, so the venv goes first on PATH.
@@ -26,7 +27,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 
 include layout/layout.mk
 
-.PHONY: all netlists pattern test unit signoff clean
+.PHONY: all netlists pattern test unit signoff crossings rules pictures clean
 
 all: netlists pattern
 
@@ -49,17 +50,37 @@ $(STIMULI) &: benches/stimulus.py | $(VENV)/ready
 	$(PYTHON) $<
 
 # The typical pattern run, timed; ngspice runs on one thread
-pattern: netlists $(VENV)/ready
+pattern: netlists layout $(VENV)/ready
 	@mkdir -p build
 	/usr/bin/time -f "pattern at tt: %e s" signoff sim $(CONFIG) pattern --corner tt
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(VENV)/ready
+# The drawn core alone first, then the macro on its extracted netlist. The
+# last step reads the run folders to show that the extracted core ran.
+signoff: netlists layout $(VENV)/ready
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+	$(PYTHON) benches/check_extracted.py build/signoff/hagstone/spec
 
-test: netlists unit signoff
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI; the table is committed
+crossings: netlists layout $(VENV)/ready
+	@mkdir -p runs
+	signoff sim benches/crossings.toml rnm writedelay saoffset access leakage --samples 0 --out build/crossings
+	$(PYTHON) benches/crossings.py benches/crossings.toml build/crossings/spec/values.csv \
+	    build/crossings/spec/table.md > runs/crossings.md.tmp
+	mv runs/crossings.md.tmp runs/crossings.md
+
+# Figures of two of the kit's rules on the drawn core, and the layout pictures
+rules: layout
+	$(PYTHON_EXE) layout/rule_figures.py build/layout/hc_core.gds --top hc_core
+
+pictures: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/hc_core.gds --top hc_core --cell hc_bitcell --out doc
+
+test: netlists unit rules signoff
 
 clean:
 	rm -rf build

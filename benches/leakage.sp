@@ -13,12 +13,12 @@
 .tran 10p 3n
 
 .control
-save time i(vdd_macro) v(xsram.xcore.xcell_0_0.q) v(xsram.xcore.xcell_0_15.q)
-+ v(xsram.xcore.xcell_15_0.q) v(xsram.xcore.xcell_15_15.q)
+save time i(vdd_macro) v(xsram.xcore.xcell_0_0_q) v(xsram.xcore.xcell_0_15_q)
++ v(xsram.xcore.xcell_15_0_q) v(xsram.xcore.xcell_15_15_q)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata leakage.dat i(vdd_macro) v(xsram.xcore.xcell_0_0.q) v(xsram.xcore.xcell_0_15.q)
-+ v(xsram.xcore.xcell_15_0.q) v(xsram.xcore.xcell_15_15.q)
+wrdata leakage.dat i(vdd_macro) v(xsram.xcore.xcell_0_0_q) v(xsram.xcore.xcell_0_15_q)
++ v(xsram.xcore.xcell_15_0_q) v(xsram.xcore.xcell_15_15_q)
 .endc
 .end

@@ -28,7 +28,7 @@ def main(run, vdd):
 
     # The written state must still be there at the end
     for (row, column), bit in CORNER_CELLS.items():
-        q = value_at(t, require(vectors, f"v(xsram.xcore.xcell_{row}_{column}.q)"), end)
+        q = value_at(t, require(vectors, f"v(xsram.xcore.xcell_{row}_{column}_q)"), end)
         if abs(q - bit * vdd) > 0.1 * vdd:
             raise MeasureError(f"cell {row},{column} holds q = {q:.3f} V at the end, it was set to {bit}")
 
