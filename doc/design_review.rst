@@ -150,3 +150,161 @@ written into its description (``doc/sequencer.rst``) and both cases stand in
        clock.
      - Later: sequencer_hold_slack with that constraint, and routed-netlist
        benches that change inputs one fast flop delay after CLK.
+
+Review of the first macro
+-------------------------
+
+The first macro on transistors was read again against the specification and
+tried as a new user would. Five faults held, and all are fixed in this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FR1
+     - ``signoff/pending`` left out three parts of the specification: the
+       script of our own that measures two of the kit's rules, the type 5
+       ultra-thin comparison and the banked 2 kbit macro.
+     - Moderate
+     - Each was listed under a key with no colon. The rule script is now
+       built (``layout/rule_figures.py``), so only ``type5_comparison`` and
+       ``banked_2kbit`` stay listed.
+     - Now: ``signoff/pending``, printed by every CI run;
+       ``tests/test_rule_figures.py`` for the script.
+   * - FR2
+     - The README said nothing of stability and start-up and did not name
+       the technique that sets the design apart.
+     - Moderate
+     - The README states that there is no feedback amplifier and no
+       self-biased block (the sense amplifier is a clocked latch, and the
+       cells power up at random, which the benches cover by writing before
+       reading), and names the technique: the sense-enable step, set by
+       static pins from the split and offset measured with mismatch, on the
+       short bitlines of the thin cell.
+     - Now: the README, section Design.
+   * - FR3
+     - ``tests/faults/sa_open_tail.patch`` claimed that the latch never
+       resolves. At ff the bitline has swung fully before sense_en and the
+       read passes without the tail.
+     - Moderate
+     - The patch's comment says what happens at each corner.
+     - Now: the fault ``sense_amp_open_tail`` in ``signoff/hagstone.toml``
+       must fail read_access.
+   * - FR4
+     - The leaf schematics were netlists in xschem's file format, with every
+       pin labelled, so none showed its circuit, and labels and size
+       comments ran over each other.
+     - Moderate
+     - Every leaf cell is redrawn as a wired schematic, with supplies at the
+       top and bottom, inputs on the left, outputs on the right and the
+       cross-coupled pairs drawn crossed. The redraw was checked by
+       comparing the sorted device lines and the ``.subckt`` line of every
+       netlist before and after.
+     - Now: ``make netlists``; the comparison was run once on the redraw
+       itself, before any resizing.
+   * - FR5
+     - ``make test`` in a fresh clone stopped with "No module named pytest",
+       because only ``.ci/run`` installed it.
+     - Moderate
+     - ``make`` and ``make test`` set up ``build/venv`` with numpy, pytest
+       and klayout themselves, and put it first on PATH for the post
+       scripts. ``.ci/run`` only installs the Debian packages and calls
+       ``make test``.
+     - Now: ``.ci/run`` in a fresh clone.
+
+Review of the changed plan
+--------------------------
+
+The plan was changed after the first macro (the sequencer takes CLK as an
+input, the core is drawn and extracted, the model and the datasheet are
+defined) and read once more. Eight faults held. RV1, RV5 and RV8 are built in
+this revision. The others wait for the sequencer and the model, and each
+stands in ``signoff/pending`` under the key named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - The sequencer's own chain at slow (clock tree, clock-to-Q, decode,
+       sense_step choice) puts each control at the macro pin 1.0 to 1.26 ns
+       after its step edge, not the 0.65 ns that the benches used, so the
+       first macro's 2.55 ns at ss, -20 C becomes about 2.9 to 3.2 ns.
+     - Serious
+     - The sequencer must deliver every control within 0.95 ns, with the
+       sense_step choice as a static AND-OR after the decodes. The benches
+       launch their controls so that they reach the pins 0.95 ns after each
+       step at every corner, and the macro's own read path was shortened
+       (see the README).
+     - Now: read_access at every corner and at -20 and 100 C on the
+       extracted core with controls at 0.95 ns. Later: read_access with the
+       routed sequencer (pending ``sequencer``).
+   * - RV2
+     - CLK sampled exactly on a clk8 edge is seen at step 0 or step 1 by
+       chance, so co-simulation and the routed netlist can run a whole step
+       apart.
+     - Serious
+     - CLK reaches the sequencer through a kit delay cell (clk_d) placed in
+       hc_sram, outside the synthesised block, and the SDC gives clk_d that
+       input delay.
+     - Later: the sequencer bench with clk_d leading and lagging; the
+       co-simulated pattern and the routed access run agree on every
+       control's step (pending ``sequencer_clk_delay``).
+   * - RV3
+     - A self-correcting, steerable Johnson counter needs a gate in its
+       loop, and 625 ps cannot hold it at slow.
+     - Serious
+     - The step register is a shift register of clk_d samples, aligned four
+       clk8 edges after any start, with no feedback.
+     - Later: sequencer_setup_slack, and the sequencer bench from every
+       start state (pending ``sequencer_step_register``).
+   * - RV4
+     - The first command after reset release is lost for most release steps.
+     - Serious
+     - The controls stay idle until one whole CLK period after rst_n is
+       released, and the datasheet gives the number of cycles before the
+       first command.
+     - Later: sequencer bench cases with a read and a write at the first
+       allowed edge and one edge earlier, for each release step (pending
+       ``sequencer_first_command``).
+   * - RV5
+     - With the extracted core, the routed sequencer, co-simulation and more
+       faults, CI on a 2-core machine can pass 120 minutes.
+     - Serious
+     - The access and pattern runs on the extracted core were timed at tt
+       before anything was built on them, the new fault is aimed at LVS, and
+       the whole run is kept under about 180 CPU-minutes.
+     - Now: the README records the single-threaded times and the CI run's
+       wall time and CPU minutes.
+   * - RV6
+     - The model put sense_en one step late (27% error at tt).
+     - Moderate
+     - sense_en at step k, with k = 2 + sense_step.
+     - Later: model_error_pct (pending ``model``).
+   * - RV7
+     - The model's control delay cannot come from the RTL, which has no
+       delay in Icarus.
+     - Moderate
+     - t_control comes from the routed sequencer netlist driving hc_ctlbuf
+       at transistor level, inside the model bench.
+     - Later: model_error_pct (pending ``model_control_delay``).
+   * - RV8
+     - Under a layout fault only nets labelled in the top cell are
+       reachable, and the benches set all 256 cells by ``.ic``.
+     - Moderate
+     - The layout fault is aimed at LVS, and the cell is drawn once as a
+       subcell with instances named as in ``spice/hc_core.sp``, so that the
+       extracted names (such as xcell_15_15_q) stay reachable.
+     - Now: the fault in ``signoff/hc_core.toml`` must fail LVS, and every
+       macro bench sets its cells through the extracted names.
