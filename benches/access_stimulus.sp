@@ -3,7 +3,7 @@
 .param sense_step=2
 .param launch=8.400000e-10
 .csparam arrival=9.500000e-10
-.param stop_time=4.800000e-08
+.param stop_time=3.300000e-08
 
 * bench clock, the reference for read access
 vclk_source clk_source 0 pwl(
@@ -35,332 +35,176 @@ vclk_source clk_source 0 pwl(
 + {3.196000e-08} {0*vdd}
 + {3.196000e-08+8.000e-11} {1*vdd}
 + {3.446000e-08} {1*vdd}
-+ {3.446000e-08+8.000e-11} {0*vdd}
-+ {3.696000e-08} {0*vdd}
-+ {3.696000e-08+8.000e-11} {1*vdd}
-+ {3.946000e-08} {1*vdd}
-+ {3.946000e-08+8.000e-11} {0*vdd}
-+ {4.196000e-08} {0*vdd}
-+ {4.196000e-08+8.000e-11} {1*vdd}
-+ {4.446000e-08} {1*vdd}
-+ {4.446000e-08+8.000e-11} {0*vdd}
-+ {4.696000e-08} {0*vdd}
-+ {4.696000e-08+8.000e-11} {1*vdd}
-+ {4.946000e-08} {1*vdd}
-+ {4.946000e-08+8.000e-11} {0*vdd})
++ {3.446000e-08+8.000e-11} {0*vdd})
 
 * controls, launched after their step edge
 vprecharge_b_source precharge_b_source 0 pwl(
 + 0 {0*vdd}
 + {launch+2.000000e-09} {0*vdd}
 + {launch+2.000000e-09+8.000e-11} {1*vdd}
-+ {launch+5.125000e-09} {1*vdd}
-+ {launch+5.125000e-09+8.000e-11} {0*vdd}
++ {launch+2.625000e-09+sense_step*6.250000e-10} {1*vdd}
++ {launch+2.625000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+7.000000e-09} {0*vdd}
 + {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.012500e-08} {1*vdd}
-+ {launch+1.012500e-08+8.000e-11} {0*vdd}
++ {launch+7.625000e-09+sense_step*6.250000e-10} {1*vdd}
++ {launch+7.625000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+1.200000e-08} {0*vdd}
 + {launch+1.200000e-08+8.000e-11} {1*vdd}
-+ {launch+1.262500e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+1.262500e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
++ {launch+1.512500e-08} {1*vdd}
++ {launch+1.512500e-08+8.000e-11} {0*vdd}
 + {launch+1.700000e-08} {0*vdd}
 + {launch+1.700000e-08+8.000e-11} {1*vdd}
 + {launch+1.762500e-08+sense_step*6.250000e-10} {1*vdd}
 + {launch+1.762500e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+2.200000e-08} {0*vdd}
 + {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.512500e-08} {1*vdd}
-+ {launch+2.512500e-08+8.000e-11} {0*vdd}
++ {launch+2.262500e-08+sense_step*6.250000e-10} {1*vdd}
++ {launch+2.262500e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+2.700000e-08} {0*vdd}
 + {launch+2.700000e-08+8.000e-11} {1*vdd}
 + {launch+3.012500e-08} {1*vdd}
-+ {launch+3.012500e-08+8.000e-11} {0*vdd}
-+ {launch+3.200000e-08} {0*vdd}
-+ {launch+3.200000e-08+8.000e-11} {1*vdd}
-+ {launch+3.262500e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+3.262500e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+3.700000e-08} {0*vdd}
-+ {launch+3.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.762500e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+3.762500e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd}
-+ {launch+4.512500e-08} {1*vdd}
-+ {launch+4.512500e-08+8.000e-11} {0*vdd})
++ {launch+3.012500e-08+8.000e-11} {0*vdd})
 vwl_en_source wl_en_source 0 pwl(
 + 0 {0*vdd}
 + {launch+2.625000e-09} {0*vdd}
 + {launch+2.625000e-09+8.000e-11} {1*vdd}
-+ {launch+4.500000e-09} {1*vdd}
-+ {launch+4.500000e-09+8.000e-11} {0*vdd}
++ {launch+2.000000e-09+sense_step*6.250000e-10} {1*vdd}
++ {launch+2.000000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+7.625000e-09} {0*vdd}
 + {launch+7.625000e-09+8.000e-11} {1*vdd}
-+ {launch+9.500000e-09} {1*vdd}
-+ {launch+9.500000e-09+8.000e-11} {0*vdd}
++ {launch+7.000000e-09+sense_step*6.250000e-10} {1*vdd}
++ {launch+7.000000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+1.262500e-08} {0*vdd}
 + {launch+1.262500e-08+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+1.200000e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
++ {launch+1.450000e-08} {1*vdd}
++ {launch+1.450000e-08+8.000e-11} {0*vdd}
 + {launch+1.762500e-08} {0*vdd}
 + {launch+1.762500e-08+8.000e-11} {1*vdd}
 + {launch+1.700000e-08+sense_step*6.250000e-10} {1*vdd}
 + {launch+1.700000e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+2.262500e-08} {0*vdd}
 + {launch+2.262500e-08+8.000e-11} {1*vdd}
-+ {launch+2.450000e-08} {1*vdd}
-+ {launch+2.450000e-08+8.000e-11} {0*vdd}
++ {launch+2.200000e-08+sense_step*6.250000e-10} {1*vdd}
++ {launch+2.200000e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
 + {launch+2.762500e-08} {0*vdd}
 + {launch+2.762500e-08+8.000e-11} {1*vdd}
 + {launch+2.950000e-08} {1*vdd}
-+ {launch+2.950000e-08+8.000e-11} {0*vdd}
-+ {launch+3.262500e-08} {0*vdd}
-+ {launch+3.262500e-08+8.000e-11} {1*vdd}
-+ {launch+3.200000e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+3.200000e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+3.762500e-08} {0*vdd}
-+ {launch+3.762500e-08+8.000e-11} {1*vdd}
-+ {launch+3.700000e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+3.700000e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+4.262500e-08} {0*vdd}
-+ {launch+4.262500e-08+8.000e-11} {1*vdd}
-+ {launch+4.450000e-08} {1*vdd}
-+ {launch+4.450000e-08+8.000e-11} {0*vdd})
++ {launch+2.950000e-08+8.000e-11} {0*vdd})
 vwrite_en_source write_en_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.000000e-09} {0*vdd}
-+ {launch+2.000000e-09+8.000e-11} {1*vdd}
-+ {launch+5.125000e-09} {1*vdd}
-+ {launch+5.125000e-09+8.000e-11} {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.012500e-08} {1*vdd}
-+ {launch+1.012500e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.512500e-08} {1*vdd}
-+ {launch+2.512500e-08+8.000e-11} {0*vdd}
++ {launch+1.200000e-08} {0*vdd}
++ {launch+1.200000e-08+8.000e-11} {1*vdd}
++ {launch+1.512500e-08} {1*vdd}
++ {launch+1.512500e-08+8.000e-11} {0*vdd}
 + {launch+2.700000e-08} {0*vdd}
 + {launch+2.700000e-08+8.000e-11} {1*vdd}
 + {launch+3.012500e-08} {1*vdd}
-+ {launch+3.012500e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd}
-+ {launch+4.512500e-08} {1*vdd}
-+ {launch+4.512500e-08+8.000e-11} {0*vdd})
++ {launch+3.012500e-08+8.000e-11} {0*vdd})
 vsense_en_source sense_en_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+1.200000e-08+sense_step*6.250000e-10} {0*vdd}
-+ {launch+1.200000e-08+sense_step*6.250000e-10+8.000e-11} {1*vdd}
-+ {launch+1.637500e-08} {1*vdd}
-+ {launch+1.637500e-08+8.000e-11} {0*vdd}
++ {launch+2.000000e-09+sense_step*6.250000e-10} {0*vdd}
++ {launch+2.000000e-09+sense_step*6.250000e-10+8.000e-11} {1*vdd}
++ {launch+6.375000e-09} {1*vdd}
++ {launch+6.375000e-09+8.000e-11} {0*vdd}
++ {launch+7.000000e-09+sense_step*6.250000e-10} {0*vdd}
++ {launch+7.000000e-09+sense_step*6.250000e-10+8.000e-11} {1*vdd}
++ {launch+1.137500e-08} {1*vdd}
++ {launch+1.137500e-08+8.000e-11} {0*vdd}
 + {launch+1.700000e-08+sense_step*6.250000e-10} {0*vdd}
 + {launch+1.700000e-08+sense_step*6.250000e-10+8.000e-11} {1*vdd}
 + {launch+2.137500e-08} {1*vdd}
 + {launch+2.137500e-08+8.000e-11} {0*vdd}
-+ {launch+3.200000e-08+sense_step*6.250000e-10} {0*vdd}
-+ {launch+3.200000e-08+sense_step*6.250000e-10+8.000e-11} {1*vdd}
-+ {launch+3.637500e-08} {1*vdd}
-+ {launch+3.637500e-08+8.000e-11} {0*vdd}
-+ {launch+3.700000e-08+sense_step*6.250000e-10} {0*vdd}
-+ {launch+3.700000e-08+sense_step*6.250000e-10+8.000e-11} {1*vdd}
-+ {launch+4.137500e-08} {1*vdd}
-+ {launch+4.137500e-08+8.000e-11} {0*vdd})
++ {launch+2.200000e-08+sense_step*6.250000e-10} {0*vdd}
++ {launch+2.200000e-08+sense_step*6.250000e-10+8.000e-11} {1*vdd}
++ {launch+2.637500e-08} {1*vdd}
++ {launch+2.637500e-08+8.000e-11} {0*vdd})
 
 * address and data, launched at step 0
 va0_source a0_source 0 pwl(
 + 0 {0*vdd}
 + {launch+7.000000e-09} {0*vdd}
 + {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+1.700000e-08} {0*vdd}
-+ {launch+1.700000e-08+8.000e-11} {1*vdd}
-+ {launch+2.200000e-08} {1*vdd}
-+ {launch+2.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.200000e-08} {1*vdd}
-+ {launch+3.200000e-08+8.000e-11} {0*vdd}
-+ {launch+3.700000e-08} {0*vdd}
-+ {launch+3.700000e-08+8.000e-11} {1*vdd})
++ {launch+1.700000e-08} {1*vdd}
++ {launch+1.700000e-08+8.000e-11} {0*vdd}
++ {launch+2.200000e-08} {0*vdd}
++ {launch+2.200000e-08+8.000e-11} {1*vdd})
 va1_source a1_source 0 pwl(
 + 0 {0*vdd}
 + {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+1.700000e-08} {0*vdd}
-+ {launch+1.700000e-08+8.000e-11} {1*vdd}
-+ {launch+2.200000e-08} {1*vdd}
-+ {launch+2.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.200000e-08} {1*vdd}
-+ {launch+3.200000e-08+8.000e-11} {0*vdd}
-+ {launch+3.700000e-08} {0*vdd}
-+ {launch+3.700000e-08+8.000e-11} {1*vdd})
++ {launch+7.000000e-09+8.000e-11} {1*vdd})
 va2_source a2_source 0 pwl(
 + 0 {0*vdd}
 + {launch+7.000000e-09} {0*vdd}
 + {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+1.700000e-08} {0*vdd}
-+ {launch+1.700000e-08+8.000e-11} {1*vdd}
-+ {launch+2.200000e-08} {1*vdd}
-+ {launch+2.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.200000e-08} {1*vdd}
-+ {launch+3.200000e-08+8.000e-11} {0*vdd}
-+ {launch+3.700000e-08} {0*vdd}
-+ {launch+3.700000e-08+8.000e-11} {1*vdd})
++ {launch+1.700000e-08} {1*vdd}
++ {launch+1.700000e-08+8.000e-11} {0*vdd}
++ {launch+2.200000e-08} {0*vdd}
++ {launch+2.200000e-08+8.000e-11} {1*vdd})
 va3_source a3_source 0 pwl(
 + 0 {0*vdd}
 + {launch+7.000000e-09} {0*vdd}
 + {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+1.700000e-08} {0*vdd}
-+ {launch+1.700000e-08+8.000e-11} {1*vdd}
-+ {launch+2.200000e-08} {1*vdd}
-+ {launch+2.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.200000e-08} {1*vdd}
-+ {launch+3.200000e-08+8.000e-11} {0*vdd}
-+ {launch+3.700000e-08} {0*vdd}
-+ {launch+3.700000e-08+8.000e-11} {1*vdd})
++ {launch+1.700000e-08} {1*vdd}
++ {launch+1.700000e-08+8.000e-11} {0*vdd}
++ {launch+2.200000e-08} {0*vdd}
++ {launch+2.200000e-08+8.000e-11} {1*vdd})
 va4_source a4_source 0 pwl(
 + 0 {0*vdd}
 + {launch+7.000000e-09} {0*vdd}
 + {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+1.700000e-08} {0*vdd}
-+ {launch+1.700000e-08+8.000e-11} {1*vdd}
-+ {launch+2.200000e-08} {1*vdd}
-+ {launch+2.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.200000e-08} {1*vdd}
-+ {launch+3.200000e-08+8.000e-11} {0*vdd}
-+ {launch+3.700000e-08} {0*vdd}
-+ {launch+3.700000e-08+8.000e-11} {1*vdd})
++ {launch+1.700000e-08} {1*vdd}
++ {launch+1.700000e-08+8.000e-11} {0*vdd}
++ {launch+2.200000e-08} {0*vdd}
++ {launch+2.200000e-08+8.000e-11} {1*vdd})
 vdin0_source din0_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 vdin1_source din1_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 vdin2_source din2_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 vdin3_source din3_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 vdin4_source din4_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 vdin5_source din5_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 vdin6_source din6_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 vdin7_source din7_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.200000e-08} {1*vdd}
-+ {launch+1.200000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.700000e-08} {1*vdd}
-+ {launch+2.700000e-08+8.000e-11} {0*vdd}
-+ {launch+4.200000e-08} {0*vdd}
-+ {launch+4.200000e-08+8.000e-11} {1*vdd})
++ {launch+2.700000e-08} {0*vdd}
++ {launch+2.700000e-08+8.000e-11} {1*vdd})
 
 * initial cell and output latch contents
-.ic v(xsram.xcore.xcell_0_0_q)={1*vdd} v(xsram.xcore.xcell_0_0_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_0_q)={0*vdd} v(xsram.xcore.xcell_0_0_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_1_q)={1*vdd} v(xsram.xcore.xcell_0_1_qb)={0*vdd}
-.ic v(xsram.xcore.xcell_0_2_q)={1*vdd} v(xsram.xcore.xcell_0_2_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_2_q)={0*vdd} v(xsram.xcore.xcell_0_2_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_3_q)={1*vdd} v(xsram.xcore.xcell_0_3_qb)={0*vdd}
-.ic v(xsram.xcore.xcell_0_4_q)={1*vdd} v(xsram.xcore.xcell_0_4_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_4_q)={0*vdd} v(xsram.xcore.xcell_0_4_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_5_q)={1*vdd} v(xsram.xcore.xcell_0_5_qb)={0*vdd}
-.ic v(xsram.xcore.xcell_0_6_q)={1*vdd} v(xsram.xcore.xcell_0_6_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_6_q)={0*vdd} v(xsram.xcore.xcell_0_6_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_7_q)={1*vdd} v(xsram.xcore.xcell_0_7_qb)={0*vdd}
-.ic v(xsram.xcore.xcell_0_8_q)={1*vdd} v(xsram.xcore.xcell_0_8_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_8_q)={0*vdd} v(xsram.xcore.xcell_0_8_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_9_q)={1*vdd} v(xsram.xcore.xcell_0_9_qb)={0*vdd}
-.ic v(xsram.xcore.xcell_0_10_q)={1*vdd} v(xsram.xcore.xcell_0_10_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_10_q)={0*vdd} v(xsram.xcore.xcell_0_10_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_11_q)={1*vdd} v(xsram.xcore.xcell_0_11_qb)={0*vdd}
-.ic v(xsram.xcore.xcell_0_12_q)={1*vdd} v(xsram.xcore.xcell_0_12_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_12_q)={0*vdd} v(xsram.xcore.xcell_0_12_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_13_q)={1*vdd} v(xsram.xcore.xcell_0_13_qb)={0*vdd}
-.ic v(xsram.xcore.xcell_0_14_q)={1*vdd} v(xsram.xcore.xcell_0_14_qb)={0*vdd}
+.ic v(xsram.xcore.xcell_0_14_q)={0*vdd} v(xsram.xcore.xcell_0_14_qb)={1*vdd}
 .ic v(xsram.xcore.xcell_0_15_q)={1*vdd} v(xsram.xcore.xcell_0_15_qb)={0*vdd}
 .ic v(xsram.xcore.xcell_1_0_q)={1*vdd} v(xsram.xcore.xcell_1_0_qb)={0*vdd}
 .ic v(xsram.xcore.xcell_1_1_q)={1*vdd} v(xsram.xcore.xcell_1_1_qb)={0*vdd}

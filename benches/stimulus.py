@@ -59,23 +59,30 @@ def pattern_cycles():
     return cycles
 
 
-ACCESS_NEAR = 0      # row 0, even column
-ACCESS_FAR = 31      # row 15, odd column: the far cell of bit 7
+ACCESS_NEAR = 0      # row 0, even column, holds 0x00 from the start
+ACCESS_ONES = 2      # row 1, even column, holds 0xFF from the start
+ACCESS_FAR = 31      # row 15, odd column: the far cell of bit 7, holds 0xFF from the start
 
 
 def access_cycles():
-    """Each measured read of the far word follows a read of the opposite data, so dout must move."""
+    """Each measured read of the far word follows a read of the opposite data, so dout must move.
+
+    The words start in their state by .ic, so no cycle is spent writing them
+    first, and each measured read is followed by a write that dout must not
+    follow.
+    """
     return [
-        Cycle("write", ACCESS_NEAR, 0x00),
-        Cycle("write", ACCESS_FAR, 0xFF),
         Cycle("read", ACCESS_NEAR, 0x00),
         Cycle("read", ACCESS_FAR, 0xFF),     # dout rises
-        Cycle("write", ACCESS_NEAR, 0xFF),
-        Cycle("write", ACCESS_FAR, 0x00),    # dout must hold 1 across these writes
-        Cycle("read", ACCESS_NEAR, 0xFF),
-        Cycle("read", ACCESS_FAR, 0x00),     # dout falls
-        Cycle("write", ACCESS_FAR, 0xFF),    # dout must hold 0 across this write
+        Cycle("write", ACCESS_FAR, 0x00),    # dout must hold 1
+        Cycle("read", ACCESS_ONES, 0xFF),
+        Cycle("read", ACCESS_FAR, 0x00),     # dout falls, reading the written word
+        Cycle("write", ACCESS_FAR, 0xFF),    # dout must hold 0
     ]
+
+
+def access_contents():
+    return word_cells(ACCESS_NEAR, 0x00)
 
 
 POWER_WORDS = [3, 20, 9, 26]
@@ -247,7 +254,7 @@ def main():
     (here / "pattern_stimulus.sp").write_text(
         stimulus("pattern stimulus", pattern_cycles(), pattern_contents()))
     (here / "access_stimulus.sp").write_text(
-        stimulus("access stimulus", access_cycles(), {}))
+        stimulus("access stimulus", access_cycles(), access_contents()))
     (here / "power_stimulus.sp").write_text(
         stimulus("power stimulus", power_cycles(), {}))
     (here / "leakage_stimulus.sp").write_text(standby("leakage stimulus"))

@@ -117,7 +117,7 @@ Second review
 
 A second reading of the plan found two faults in the sequencer's timing. Both
 hold for the plan as written. The sequencer is not built yet, so both rules are
-written into its description (``doc/sequencer.rst``) and both cases stand in
+written into its description (Sequencer, Rules it must keep) and both cases stand in
 ``signoff/pending``.
 
 .. list-table::
