@@ -5,32 +5,32 @@ V {}
 S {}
 E {}
 T {Control buffer at each macro control input, so the sequencer sees a small fixed pin load} -200 -420 0 0 0.3 0.3 {}
-T {1.00/0.13: first
-stage, about 2.5 fF
-on the pin} 122 -245 0 0 0.2 0.2 {}
-T {0.50/0.13:
+T {4.00/0.13: first stage,
+about 10 fF on the pin,
+a fanout of five} 122 -245 0 0 0.2 0.2 {}
+T {2.00/0.13:
 first stage} 122 75 0 0 0.2 0.2 {}
-T {6.00/0.13 in two fingers:
-up to 100 fF of control
-net in 80 ps at tt} 542 -245 0 0 0.2 0.2 {}
-T {3.00/0.13 in two
+T {20.00/0.13 in four fingers:
+about 130 fF of sense_en
+net in 150 ps at ss} 542 -245 0 0 0.2 0.2 {}
+T {10.00/0.13 in four
 fingers: second stage} 542 75 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=a}
 C {devices/opin.sym} 730 -40 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -200 -300 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 240 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1 l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=MP2 l=0.13u w=6.00u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=MP2 l=0.13u w=20.00u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.14p ps=7.36u pd=6.38u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 100 0 0 {name=MN2 l=0.13u w=3.00u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.6p ad=3.8p ps=11.1u pd=1.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 100 0 0 {name=MN2 l=0.13u w=10.00u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.57p ps=4.36u pd=3.38u}
+as=1.8p ad=1.9p ps=11.44u pd=1.52u}
 N 20 -230 20 -300 {}
 N 20 130 20 240 {}
 N 20 -170 20 70 {}
