@@ -6,7 +6,7 @@
 .include benches/access_stimulus.sp
 .include benches/macro_drive.sp
 
-.tran 20p {stop_time}
+.tran 50p {stop_time}
 
 .control
 * set launch so that every control reaches its pin the arrival time after CLK
