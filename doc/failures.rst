@@ -58,3 +58,65 @@ that could not be made, rather than as a read that failed.
 Fix: the post script logs each such read and reports read_access_ns as one
 whole cycle (5 ns), which fails every limit. A garbled or missing vector file
 is still an error.
+
+Output path too slow at the sequencer's real delay
+--------------------------------------------------
+
+What failed: with every control reaching its pin 0.95 ns after its step, the
+read at ss, -20 C took 2.80 ns on the schematic, and the macro's own part,
+from the sense_en pin to dout, was 0.70 ns. Upsizing every gate of the old
+output latch and of hc_ctlbuf gained only 75 ps (``signoff sim`` of the
+access bench at ss, -20 C, on copies with the netlists edited).
+
+Cause: after the sense amplifier the old latch had five gate stages (a skewed
+inverter, a NAND with sense_en, two NANDs of the SR latch for the set path,
+and the output inverter) at about 75 ps each, and bigger gates loaded their
+drivers as much as they helped. hc_ctlbuf's first stage drove its second
+stage at a fanout of six.
+
+Fix: set and reset now pull the latch nodes down through one shared foot
+device on sense_en, so the set path has three stages and the reset path four,
+and hc_ctlbuf's first stage is four times larger. The macro's part fell from
+0.70 ns to 0.45 ns on the schematic at ss, -20 C, and dout still moves only
+while sense_en is high.
+
+Bench controls timed from the clock source
+------------------------------------------
+
+What failed: the first launch calibration put each control 0.95 ns after the
+step edge of the clock source, while read access is measured from CLK after
+its kit buffer, which is up to 0.1 ns later at ss. The controls then reached
+the macro only 0.86 ns after CLK as the macro saw it.
+
+Cause: the calibration measured the control buffer's delay but not the clock
+buffer's.
+
+Fix: each deck measures both buffers at its corner before the main
+transient, and the access bench checks that sense_en reached its pin within
+20 ps of 0.95 ns after CLK.
+
+Initial conditions lost on the extracted core
+---------------------------------------------
+
+What failed: the first leakage run on the extracted core stopped with an
+``.ic`` syntax error on v(xsram.xcore.xcell_0_0.q).
+
+Cause: the extracted hc_core is flat, so the storage node of xcell_0_0 is the
+net xcell_0_0_q inside it, and the hierarchical name no longer exists.
+
+Fix: the stimulus and the leakage bench name the nets of the extracted core
+(xcell_R_C_q, xcell_R_C_qb).
+
+Drawn core: short Activ past a gate, a via past its strap, isolated taps
+-----------------------------------------------------------------------
+
+What failed: the first drawings of hc_core failed Magic's DRC on Act.c and
+M3.c1, and LVS found the pull-ups missing and a pnp device.
+
+Cause: the driver's Activ ran only 0.18 um past its gate where it narrows to
+the access width; at column 0 the precharge_b Via2 stuck out past the end of
+its Metal3 strap; and the ties were drawn with Magic's ptap and ntap types,
+which are isolated-substrate taps (an ntap puts nBuLay over its whole NWell).
+
+Fix: the Activ runs 0.23 um past the gate, the strap runs 0.15 um past each
+cell edge, and the ties are drawn as psd/psc and nsd/nsc.

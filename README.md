@@ -7,16 +7,17 @@ It runs at 200 MHz from one supply of 1.08 to 1.32 V over -20 to 100 C. Each
 200 MHz cycle is timed in 625 ps steps of a clock at eight times the macro
 rate, and every margin is measured on transistors over corners and mismatch.
 
-This revision is the first cut on transistors: every block exists as a
-schematic or a SPICE subcircuit, the whole macro writes and reads its pattern
-at every corner, and every row of the specification that has a circuit behind
-it has its testbench. The controls are still timed by the testbenches, because
-the sequencer is not built yet.
+This revision has the core drawn in Magic and extracted: every macro bench
+simulates the extracted array and precharge row, with the periphery still as
+schematics with estimated wire loads. The controls are still timed by the
+testbenches, because the sequencer is not built yet, and each reaches its
+macro pin 0.95 ns after its step edge at every corner, the delay that the
+sequencer is allowed at the slow corner.
 
 ```
  bench controls ─► hc_ctlbuf x4 ─ precharge_b, wl_en, write_en, sense_en
  (kit buffers,         │
-  0.65 ns after        ▼
+  0.95 ns after        ▼
   each step)    a[4:1] ─► hc_rowdec ── wl[15:0] ──► ┌──────────────────────────────┐
                           (2 x hc_predec,           │ hc_core: 16 x 16 hc_bitcell  │
                            16 x hc_wldrv)           │ + hc_precharge row           │
@@ -30,22 +31,74 @@ the sequencer is not built yet.
 
 | Block | Kind | Contents |
 |---|---|---|
-| hc_bitcell | xschem | 6T cell, driver 0.60/0.13, access 0.40/0.13, pull-up 0.30/0.13 (6:4:3) |
+| hc_bitcell | xschem | 6T cell, driver 0.40/0.13, access 0.30/0.13, pull-up 0.30/0.13, resized from the 6:4:3 start (`doc/cell.rst`) |
 | hc_precharge | xschem | two PMOS to VDD and an equaliser on precharge_b |
 | hc_colmux | xschem | transmission gates, one pair for each bitline pair |
 | hc_writedrv | xschem | inverters and NMOS pass devices on write_en |
 | hc_senseamp | xschem | latch type, NMOS tail on sense_en, PMOS isolation off while sense_en or write_en is high |
-| hc_outlatch | xschem | SR latch set and reset through NANDs with sense_en, output inverter |
+| hc_outlatch | xschem | skewed inverters, then a latch whose nodes are pulled down through one foot device on sense_en, output inverter |
 | hc_predec | xschem | 2:4 predecoder, NAND2 then inverter, active-high lines |
 | hc_wldrv | xschem | NAND3 of two predecode lines and wl_en, then the wordline inverter |
 | hc_colsel | xschem | mux select drivers from a0 |
-| hc_ctlbuf | xschem | two-stage buffer at each control input |
-| hc_core | SPICE, typed out by `spice/gen_core.py` | the array and its precharge row |
+| hc_ctlbuf | xschem | two-stage buffer at each control input, about 10 fF on its pin |
+| hc_core | Magic Tcl, `layout/hc_core.tcl`; SPICE reference typed out by `spice/gen_core.py` | the array, its precharge row and two tap rows, drawn and extracted |
 | hc_rowdec, hc_io, hc_sram | SPICE | decoder, eight bit slices, the macro |
 
 Leaf cells are in `cells/`, each device with the reason for its size beside
-it. Schematics carry junction areas, and the upper levels carry estimated wire
-loads (the kit's `cparasitic`), each with its reason.
+it. Schematics carry junction areas, and the upper levels other than the core
+carry estimated wire loads (the kit's `cparasitic`), each with its reason. The
+core's netlist in `spice/hc_core.sp` is the reference for LVS only, so it has
+no wire loads.
+
+## Design
+
+The technique that sets this macro apart is the sense-enable step. sense_en
+is issued on one of four 625 ps steps, chosen by two static pins
+(sense_step), and the setting is picked from the bitline split and the sense
+amplifier's offset that we measure on transistors with mismatch, not from a
+fixed split assumed by a compiler's Liberty. The thin (type 4) cell keeps the
+bitlines short (about 7 fF of extracted wiring for 16 rows), so the split
+grows quickly and the default setting (sense_en at step 2) is far from the
+six-sigma bound.
+
+There is no feedback amplifier and no self-biased block in the macro, so there
+is no loop whose stability or start-up must be shown. The sense amplifier is a
+clocked latch that resolves from the split on each read, and the bitcells
+power up at random, which the benches cover by writing a cell (or setting it
+by `.ic`) before they read it.
+
+The read path is: CLK, then sense_en at its pin 0.95 ns after step 2, then
+hc_ctlbuf, the sense amplifier, the output latch and dout. The output latch
+can only move while sense_en is high, because both of its pull-downs go
+through one foot device on sense_en, and the sense amplifier's isolation is
+off while sense_en or write_en is high, so neither bitline droop before
+sensing nor a write can reach dout.
+
+## Layout
+
+`layout/hc_core.tcl` draws the core in Magic: hc_bitcell once as a subcell,
+placed 256 times as xcell_R_C, with a precharge row (hc_precharge, symmetric
+about each column) and a tap row at each end. The cell is 3.40 um along the
+wordline and 1.20 um along the bitline. Bitlines and VDD run on Metal2 along
+the column, the wordline on Metal3 and ground on Metal1. The precharge row
+sits beside row 0, at the sense amplifiers' end, and the wordlines leave at
+the column 0 edge, towards the row decoder. So xcell_15_15, the cell of word
+31 (row 15, odd column) on bit 7, is the farthest from both the wordline
+driver and the sense amplifier, and the access bench reads that word.
+
+![hc_core](doc/hc_core.png)
+
+| Figure | Value | Source |
+|---|---|---|
+| Bitcell | 3.40 x 1.20 um, 4.08 um2 | `layout/hc_core.tcl` |
+| hc_core (array, precharge row, tap rows) | 1371.2 um2 | hc_core.area_um2, `signoff run signoff/hc_core.toml` |
+| Largest distance from N+ outside a well to a substrate tie (LU.b, 20 um) | 10.00 um | `make rules` (`layout/rule_figures.py`) |
+| Smallest space beside a wide Metal2 line (0.24 um) | 0.72 um | `make rules` |
+| Other wide-line classes (Metal1, Metal3 to Metal5, over 10 um, TopMetal2) | no line of the class | `make rules` |
+
+The rule figures are reported figures of our own for the datasheet, measured
+by a short KLayout script on the core's GDS; DRC itself is the kit's deck,
+run by signoff.
 
 ## Results
 
