@@ -136,21 +136,27 @@ specification are still missing, the run ends in `SIGNOFF OPEN` and
 
 ## Building and testing
 
-On a machine of the `chip` kind (xschem, ngspice 45, signoff and the IHP
-SG13G2 kit under `PDK_ROOT`), two commands do everything:
+On a machine of the `chip` kind (xschem, ngspice 45, Magic, Netgen, KLayout,
+signoff and the IHP SG13G2 kit under `PDK_ROOT`), two commands do everything:
 
 ```
-make        # netlists every cell and runs the typical pattern testbench
-make test   # measurement tests (pytest) and the whole signoff run
+make        # netlists every cell, draws the core and runs the typical pattern testbench
+make test   # unit tests, the rule figures and the whole signoff run of both configurations
 ```
 
-`.ci/run` installs the Python packages (numpy, pytest) and the Debian
-packages it needs, then calls `make test`.
+Both set up `build/venv` (numpy, pytest and klayout from PyPI) on first use
+and put it first on PATH, so the post scripts that signoff starts as `python3`
+find numpy. `.ci/run` installs the Debian packages it needs, checks the
+machine's tools, and calls `make test`. Other targets:
 
-| Run | Time | Where it was measured |
-|---|---|---|
-| pattern at tt, single-threaded | 10 min 6 s | `signoff sim signoff/hagstone.toml pattern --corner tt`, one ngspice thread, other runs beside it on an 8-core machine |
-| spec check of the whole signoff run | 15 min 39 s | `signoff run`, 8 cores |
+| Target | What it does |
+|---|---|
+| `make layout` | runs `layout/hc_core.tcl` in Magic and writes `build/layout/` |
+| `make rules` | the LU.b and wide-line figures of the drawn core |
+| `make pictures` | `doc/hc_core.png` and `doc/hc_bitcell.png` from the GDS |
+| `make crossings` | each block's shortest bench at the crossings, written to `runs/crossings.md` (outside CI) |
+
+RUN_TIMES
 
 ## Layout of the repository
 
@@ -158,8 +164,10 @@ packages it needs, then calls `make test`.
 |---|---|
 | `cells/` | xschem leaf cells and the xschem set-up |
 | `spice/` | upper levels, and `gen_core.py` with the hc_core it writes |
-| `benches/` | ngspice testbenches, their post scripts, and `stimulus.py` with the stimulus files it writes |
+| `benches/` | ngspice testbenches, their post scripts, `stimulus.py` with the stimulus files it writes, the crossings configuration and the check that the extracted core ran |
 | `measure/` | Python measurements: vectors, crossings, butterfly read noise margin, pattern read-back |
-| `tests/` | pytest tests of the measurements and stimulus, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, the sequencer's description |
+| `layout/` | `hc_core.tcl` (Magic), the rule-figure script and the layout plot script |
+| `tests/` | pytest tests of the measurements, stimulus and scripts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the two signoff configurations (the macro, the drawn core), the locked limits and the pending list |
+| `runs/` | recorded runs outside CI (the crossings) |
+| `doc/` | bitcell, design review, design failures, the sequencer's description, layout pictures |
