@@ -27,15 +27,16 @@ First review
        alone trips it before sense_en, so a dead sense amplifier passes.
      - Serious
      - Isolation is off while sense_en or write_en is high (hc_senseamp). The
-       output latch sets and resets only through NANDs with sense_en
-       (hc_outlatch).
+       output latch is set and reset only through its foot device on
+       sense_en (hc_outlatch; before this revision, through NANDs with
+       sense_en).
      - Now: the access bench checks that dout holds across the writes that
        follow each measured read and never moves before sense_en, and the
        planted fault ``tests/faults/sa_open_tail.patch`` must fail
-       read_access. Note that the fault fails read_access at tt, ss, sf and
-       fs but not at ff. There the bitline swings fully before sense_en at
-       step 2, and the isolation devices pass that low level straight onto
-       the latch, which then needs no tail to hold it.
+       read_access. With the extracted core it fails read_access at every
+       corner and at -20 and 100 C. On the first macro's schematic core it
+       passed at ff, where the bitline swung fully before sense_en and the
+       isolation devices passed that level onto the latch.
    * - DR2
      - Logic between clk8 flops does not fit a 625 ps step at the slow
        Liberty with 5% derate.
@@ -91,8 +92,9 @@ First review
      - Moderate
      - Sized buffers on each control net and real loads in the SDC.
      - Now in part: the benches drive each control through a kit buffer into
-       hc_ctlbuf at about 0.65 ns after its step, and read_access runs at
-       every corner. Later: the sequencer's own buffers and SDC.
+       hc_ctlbuf, reaching the pin 0.95 ns after its step at every corner,
+       and read_access runs at every corner. Later: the sequencer's own
+       buffers and SDC.
    * - DR10
      - Co-simulation bridges default to 1 ns delays and a 1.0 V high level.
      - Moderate
@@ -193,7 +195,7 @@ revision.
        resolves. At ff the bitline has swung fully before sense_en and the
        read passes without the tail.
      - Moderate
-     - The patch's comment says what happens at each corner.
+     - The patch's comment says what happens, and where.
      - Now: the fault ``sense_amp_open_tail`` in ``signoff/hagstone.toml``
        must fail read_access.
    * - FR4

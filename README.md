@@ -102,28 +102,65 @@ run by signoff.
 
 ## Results
 
-All figures below come from the schematic netlists with estimated wire loads,
-in the full `signoff run signoff/hagstone.toml` of this revision, with the
-controls timed by the testbenches (sense_step 2). None comes from an extracted
-layout or from the model, since neither exists yet.
+The figures below come from the full `make test` of this revision on a clean
+clone (`.ci/run`, 8 cores), with the controls timed by the testbenches
+(sense_step 2, every control at its pin 0.95 ns after its step). Rows marked
+extracted ran on the extracted core (array and precharge row from
+`layout/hc_core.tcl`, checked by `benches/check_extracted.py` in every run
+folder) with the periphery as schematics; signoff's table calls these
+"schematic" because part of the netlist is. The cell rows ran on the
+schematic cell. Nothing comes from the model, which is not built yet.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Pattern, bits wrong out of 128 | 0 | 0 | every corner |
-| Read access, clock to dout | 3.0 ns | 2.55 ns | ss, -20 C (2.09 to 2.55 ns over all corners and both temperatures) |
-| Read access at typical (stretch) | 2.0 ns | 2.27 ns, missed | tt |
-| Bitline split at sense_en | six offset sigmas | 632 mV | ss |
-| Sense amplifier offset sigma | | 10.7 mV | ss, 40 samples |
-| Split over offset sigma (goal) | 6 | 59 | ss |
-| Read noise margin, mean minus 3 sigma | 60 mV | 143 mV | fs, 1.08 V, 40 samples |
-| Write delay (stretch) | 150 ps | 90 ps | ss |
-| Leakage per bit | 10 nA | 4.9 nA | ff, 1.32 V, 100 C |
-| Power, alternating read and write | 1 mW | 0.26 mW, macro alone | tt |
+| Row | Limit | Result | Where | Netlist |
+|---|---|---|---|---|
+| Pattern, bits wrong out of 128 | 0 | 0 | every corner | extracted core |
+| Read access, clock to dout | 3.0 ns | 2.66 ns | ss, -20 C (2.36 to 2.66 ns over all corners and both temperatures) | extracted core |
+| Read access at typical (stretch) | 2.0 ns | 2.46 ns, missed | tt | extracted core |
+| Bitline split at sense_en | six offset sigmas | 266 mV | ss | extracted core |
+| Sense amplifier offset sigma | | 11.0 mV | ss, 40 samples | schematic |
+| Split over offset sigma (goal) | 6 | 24.1 | ss | |
+| Read noise margin, mean minus 3 sigma | 60 mV | 137 mV | fs, 1.08 V, 40 samples | schematic cell |
+| Write delay (stretch) | 150 ps | 89 ps | ss | schematic cell and slice |
+| Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 92 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell and slice |
+| Leakage per bit | 10 nA | 5.2 nA | ff, 1.32 V, 100 C | extracted core |
+| Power, alternating read and write | 1 mW | 0.34 mW, macro alone | tt | extracted core |
+| Far-cell split after one step, core alone (our own row, `signoff/hc_core.toml`) | 90 mV | 740 mV | ss | extracted core |
 
-The power figure leaves out the sequencer, which is not built yet, so the
-power row stays open in `signoff/pending`. The typical stretch row for read
-access is missed because the testbenches launch every control 0.65 ns after
-its step at every corner, the slow-corner figure of the plan.
+The drawn core passes the kit's DRC and matches its schematic in LVS
+(1584 devices), and the planted layout fault (`tests/faults/bitcell_bitline_via.patch`)
+fails LVS. The planted open sense-amplifier tail fails read_access at every
+corner. The power figure leaves out the sequencer, which is not built yet,
+so the power row stays open in `signoff/pending`. The typical stretch row
+for read access is missed, because every control reaches its pin 0.95 ns
+after its step at every corner, the sequencer's budget at the slow corner.
+
+The split at sense_en on the extracted core (266 mV at ss) is smaller than
+the first macro's 632 mV on the schematic core, because the extracted
+bitlines and wordlines carry their real wiring and the access device is now
+0.30 um. It is still 24 offset sigmas. `runs/crossings.md` holds the
+crossings (ss cold, ff hot at 1.08 V, passives against transistors), where
+every block met every row.
+
+### Read path at the sequencer's delay
+
+With the controls at 0.95 ns the macro's own part of the read (sense_en pin
+to dout) set the margin. We shortened it from 0.70 ns to 0.45 ns at ss,
+-20 C (schematic core, `signoff sim` of the access bench on copies with the
+netlists changed):
+
+| Change | Sense_en pin to dout, ss, -20 C |
+|---|---|
+| First cut: NAND-qualified SR latch, hc_ctlbuf 1.0/0.5 then 6/3 | 0.70 ns |
+| Every gate of the old latch upsized, hc_ctlbuf 2.0/1.0 then 12/6 | 0.62 ns |
+| New output latch, set and reset pulled down through separate sense_en devices, same hc_ctlbuf | 0.57 ns |
+| One shared foot device, keeper skewed (PMOS 0.6 and 1.6), hc_ctlbuf 4.0/2.0 then 20/10 | 0.45 ns |
+
+These design runs used the schematic core without wiring and timed the
+controls from the clock source rather than from CLK after its buffer, about
+0.09 ns earlier than the benches of this revision, so they compare the
+changes with each other. The figures in the table above are the ones that
+count. dout still changes only while sense_en is high, and the access bench
+checks that it holds across the write that follows each measured read.
 
 ## Sign-off
 
@@ -156,7 +193,17 @@ machine's tools, and calls `make test`. Other targets:
 | `make pictures` | `doc/hc_core.png` and `doc/hc_bitcell.png` from the GDS |
 | `make crossings` | each block's shortest bench at the crossings, written to `runs/crossings.md` (outside CI) |
 
-RUN_TIMES
+| Run | Time | Where it was measured |
+|---|---|---|
+| access at tt, extracted core, single-threaded | 2 min 26 s | `signoff sim signoff/hagstone.toml access --corner tt --at temp=27 -j 1`, with three other runs beside it on the 8-core machine |
+| pattern at tt, extracted core, single-threaded | 11 min 14 s | `signoff sim signoff/hagstone.toml pattern --corner tt -j 1`, with three other runs beside it |
+| pattern, each corner in CI | 10 min 25 s to 11 min 9 s | the full run below, 8 runs at a time |
+| access, each run in CI | 2 min 7 s to 2 min 27 s | the full run below |
+| hc_core: DRC, LVS, extraction, core row and layout fault | 2 min | `signoff run signoff/hc_core.toml` |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | 20 min 7 s wall, 120 CPU-minutes | `/usr/bin/time bash .ci/run` with HOME unset |
+
+On a 2-core machine the same run needs about 120 / 2 plus the serial steps
+(netlists, layout, extraction, about 2 minutes), so about an hour.
 
 ## Layout of the repository
 
