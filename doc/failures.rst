@@ -120,3 +120,22 @@ which are isolated-substrate taps (an ntap puts nBuLay over its whole NWell).
 
 Fix: the Activ runs 0.23 um past the gate, the strap runs 0.15 um past each
 cell edge, and the ties are drawn as psd/psc and nsd/nsc.
+
+Macro benches too slow on the extracted core
+--------------------------------------------
+
+What failed: the first access run on the extracted core took 9 min at tt
+single-threaded, and the pattern run 20 min, with other runs beside them.
+At that rate the whole CI run would have needed about 290 CPU-minutes,
+against about 180.
+
+Cause: the extracted core adds 5218 capacitors to the 1584 devices of the
+array, and ngspice's default sparse solver scales poorly with them. The
+access bench also spent three of its nine cycles writing words that could
+start in their state, and ran with a 20 ps print step, which caps the time
+step in quiet stretches.
+
+Fix: every simulation uses KLU (1.75 times faster on the access bench, with
+the same figures), the access bench starts its words by ``.ic`` and runs six
+cycles with a 50 ps print step. An access run now takes about 2.5 min and a
+pattern run about 11 min, and the whole CI run 120 CPU-minutes.
