@@ -158,8 +158,7 @@ netlists changed):
 These design runs used the schematic core without wiring and timed the
 controls from the clock source rather than from CLK after its buffer, about
 0.09 ns earlier than the benches of this revision, so they compare the
-changes with each other. The figures in the table above are the ones that
-count. dout still changes only while sense_en is high, and the access bench
+changes with each other. The Results table holds the figures that count. dout still changes only while sense_en is high, and the access bench
 checks that it holds across the write that follows each measured read.
 
 ## Sign-off
@@ -170,6 +169,14 @@ that the specification's rows name and judges the figures. Only `SIGNOFF PASS`,
 the last line of `signoff run`, is signed off. While parts of the
 specification are still missing, the run ends in `SIGNOFF OPEN` and
 `signoff/pending` lists every open item with its reason.
+
+There are two configurations. `signoff/hc_core.toml` (kind analog) holds the
+drawn core alone: the kit's DRC, LVS against `spice/hc_core.sp`, the
+extraction, one row of our own on the far cell and the planted layout fault.
+In this revision it ends in `SIGNOFF PASS`. `signoff/hagstone.toml` (kind
+models) holds every row of the specification on the whole macro, with the
+extracted core in place of the schematic one, and ends in `SIGNOFF OPEN`
+while the sequencer and the model are missing.
 
 ## Building and testing
 
