@@ -250,7 +250,8 @@ stands in ``signoff/pending`` under the key named in its last column.
        step at every corner, and the macro's own read path was shortened
        (see the README).
      - Now: read_access at every corner and at -20 and 100 C on the
-       extracted core with controls at 0.95 ns. Later: read_access with the
+       extracted core with controls at 0.95 ns (2.66 ns at worst, ss,
+       -20 C), run once before on the schematic (2.65 ns). Later: read_access with the
        routed sequencer (pending ``sequencer``).
    * - RV2
      - CLK sampled exactly on a clk8 edge is seen at step 0 or step 1 by

@@ -155,7 +155,13 @@ netlists changed):
 | New output latch, set and reset pulled down through separate sense_en devices, same hc_ctlbuf | 0.57 ns |
 | One shared foot device, keeper skewed (PMOS 0.6 and 1.6), hc_ctlbuf 4.0/2.0 then 20/10 | 0.45 ns |
 
-These design runs used the schematic core without wiring and timed the
+With the final read path, read_access was run first on the schematic at
+every corner and at -20 and 100 C (`signoff sim signoff/hagstone.toml access
+--schematic` on a copy whose stimulus names the schematic's storage nodes):
+2.36 to 2.65 ns, worst at ss, -20 C, with the core's schematic carrying no
+wiring. The extracted core then gave 2.36 to 2.66 ns in the full run.
+
+The design runs in the table used the schematic core without wiring and timed the
 controls from the clock source rather than from CLK after its buffer, about
 0.09 ns earlier than the benches of this revision, so they compare the
 changes with each other. The Results table holds the figures that count. dout still changes only while sense_en is high, and the access bench
