@@ -213,9 +213,9 @@ machine's tools, and calls `make test`. Other targets:
 | pattern, each corner in CI | 10 min 25 s to 11 min 9 s | the full run below, 8 runs at a time |
 | access, each run in CI | 2 min 7 s to 2 min 27 s | the full run below |
 | hc_core: DRC, LVS, extraction, core row and layout fault | 2 min | `signoff run signoff/hc_core.toml` |
-| whole CI (`.ci/run` on a clean clone, 8 cores) | 20 min 7 s wall, 120 CPU-minutes | `/usr/bin/time bash .ci/run` with HOME unset |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | 19 min 12 s wall, 115 CPU-minutes (an earlier run of the same design: 20 min 7 s, 120) | `/usr/bin/time bash .ci/run` with HOME unset |
 
-On a 2-core machine the same run needs about 120 / 2 plus the serial steps
+On a 2-core machine the same run needs about 115 / 2 plus the serial steps
 (netlists, layout, extraction, about 2 minutes), so about an hour.
 
 ## Layout of the repository
