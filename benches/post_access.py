@@ -13,7 +13,8 @@ from measure.waveform import access_time, crossing, split_at_edge, worst
 from measure.wrdata import read_vectors, require
 import stimulus
 
-# the launch is set from the rising edge, and falling edges of the kit buffer are up to 15 ps faster
+# The launch is set from a probe buffer with the same cell and pin load, so
+# sense_en lands within a few ps of ARRIVAL; farther means the calibration broke.
 ARRIVAL_TOLERANCE = 20e-12
 
 

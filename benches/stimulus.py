@@ -7,7 +7,9 @@ buffer. Every control reaches its macro pin ARRIVAL (0.95 ns) after its 625 ps
 step edge, taken from CLK as the macro sees it, at every corner. This is the
 sequencer's delay at the slow corner. The source edges are written relative to
 the deck parameter launch, which each deck sets from the delays of the control
-and clock buffers, measured at its own corner before the main transient. python3 benches/stimulus.py writes the stimulus files
+and clock buffers, measured at its own corner before the main transient.
+
+python3 benches/stimulus.py writes the stimulus files
 benches/pattern_stimulus.sp, access_stimulus.sp, power_stimulus.sp and
 leakage_stimulus.sp.
 """
@@ -104,7 +106,7 @@ def stop_time(cycles):
 
 
 def control_edges(cycles):
-    """(time expression, level) lists for each control. Times are ngspice expressions of sense_step."""
+    """(time expression, level) lists for each control. Times are ngspice expressions of launch and sense_step."""
     edges = {"precharge_b": [], "wl_en": [], "write_en": [], "sense_en": []}
     for index, cycle in enumerate(cycles):
         start = START + index * PERIOD
