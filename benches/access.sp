@@ -13,7 +13,7 @@
 tran 10p 2.2n
 meas tran probe_delay trig v(probe_source) val=$&half rise=1 targ v(probe_pin) val=$&half rise=1
 meas tran clock_delay trig v(clk_source) val=$&half rise=1 targ v(clk) val=$&half rise=1
-let launch_value = arrival + clock_delay - 40p - probe_delay
+let launch_value = arrival + clock_delay - half_edge - probe_delay
 alterparam launch = $&launch_value
 reset
 

@@ -3,6 +3,7 @@
 .param sense_step=2
 .param launch=8.400000e-10
 .csparam arrival=9.500000e-10
+.csparam half_edge=4.000000e-11
 .param stop_time=3.300000e-08
 
 * bench clock, the reference for read access

@@ -204,6 +204,7 @@ def stimulus(title, cycles, contents):
     lines.append(f".param sense_step={SENSE_STEP}")
     lines.append(f".param launch={ARRIVAL - EDGE / 2 - BUFFER_GUESS:.6e}")
     lines.append(f".csparam arrival={ARRIVAL:.6e}")
+    lines.append(f".csparam half_edge={EDGE / 2:.6e}")
     lines.append(f".param stop_time={stop_time(cycles):.6e}")
     lines.append("")
     lines.append("* bench clock, the reference for read access")
