@@ -10,7 +10,7 @@ CORE_CONFIG := signoff/hc_core.toml
 # signoff runs the post scripts as python3, so the venv goes first on PATH.
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-PYTHON_PACKAGES := numpy pytest klayout
+PYTHON_PACKAGES := numpy pytest klayout matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch \
@@ -18,6 +18,7 @@ CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch \
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(foreach bench,pattern access power leakage,benches/$(bench)_stimulus.sp)
 GENERATED := spice/hc_core.sp $(STIMULI)
+SEQUENCER_RTL := build/sequencer/hc_sequencer.vvp
 
 # xschem wants a writable ~/.xschem, and more than a few starting together can
 # exit with no netlist unless undo is kept in memory.
@@ -26,12 +27,14 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
 include layout/layout.mk
+include flow/flow.mk
+include benches/sweeps.mk
 
 .PHONY: all netlists pattern test unit signoff crossings rules pictures clean
 
 all: netlists pattern
 
-netlists: $(NETLISTS) $(GENERATED)
+netlists: $(NETLISTS) $(GENERATED) $(SEQUENCER_RTL)
 
 build/cells/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
@@ -49,6 +52,11 @@ spice/hc_core.sp: spice/gen_core.py | $(VENV)/ready
 $(STIMULI) &: benches/stimulus.py | $(VENV)/ready
 	$(PYTHON) $<
 
+# The sequencer's RTL, compiled for co-simulation in the pattern bench
+$(SEQUENCER_RTL): rtl/hc_sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p build/sequencer
+	iverilog -g2012 -s hc_sequencer_cosim -o $@ $^
+
 # The typical pattern run, timed; ngspice runs on one thread
 pattern: netlists layout $(VENV)/ready
 	@mkdir -p build
@@ -59,14 +67,14 @@ unit: $(VENV)/ready
 
 # The drawn core alone first, then the macro on its extracted netlist. The
 # last step reads the run folders to show that the extracted core ran.
-signoff: netlists layout $(VENV)/ready
+signoff: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	$(PYTHON) benches/check_extracted.py build/signoff/hagstone/spec
 
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; the table is committed
-crossings: netlists layout $(VENV)/ready
+crossings: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
 	@mkdir -p runs
 	signoff sim benches/crossings.toml rnm writedelay saoffset access leakage --samples 0 --out build/crossings
 	$(PYTHON) benches/crossings.py benches/crossings.toml build/crossings/spec/values.csv \

@@ -1,194 +1,407 @@
 * access stimulus: written by benches/stimulus.py, do not edit
 
 .param sense_step=2
-.param launch=8.400000e-10
-.csparam arrival=9.500000e-10
-.csparam half_edge=4.000000e-11
-.param stop_time=3.300000e-08
+.param stop_time=4.162500e-08
 
-* bench clock, the reference for read access
+* clocks, CLK the reference for read access
 vclk_source clk_source 0 pwl(
 + 0 {0*vdd}
-+ {1.960000e-09} {0*vdd}
-+ {1.960000e-09+8.000e-11} {1*vdd}
-+ {4.460000e-09} {1*vdd}
-+ {4.460000e-09+8.000e-11} {0*vdd}
-+ {6.960000e-09} {0*vdd}
-+ {6.960000e-09+8.000e-11} {1*vdd}
-+ {9.460000e-09} {1*vdd}
-+ {9.460000e-09+8.000e-11} {0*vdd}
-+ {1.196000e-08} {0*vdd}
-+ {1.196000e-08+8.000e-11} {1*vdd}
-+ {1.446000e-08} {1*vdd}
-+ {1.446000e-08+8.000e-11} {0*vdd}
-+ {1.696000e-08} {0*vdd}
-+ {1.696000e-08+8.000e-11} {1*vdd}
-+ {1.946000e-08} {1*vdd}
-+ {1.946000e-08+8.000e-11} {0*vdd}
-+ {2.196000e-08} {0*vdd}
-+ {2.196000e-08+8.000e-11} {1*vdd}
-+ {2.446000e-08} {1*vdd}
-+ {2.446000e-08+8.000e-11} {0*vdd}
-+ {2.696000e-08} {0*vdd}
-+ {2.696000e-08+8.000e-11} {1*vdd}
-+ {2.946000e-08} {1*vdd}
-+ {2.946000e-08+8.000e-11} {0*vdd}
-+ {3.196000e-08} {0*vdd}
-+ {3.196000e-08+8.000e-11} {1*vdd}
-+ {3.446000e-08} {1*vdd}
-+ {3.446000e-08+8.000e-11} {0*vdd})
++ {5.850000e-10} {0*vdd}
++ {5.850000e-10+8.000e-11} {1*vdd}
++ {3.085000e-09} {1*vdd}
++ {3.085000e-09+8.000e-11} {0*vdd}
++ {5.585000e-09} {0*vdd}
++ {5.585000e-09+8.000e-11} {1*vdd}
++ {8.085000e-09} {1*vdd}
++ {8.085000e-09+8.000e-11} {0*vdd}
++ {1.058500e-08} {0*vdd}
++ {1.058500e-08+8.000e-11} {1*vdd}
++ {1.308500e-08} {1*vdd}
++ {1.308500e-08+8.000e-11} {0*vdd}
++ {1.558500e-08} {0*vdd}
++ {1.558500e-08+8.000e-11} {1*vdd}
++ {1.808500e-08} {1*vdd}
++ {1.808500e-08+8.000e-11} {0*vdd}
++ {2.058500e-08} {0*vdd}
++ {2.058500e-08+8.000e-11} {1*vdd}
++ {2.308500e-08} {1*vdd}
++ {2.308500e-08+8.000e-11} {0*vdd}
++ {2.558500e-08} {0*vdd}
++ {2.558500e-08+8.000e-11} {1*vdd}
++ {2.808500e-08} {1*vdd}
++ {2.808500e-08+8.000e-11} {0*vdd}
++ {3.058500e-08} {0*vdd}
++ {3.058500e-08+8.000e-11} {1*vdd}
++ {3.308500e-08} {1*vdd}
++ {3.308500e-08+8.000e-11} {0*vdd}
++ {3.558500e-08} {0*vdd}
++ {3.558500e-08+8.000e-11} {1*vdd}
++ {3.808500e-08} {1*vdd}
++ {3.808500e-08+8.000e-11} {0*vdd}
++ {4.058500e-08} {0*vdd}
++ {4.058500e-08+8.000e-11} {1*vdd}
++ {4.308500e-08} {1*vdd}
++ {4.308500e-08+8.000e-11} {0*vdd})
+vclk8_source clk8_source 0 pwl(
++ 0 {0*vdd}
++ {5.850000e-10} {0*vdd}
++ {5.850000e-10+8.000e-11} {1*vdd}
++ {8.975000e-10} {1*vdd}
++ {8.975000e-10+8.000e-11} {0*vdd}
++ {1.210000e-09} {0*vdd}
++ {1.210000e-09+8.000e-11} {1*vdd}
++ {1.522500e-09} {1*vdd}
++ {1.522500e-09+8.000e-11} {0*vdd}
++ {1.835000e-09} {0*vdd}
++ {1.835000e-09+8.000e-11} {1*vdd}
++ {2.147500e-09} {1*vdd}
++ {2.147500e-09+8.000e-11} {0*vdd}
++ {2.460000e-09} {0*vdd}
++ {2.460000e-09+8.000e-11} {1*vdd}
++ {2.772500e-09} {1*vdd}
++ {2.772500e-09+8.000e-11} {0*vdd}
++ {3.085000e-09} {0*vdd}
++ {3.085000e-09+8.000e-11} {1*vdd}
++ {3.397500e-09} {1*vdd}
++ {3.397500e-09+8.000e-11} {0*vdd}
++ {3.710000e-09} {0*vdd}
++ {3.710000e-09+8.000e-11} {1*vdd}
++ {4.022500e-09} {1*vdd}
++ {4.022500e-09+8.000e-11} {0*vdd}
++ {4.335000e-09} {0*vdd}
++ {4.335000e-09+8.000e-11} {1*vdd}
++ {4.647500e-09} {1*vdd}
++ {4.647500e-09+8.000e-11} {0*vdd}
++ {4.960000e-09} {0*vdd}
++ {4.960000e-09+8.000e-11} {1*vdd}
++ {5.272500e-09} {1*vdd}
++ {5.272500e-09+8.000e-11} {0*vdd}
++ {5.585000e-09} {0*vdd}
++ {5.585000e-09+8.000e-11} {1*vdd}
++ {5.897500e-09} {1*vdd}
++ {5.897500e-09+8.000e-11} {0*vdd}
++ {6.210000e-09} {0*vdd}
++ {6.210000e-09+8.000e-11} {1*vdd}
++ {6.522500e-09} {1*vdd}
++ {6.522500e-09+8.000e-11} {0*vdd}
++ {6.835000e-09} {0*vdd}
++ {6.835000e-09+8.000e-11} {1*vdd}
++ {7.147500e-09} {1*vdd}
++ {7.147500e-09+8.000e-11} {0*vdd}
++ {7.460000e-09} {0*vdd}
++ {7.460000e-09+8.000e-11} {1*vdd}
++ {7.772500e-09} {1*vdd}
++ {7.772500e-09+8.000e-11} {0*vdd}
++ {8.085000e-09} {0*vdd}
++ {8.085000e-09+8.000e-11} {1*vdd}
++ {8.397500e-09} {1*vdd}
++ {8.397500e-09+8.000e-11} {0*vdd}
++ {8.710000e-09} {0*vdd}
++ {8.710000e-09+8.000e-11} {1*vdd}
++ {9.022500e-09} {1*vdd}
++ {9.022500e-09+8.000e-11} {0*vdd}
++ {9.335000e-09} {0*vdd}
++ {9.335000e-09+8.000e-11} {1*vdd}
++ {9.647500e-09} {1*vdd}
++ {9.647500e-09+8.000e-11} {0*vdd}
++ {9.960000e-09} {0*vdd}
++ {9.960000e-09+8.000e-11} {1*vdd}
++ {1.027250e-08} {1*vdd}
++ {1.027250e-08+8.000e-11} {0*vdd}
++ {1.058500e-08} {0*vdd}
++ {1.058500e-08+8.000e-11} {1*vdd}
++ {1.089750e-08} {1*vdd}
++ {1.089750e-08+8.000e-11} {0*vdd}
++ {1.121000e-08} {0*vdd}
++ {1.121000e-08+8.000e-11} {1*vdd}
++ {1.152250e-08} {1*vdd}
++ {1.152250e-08+8.000e-11} {0*vdd}
++ {1.183500e-08} {0*vdd}
++ {1.183500e-08+8.000e-11} {1*vdd}
++ {1.214750e-08} {1*vdd}
++ {1.214750e-08+8.000e-11} {0*vdd}
++ {1.246000e-08} {0*vdd}
++ {1.246000e-08+8.000e-11} {1*vdd}
++ {1.277250e-08} {1*vdd}
++ {1.277250e-08+8.000e-11} {0*vdd}
++ {1.308500e-08} {0*vdd}
++ {1.308500e-08+8.000e-11} {1*vdd}
++ {1.339750e-08} {1*vdd}
++ {1.339750e-08+8.000e-11} {0*vdd}
++ {1.371000e-08} {0*vdd}
++ {1.371000e-08+8.000e-11} {1*vdd}
++ {1.402250e-08} {1*vdd}
++ {1.402250e-08+8.000e-11} {0*vdd}
++ {1.433500e-08} {0*vdd}
++ {1.433500e-08+8.000e-11} {1*vdd}
++ {1.464750e-08} {1*vdd}
++ {1.464750e-08+8.000e-11} {0*vdd}
++ {1.496000e-08} {0*vdd}
++ {1.496000e-08+8.000e-11} {1*vdd}
++ {1.527250e-08} {1*vdd}
++ {1.527250e-08+8.000e-11} {0*vdd}
++ {1.558500e-08} {0*vdd}
++ {1.558500e-08+8.000e-11} {1*vdd}
++ {1.589750e-08} {1*vdd}
++ {1.589750e-08+8.000e-11} {0*vdd}
++ {1.621000e-08} {0*vdd}
++ {1.621000e-08+8.000e-11} {1*vdd}
++ {1.652250e-08} {1*vdd}
++ {1.652250e-08+8.000e-11} {0*vdd}
++ {1.683500e-08} {0*vdd}
++ {1.683500e-08+8.000e-11} {1*vdd}
++ {1.714750e-08} {1*vdd}
++ {1.714750e-08+8.000e-11} {0*vdd}
++ {1.746000e-08} {0*vdd}
++ {1.746000e-08+8.000e-11} {1*vdd}
++ {1.777250e-08} {1*vdd}
++ {1.777250e-08+8.000e-11} {0*vdd}
++ {1.808500e-08} {0*vdd}
++ {1.808500e-08+8.000e-11} {1*vdd}
++ {1.839750e-08} {1*vdd}
++ {1.839750e-08+8.000e-11} {0*vdd}
++ {1.871000e-08} {0*vdd}
++ {1.871000e-08+8.000e-11} {1*vdd}
++ {1.902250e-08} {1*vdd}
++ {1.902250e-08+8.000e-11} {0*vdd}
++ {1.933500e-08} {0*vdd}
++ {1.933500e-08+8.000e-11} {1*vdd}
++ {1.964750e-08} {1*vdd}
++ {1.964750e-08+8.000e-11} {0*vdd}
++ {1.996000e-08} {0*vdd}
++ {1.996000e-08+8.000e-11} {1*vdd}
++ {2.027250e-08} {1*vdd}
++ {2.027250e-08+8.000e-11} {0*vdd}
++ {2.058500e-08} {0*vdd}
++ {2.058500e-08+8.000e-11} {1*vdd}
++ {2.089750e-08} {1*vdd}
++ {2.089750e-08+8.000e-11} {0*vdd}
++ {2.121000e-08} {0*vdd}
++ {2.121000e-08+8.000e-11} {1*vdd}
++ {2.152250e-08} {1*vdd}
++ {2.152250e-08+8.000e-11} {0*vdd}
++ {2.183500e-08} {0*vdd}
++ {2.183500e-08+8.000e-11} {1*vdd}
++ {2.214750e-08} {1*vdd}
++ {2.214750e-08+8.000e-11} {0*vdd}
++ {2.246000e-08} {0*vdd}
++ {2.246000e-08+8.000e-11} {1*vdd}
++ {2.277250e-08} {1*vdd}
++ {2.277250e-08+8.000e-11} {0*vdd}
++ {2.308500e-08} {0*vdd}
++ {2.308500e-08+8.000e-11} {1*vdd}
++ {2.339750e-08} {1*vdd}
++ {2.339750e-08+8.000e-11} {0*vdd}
++ {2.371000e-08} {0*vdd}
++ {2.371000e-08+8.000e-11} {1*vdd}
++ {2.402250e-08} {1*vdd}
++ {2.402250e-08+8.000e-11} {0*vdd}
++ {2.433500e-08} {0*vdd}
++ {2.433500e-08+8.000e-11} {1*vdd}
++ {2.464750e-08} {1*vdd}
++ {2.464750e-08+8.000e-11} {0*vdd}
++ {2.496000e-08} {0*vdd}
++ {2.496000e-08+8.000e-11} {1*vdd}
++ {2.527250e-08} {1*vdd}
++ {2.527250e-08+8.000e-11} {0*vdd}
++ {2.558500e-08} {0*vdd}
++ {2.558500e-08+8.000e-11} {1*vdd}
++ {2.589750e-08} {1*vdd}
++ {2.589750e-08+8.000e-11} {0*vdd}
++ {2.621000e-08} {0*vdd}
++ {2.621000e-08+8.000e-11} {1*vdd}
++ {2.652250e-08} {1*vdd}
++ {2.652250e-08+8.000e-11} {0*vdd}
++ {2.683500e-08} {0*vdd}
++ {2.683500e-08+8.000e-11} {1*vdd}
++ {2.714750e-08} {1*vdd}
++ {2.714750e-08+8.000e-11} {0*vdd}
++ {2.746000e-08} {0*vdd}
++ {2.746000e-08+8.000e-11} {1*vdd}
++ {2.777250e-08} {1*vdd}
++ {2.777250e-08+8.000e-11} {0*vdd}
++ {2.808500e-08} {0*vdd}
++ {2.808500e-08+8.000e-11} {1*vdd}
++ {2.839750e-08} {1*vdd}
++ {2.839750e-08+8.000e-11} {0*vdd}
++ {2.871000e-08} {0*vdd}
++ {2.871000e-08+8.000e-11} {1*vdd}
++ {2.902250e-08} {1*vdd}
++ {2.902250e-08+8.000e-11} {0*vdd}
++ {2.933500e-08} {0*vdd}
++ {2.933500e-08+8.000e-11} {1*vdd}
++ {2.964750e-08} {1*vdd}
++ {2.964750e-08+8.000e-11} {0*vdd}
++ {2.996000e-08} {0*vdd}
++ {2.996000e-08+8.000e-11} {1*vdd}
++ {3.027250e-08} {1*vdd}
++ {3.027250e-08+8.000e-11} {0*vdd}
++ {3.058500e-08} {0*vdd}
++ {3.058500e-08+8.000e-11} {1*vdd}
++ {3.089750e-08} {1*vdd}
++ {3.089750e-08+8.000e-11} {0*vdd}
++ {3.121000e-08} {0*vdd}
++ {3.121000e-08+8.000e-11} {1*vdd}
++ {3.152250e-08} {1*vdd}
++ {3.152250e-08+8.000e-11} {0*vdd}
++ {3.183500e-08} {0*vdd}
++ {3.183500e-08+8.000e-11} {1*vdd}
++ {3.214750e-08} {1*vdd}
++ {3.214750e-08+8.000e-11} {0*vdd}
++ {3.246000e-08} {0*vdd}
++ {3.246000e-08+8.000e-11} {1*vdd}
++ {3.277250e-08} {1*vdd}
++ {3.277250e-08+8.000e-11} {0*vdd}
++ {3.308500e-08} {0*vdd}
++ {3.308500e-08+8.000e-11} {1*vdd}
++ {3.339750e-08} {1*vdd}
++ {3.339750e-08+8.000e-11} {0*vdd}
++ {3.371000e-08} {0*vdd}
++ {3.371000e-08+8.000e-11} {1*vdd}
++ {3.402250e-08} {1*vdd}
++ {3.402250e-08+8.000e-11} {0*vdd}
++ {3.433500e-08} {0*vdd}
++ {3.433500e-08+8.000e-11} {1*vdd}
++ {3.464750e-08} {1*vdd}
++ {3.464750e-08+8.000e-11} {0*vdd}
++ {3.496000e-08} {0*vdd}
++ {3.496000e-08+8.000e-11} {1*vdd}
++ {3.527250e-08} {1*vdd}
++ {3.527250e-08+8.000e-11} {0*vdd}
++ {3.558500e-08} {0*vdd}
++ {3.558500e-08+8.000e-11} {1*vdd}
++ {3.589750e-08} {1*vdd}
++ {3.589750e-08+8.000e-11} {0*vdd}
++ {3.621000e-08} {0*vdd}
++ {3.621000e-08+8.000e-11} {1*vdd}
++ {3.652250e-08} {1*vdd}
++ {3.652250e-08+8.000e-11} {0*vdd}
++ {3.683500e-08} {0*vdd}
++ {3.683500e-08+8.000e-11} {1*vdd}
++ {3.714750e-08} {1*vdd}
++ {3.714750e-08+8.000e-11} {0*vdd}
++ {3.746000e-08} {0*vdd}
++ {3.746000e-08+8.000e-11} {1*vdd}
++ {3.777250e-08} {1*vdd}
++ {3.777250e-08+8.000e-11} {0*vdd}
++ {3.808500e-08} {0*vdd}
++ {3.808500e-08+8.000e-11} {1*vdd}
++ {3.839750e-08} {1*vdd}
++ {3.839750e-08+8.000e-11} {0*vdd}
++ {3.871000e-08} {0*vdd}
++ {3.871000e-08+8.000e-11} {1*vdd}
++ {3.902250e-08} {1*vdd}
++ {3.902250e-08+8.000e-11} {0*vdd}
++ {3.933500e-08} {0*vdd}
++ {3.933500e-08+8.000e-11} {1*vdd}
++ {3.964750e-08} {1*vdd}
++ {3.964750e-08+8.000e-11} {0*vdd}
++ {3.996000e-08} {0*vdd}
++ {3.996000e-08+8.000e-11} {1*vdd}
++ {4.027250e-08} {1*vdd}
++ {4.027250e-08+8.000e-11} {0*vdd}
++ {4.058500e-08} {0*vdd}
++ {4.058500e-08+8.000e-11} {1*vdd}
++ {4.089750e-08} {1*vdd}
++ {4.089750e-08+8.000e-11} {0*vdd}
++ {4.121000e-08} {0*vdd}
++ {4.121000e-08+8.000e-11} {1*vdd}
++ {4.152250e-08} {1*vdd}
++ {4.152250e-08+8.000e-11} {0*vdd})
 
-* controls, launched after their step edge
-vprecharge_b_source precharge_b_source 0 pwl(
+* reset, released in the first CLK period
+vrst_n_source rst_n_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.000000e-09} {0*vdd}
-+ {launch+2.000000e-09+8.000e-11} {1*vdd}
-+ {launch+2.625000e-09+sense_step*6.250000e-10} {1*vdd}
-+ {launch+2.625000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+7.625000e-09+sense_step*6.250000e-10} {1*vdd}
-+ {launch+7.625000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+1.200000e-08} {0*vdd}
-+ {launch+1.200000e-08+8.000e-11} {1*vdd}
-+ {launch+1.512500e-08} {1*vdd}
-+ {launch+1.512500e-08+8.000e-11} {0*vdd}
-+ {launch+1.700000e-08} {0*vdd}
-+ {launch+1.700000e-08+8.000e-11} {1*vdd}
-+ {launch+1.762500e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+1.762500e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd}
-+ {launch+2.262500e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+2.262500e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.012500e-08} {1*vdd}
-+ {launch+3.012500e-08+8.000e-11} {0*vdd})
-vwl_en_source wl_en_source 0 pwl(
-+ 0 {0*vdd}
-+ {launch+2.625000e-09} {0*vdd}
-+ {launch+2.625000e-09+8.000e-11} {1*vdd}
-+ {launch+2.000000e-09+sense_step*6.250000e-10} {1*vdd}
-+ {launch+2.000000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+7.625000e-09} {0*vdd}
-+ {launch+7.625000e-09+8.000e-11} {1*vdd}
-+ {launch+7.000000e-09+sense_step*6.250000e-10} {1*vdd}
-+ {launch+7.000000e-09+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+1.262500e-08} {0*vdd}
-+ {launch+1.262500e-08+8.000e-11} {1*vdd}
-+ {launch+1.450000e-08} {1*vdd}
-+ {launch+1.450000e-08+8.000e-11} {0*vdd}
-+ {launch+1.762500e-08} {0*vdd}
-+ {launch+1.762500e-08+8.000e-11} {1*vdd}
-+ {launch+1.700000e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+1.700000e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+2.262500e-08} {0*vdd}
-+ {launch+2.262500e-08+8.000e-11} {1*vdd}
-+ {launch+2.200000e-08+sense_step*6.250000e-10} {1*vdd}
-+ {launch+2.200000e-08+sense_step*6.250000e-10+8.000e-11} {0*vdd}
-+ {launch+2.762500e-08} {0*vdd}
-+ {launch+2.762500e-08+8.000e-11} {1*vdd}
-+ {launch+2.950000e-08} {1*vdd}
-+ {launch+2.950000e-08+8.000e-11} {0*vdd})
-vwrite_en_source write_en_source 0 pwl(
-+ 0 {0*vdd}
-+ {launch+1.200000e-08} {0*vdd}
-+ {launch+1.200000e-08+8.000e-11} {1*vdd}
-+ {launch+1.512500e-08} {1*vdd}
-+ {launch+1.512500e-08+8.000e-11} {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd}
-+ {launch+3.012500e-08} {1*vdd}
-+ {launch+3.012500e-08+8.000e-11} {0*vdd})
-vsense_en_source sense_en_source 0 pwl(
-+ 0 {0*vdd}
-+ {launch+2.000000e-09+sense_step*6.250000e-10} {0*vdd}
-+ {launch+2.000000e-09+sense_step*6.250000e-10+8.000e-11} {1*vdd}
-+ {launch+6.375000e-09} {1*vdd}
-+ {launch+6.375000e-09+8.000e-11} {0*vdd}
-+ {launch+7.000000e-09+sense_step*6.250000e-10} {0*vdd}
-+ {launch+7.000000e-09+sense_step*6.250000e-10+8.000e-11} {1*vdd}
-+ {launch+1.137500e-08} {1*vdd}
-+ {launch+1.137500e-08+8.000e-11} {0*vdd}
-+ {launch+1.700000e-08+sense_step*6.250000e-10} {0*vdd}
-+ {launch+1.700000e-08+sense_step*6.250000e-10+8.000e-11} {1*vdd}
-+ {launch+2.137500e-08} {1*vdd}
-+ {launch+2.137500e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08+sense_step*6.250000e-10} {0*vdd}
-+ {launch+2.200000e-08+sense_step*6.250000e-10+8.000e-11} {1*vdd}
-+ {launch+2.637500e-08} {1*vdd}
-+ {launch+2.637500e-08+8.000e-11} {0*vdd})
++ {1.600000e-10} {0*vdd}
++ {1.600000e-10+8.000e-11} {1*vdd})
 
-* address and data, launched at step 0
+* synchronous inputs, zero hold after CLK
+vce_source ce_source 0 pwl(
++ 0 {0*vdd}
++ {5.685000e-09} {0*vdd}
++ {5.685000e-09+8.000e-11} {1*vdd}
++ {3.568500e-08} {1*vdd}
++ {3.568500e-08+8.000e-11} {0*vdd})
+vwe_source we_source 0 pwl(
++ 0 {0*vdd}
++ {1.568500e-08} {0*vdd}
++ {1.568500e-08+8.000e-11} {1*vdd}
++ {2.068500e-08} {1*vdd}
++ {2.068500e-08+8.000e-11} {0*vdd}
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 va0_source a0_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.700000e-08} {1*vdd}
-+ {launch+1.700000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd})
++ {1.068500e-08} {0*vdd}
++ {1.068500e-08+8.000e-11} {1*vdd}
++ {2.068500e-08} {1*vdd}
++ {2.068500e-08+8.000e-11} {0*vdd}
++ {2.568500e-08} {0*vdd}
++ {2.568500e-08+8.000e-11} {1*vdd})
 va1_source a1_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd})
++ {1.068500e-08} {0*vdd}
++ {1.068500e-08+8.000e-11} {1*vdd})
 va2_source a2_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.700000e-08} {1*vdd}
-+ {launch+1.700000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd})
++ {1.068500e-08} {0*vdd}
++ {1.068500e-08+8.000e-11} {1*vdd}
++ {2.068500e-08} {1*vdd}
++ {2.068500e-08+8.000e-11} {0*vdd}
++ {2.568500e-08} {0*vdd}
++ {2.568500e-08+8.000e-11} {1*vdd})
 va3_source a3_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.700000e-08} {1*vdd}
-+ {launch+1.700000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd})
++ {1.068500e-08} {0*vdd}
++ {1.068500e-08+8.000e-11} {1*vdd}
++ {2.068500e-08} {1*vdd}
++ {2.068500e-08+8.000e-11} {0*vdd}
++ {2.568500e-08} {0*vdd}
++ {2.568500e-08+8.000e-11} {1*vdd})
 va4_source a4_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+7.000000e-09} {0*vdd}
-+ {launch+7.000000e-09+8.000e-11} {1*vdd}
-+ {launch+1.700000e-08} {1*vdd}
-+ {launch+1.700000e-08+8.000e-11} {0*vdd}
-+ {launch+2.200000e-08} {0*vdd}
-+ {launch+2.200000e-08+8.000e-11} {1*vdd})
++ {1.068500e-08} {0*vdd}
++ {1.068500e-08+8.000e-11} {1*vdd}
++ {2.068500e-08} {1*vdd}
++ {2.068500e-08+8.000e-11} {0*vdd}
++ {2.568500e-08} {0*vdd}
++ {2.568500e-08+8.000e-11} {1*vdd})
 vdin0_source din0_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 vdin1_source din1_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 vdin2_source din2_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 vdin3_source din3_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 vdin4_source din4_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 vdin5_source din5_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 vdin6_source din6_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
 vdin7_source din7_source 0 pwl(
 + 0 {0*vdd}
-+ {launch+2.700000e-08} {0*vdd}
-+ {launch+2.700000e-08+8.000e-11} {1*vdd})
++ {3.068500e-08} {0*vdd}
++ {3.068500e-08+8.000e-11} {1*vdd})
+
+* static sense_step pins
+vsense_step0_source sense_step0_source 0 {vdd*(sense_step-2-2*floor((sense_step-2)/2))}
+vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}
 
 * initial cell and output latch contents
 .ic v(xsram.xcore.xcell_0_0_q)={0*vdd} v(xsram.xcore.xcell_0_0_qb)={1*vdd}

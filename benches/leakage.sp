@@ -1,8 +1,9 @@
-* leakage: standby supply current of the macro with a checkerboard stored
+* leakage: standby supply current of the array and periphery with a checkerboard stored, clocks stopped
 .include spice/hc_core.sp
 .include spice/hc_rowdec.sp
 .include spice/hc_io.sp
 .include spice/hc_sram.sp
+.include build/sequencer/hc_sequencer_routed.sp
 .include benches/leakage_stimulus.sp
 .include benches/macro_drive.sp
 

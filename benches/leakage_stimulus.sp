@@ -1,11 +1,13 @@
 * leakage stimulus: written by benches/stimulus.py, do not edit
 
+.param sense_step=2
+
 * standby inputs
 vclk_source clk_source 0 0
-vprecharge_b_source precharge_b_source 0 0
-vwl_en_source wl_en_source 0 0
-vwrite_en_source write_en_source 0 0
-vsense_en_source sense_en_source 0 0
+vclk8_source clk8_source 0 0
+vrst_n_source rst_n_source 0 0
+vce_source ce_source 0 0
+vwe_source we_source 0 0
 va0_source a0_source 0 0
 va1_source a1_source 0 0
 va2_source a2_source 0 0
@@ -19,6 +21,8 @@ vdin4_source din4_source 0 0
 vdin5_source din5_source 0 0
 vdin6_source din6_source 0 0
 vdin7_source din7_source 0 0
+vsense_step0_source sense_step0_source 0 {vdd*(sense_step-2-2*floor((sense_step-2)/2))}
+vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}
 
 * checkerboard, q high where row plus column is even
 .ic v(xsram.xcore.xcell_0_0_q)={1*vdd} v(xsram.xcore.xcell_0_0_qb)={0*vdd}

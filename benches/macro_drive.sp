@@ -1,29 +1,23 @@
-* hc_sram with bench-driven controls: kit buffers after every source, loaded outputs
-* Included by the pattern and access testbenches after their stimulus.
+* hc_sram driven as a processor drives it: kit buffers after every source, loaded outputs
+* Included by the pattern, access, power and leakage testbenches after their stimulus.
 
-* supplies: the macro on its own source, so its current can be measured
+* supplies: the array and periphery, the sequencer and the bench, each on its own source
 vdd_macro vdd 0 {vdd}
+vdd_sequencer vdd_seq 0 {vdd}
 vdd_bench vddb 0 {vdd}
 
-.csparam half={vdd/2}
+* clocks from one generator, each through the same kit buffer
+* The meters give the charge that the generator puts into the macro's clock
+* pins, which the power bench counts with the macro.
+xbuf_clk clk_drive clk_source vddb 0 sg13g2_buf_8
+vclk_meter clk_drive clk 0
+xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8
+vclk8_meter clk8_drive clk8 0
 
-* launch probe: the controls' kit buffer and pin load, timed by each deck at its own corner
-vprobe_source probe_source 0 pwl(0 0 0.3n 0 0.38n {vdd})
-xbuf_probe probe_pin probe_source vddb 0 sg13g2_buf_4
-xprobe_load probe_pin probe_out vddb 0 hc_ctlbuf
-xcprobe probe_out 0 cparasitic c=60f
-
-* clock reference
-xbuf_clk clk clk_source vddb 0 sg13g2_buf_2
-xload_clk clk_load clk vddb 0 sg13g2_buf_1
-
-* controls through kit buffers, as the sequencer's output cells will drive them
-xbuf_precharge precharge_b precharge_b_source vddb 0 sg13g2_buf_4
-xbuf_wl_en wl_en wl_en_source vddb 0 sg13g2_buf_4
-xbuf_write_en write_en write_en_source vddb 0 sg13g2_buf_4
-xbuf_sense_en sense_en sense_en_source vddb 0 sg13g2_buf_4
-
-* address and data, as from the input registers
+* reset and synchronous inputs, as from the processor's registers
+xbuf_rst_n rst_n rst_n_source vddb 0 sg13g2_buf_2
+xbuf_ce ce ce_source vddb 0 sg13g2_buf_2
+xbuf_we we we_source vddb 0 sg13g2_buf_2
 xbuf_a0 a0 a0_source vddb 0 sg13g2_buf_2
 xbuf_a1 a1 a1_source vddb 0 sg13g2_buf_2
 xbuf_a2 a2 a2_source vddb 0 sg13g2_buf_2
@@ -37,10 +31,12 @@ xbuf_din4 din4 din4_source vddb 0 sg13g2_buf_2
 xbuf_din5 din5 din5_source vddb 0 sg13g2_buf_2
 xbuf_din6 din6 din6_source vddb 0 sg13g2_buf_2
 xbuf_din7 din7 din7_source vddb 0 sg13g2_buf_2
+xbuf_sense_step0 sense_step0 sense_step0_source vddb 0 sg13g2_buf_2
+xbuf_sense_step1 sense_step1 sense_step1_source vddb 0 sg13g2_buf_2
 
 * the macro
-xsram a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7
-+ precharge_b wl_en write_en sense_en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 hc_sram
+xsram clk clk8 rst_n ce we a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7
++ sense_step0 sense_step1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdd_seq 0 hc_sram
 
 * 10 fF on each output: a processor input and its wire
 xcdout0 dout0 0 cparasitic c=10f

@@ -13,10 +13,6 @@ from measure.waveform import access_time, crossing, split_at_edge, worst
 from measure.wrdata import read_vectors, require
 import stimulus
 
-# The launch is set from a probe buffer with the same cell and pin load, so
-# sense_en lands within a few ps of ARRIVAL; farther means the calibration broke.
-ARRIVAL_TOLERANCE = 20e-12
-
 
 def main(run, vdd):
     vectors = read_vectors(run / "access.dat")
@@ -25,7 +21,8 @@ def main(run, vdd):
     douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]
     sense_en = require(vectors, "v(xsram.sense_eni)")
     dl, dlb = require(vectors, "v(xsram.xio.dl7)"), require(vectors, "v(xsram.xio.dlb7)")
-    sense_pin = require(vectors, "v(sense_en)")
+    sense_pin = require(vectors, "v(xsram.sense_en)")
+    precharge_pin = require(vectors, "v(xsram.precharge_b)")
 
     cycles = stimulus.access_cycles()
     starts = [cycle.start(index) for index, cycle in enumerate(cycles)]
@@ -44,7 +41,7 @@ def main(run, vdd):
             problems.append(f"cycle {index} ({cycle.operation} word {cycle.word}): dout {bits}, expected {want:08b}")
 
     # measured reads: the far word after a read of the opposite data
-    accesses, splits, settings, arrivals = [], [], [], []
+    accesses, splits, settings, delays = [], [], [], []
     for index, cycle in enumerate(cycles):
         if cycle.operation != "read" or cycle.word != stimulus.ACCESS_FAR:
             continue
@@ -61,19 +58,16 @@ def main(run, vdd):
             accesses.append(access)
         splits.append(split_at_edge(t, sense_en, dl, dlb, vdd, starts[index]))
 
-        # the setting is read at the macro pin, where the launch puts every control ARRIVAL after its step
+        # the setting is counted at the sequencer's pins from step 0, the rise of precharge_b
+        start = crossing(t, precharge_pin, vdd / 2, "rise", after=clock, name="precharge_b")
         pin = crossing(t, sense_pin, vdd / 2, "rise", after=clock, name="sense_en pin")
-        setting = round((pin - clock - stimulus.ARRIVAL) / stimulus.STEP)
-        settings.append(setting)
-        arrivals.append(pin - clock - setting * stimulus.STEP)
+        settings.append(round((pin - start) / stimulus.STEP))
+        delays.append(start - clock)
 
     if len(set(settings)) != 1:
         raise MeasureError(f"sense_en came at different steps {settings}")
     emit("sense_step", settings[0], ".0f")
-    late = worst([abs(arrival - stimulus.ARRIVAL) for arrival in arrivals], "max")
-    if late > ARRIVAL_TOLERANCE:
-        raise MeasureError(f"sense_en reached its pin {late * 1e12:.0f} ps away from {stimulus.ARRIVAL * 1e9:.2f} ns after its step")
-    emit("control_delay_ns", worst(arrivals, "max") * 1e9, ".3f")
+    emit("control_delay_ns", worst(delays, "max") * 1e9, ".3f")
 
     # A read path that returns no data, wrong data, or lets dout move outside
     # sensing has no access time. We report it as one whole cycle, which fails

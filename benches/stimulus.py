@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Bench-timed controls for the pattern, access and power benches, and the standby state.
+"""Clocks, reset and inputs for the pattern, access and power benches, and the standby state.
 
-Until the sequencer exists the testbenches drive precharge_b, wl_en, write_en,
-sense_en, the address and the data from PWL sources, each followed by a kit
-buffer. Every control reaches its macro pin ARRIVAL (0.95 ns) after its 625 ps
-step edge, taken from CLK as the macro sees it, at every corner. This is the
-sequencer's delay at the slow corner. The source edges are written relative to
-the deck parameter launch, which each deck sets from the delays of the control
-and clock buffers, measured at its own corner before the main transient.
+The sequencer inside hc_sram times the controls. The testbenches drive CLK,
+clk8, rst_n, the synchronous inputs and the sense_step pins from PWL sources,
+each followed by a kit buffer. clk8 rises every 625 ps and CLK every 5 ns on a
+clk8 edge. rst_n is released before the first CLK rise, and the first
+command is taken at the third CLK rise after that, once the reset
+synchroniser has set. Every input for a cycle is applied one fast flop delay after the CLK
+rise before it and held until the same delay after its own, so the macro sees
+zero hold after CLK.
 
 python3 benches/stimulus.py writes the stimulus files
 benches/pattern_stimulus.sp, access_stimulus.sp, power_stimulus.sp and
@@ -19,11 +20,12 @@ from pathlib import Path
 
 PERIOD = 5e-9
 STEP = 625e-12
-ARRIVAL = 0.95e-9     # control at the macro pin, after its step edge
-BUFFER_GUESS = 70e-12  # kit buffer delay before the deck measures it
 EDGE = 80e-12
-START = 2e-9
-SENSE_STEP = 2
+FIRST_CLOCK = 625e-12  # CLK's first rise, with rst_n already released
+START = FIRST_CLOCK + 2 * PERIOD   # first command, at the third CLK rise after the release
+RESET_RELEASE = 0.2e-9
+HOLD = 100e-12        # inputs change this long after CLK, about a fast flop's clock-to-Q
+SENSE_STEP = 2        # sense_en step, 2 + the sense_step pins
 SAMPLE = 4.8e-9       # dout is read back this long after its cycle starts
 
 ROWS = 16
@@ -105,44 +107,31 @@ def stop_time(cycles):
     return START + len(cycles) * PERIOD + 1e-9
 
 
-def control_edges(cycles):
-    """(time expression, level) lists for each control. Times are ngspice expressions of launch and sense_step."""
-    edges = {"precharge_b": [], "wl_en": [], "write_en": [], "sense_en": []}
-    for index, cycle in enumerate(cycles):
-        start = START + index * PERIOD
-
-        def at(step, start=start):
-            return f"launch+{start + step * STEP:.6e}"
-
-        def at_sense(offset, start=start):
-            return f"launch+{start + offset * STEP:.6e}+sense_step*{STEP:.6e}"
-
-        edges["precharge_b"].append((at(0), 1))
-        edges["wl_en"].append((at(1), 1))
-        if cycle.operation == "write":
-            edges["write_en"].append((at(0), 1))
-            edges["wl_en"].append((at(4), 0))
-            edges["write_en"].append((at(5), 0))
-            edges["precharge_b"].append((at(5), 0))
-        else:
-            edges["sense_en"].append((at_sense(0), 1))
-            edges["wl_en"].append((at_sense(0), 0))
-            edges["precharge_b"].append((at_sense(1), 0))
-            edges["sense_en"].append((at(7), 0))
-    return edges
+def control_steps(operation, sense_step=SENSE_STEP):
+    """The step at which each control edge must come, as (control, level): step."""
+    if operation == "write":
+        return {("precharge_b", 1): 0, ("wl_en", 1): 1, ("write_en", 1): 1,
+                ("wl_en", 0): 4, ("write_en", 0): 5, ("precharge_b", 0): 5}
+    return {("precharge_b", 1): 0, ("wl_en", 1): 1, ("sense_en", 1): sense_step,
+            ("wl_en", 0): sense_step, ("precharge_b", 0): sense_step + 1, ("sense_en", 0): 7}
 
 
-def address_edges(cycles):
-    """Address and data change at each step 0, as the input registers would launch them."""
-    lines = {f"a{bit}": [] for bit in range(5)}
+def input_edges(cycles):
+    """ce, we, address and data for each cycle, from HOLD after the CLK rise before it."""
+    lines = {"ce": [], "we": []}
+    lines.update({f"a{bit}": [] for bit in range(5)})
     lines.update({f"din{bit}": [] for bit in range(BITS)})
     for index, cycle in enumerate(cycles):
-        start = f"launch+{START + index * PERIOD:.6e}"
+        when = f"{START + (index - 1) * PERIOD + HOLD - EDGE / 2:.6e}"
+        lines["ce"].append((when, 1))
+        lines["we"].append((when, int(cycle.operation == "write")))
         for bit in range(5):
-            lines[f"a{bit}"].append((start, (cycle.word >> bit) & 1))
+            lines[f"a{bit}"].append((when, (cycle.word >> bit) & 1))
         for bit in range(BITS):
             level = (cycle.data >> bit) & 1 if cycle.operation == "write" else 0
-            lines[f"din{bit}"].append((start, level))
+            lines[f"din{bit}"].append((when, level))
+    when = f"{START + (len(cycles) - 1) * PERIOD + HOLD - EDGE / 2:.6e}"
+    lines["ce"].append((when, 0))
     return lines
 
 
@@ -159,14 +148,32 @@ def pwl(name, node, edges, initial):
     return f"{name} {node} 0 pwl(\n+ {body})"
 
 
-def clock(cycles):
-    """CLK at 200 MHz, its rising edge crossing 50% at each cycle start."""
-    edges = []
-    for index in range(len(cycles) + 1):
-        start = START + index * PERIOD - EDGE / 2
-        edges.append((f"{start:.6e}", 1))
-        edges.append((f"{start + PERIOD / 2:.6e}", 0))
-    return pwl("vclk_source", "clk_source", edges, 0)
+def clocks(cycles):
+    """CLK at 200 MHz and clk8 at 1.6 GHz, their rising edges crossing 50% together."""
+    stop = stop_time(cycles)
+    clk, clk8 = [], []
+    rise = FIRST_CLOCK
+    while rise < stop:
+        clk.append((f"{rise - EDGE / 2:.6e}", 1))
+        clk.append((f"{rise + PERIOD / 2 - EDGE / 2:.6e}", 0))
+        rise += PERIOD
+    count = 1
+    while count * STEP < stop:
+        rise = count * STEP
+        clk8.append((f"{rise - EDGE / 2:.6e}", 1))
+        clk8.append((f"{rise + STEP / 2 - EDGE / 2:.6e}", 0))
+        count += 1
+    return [pwl("vclk_source", "clk_source", clk, 0), pwl("vclk8_source", "clk8_source", clk8, 0)]
+
+
+def reset():
+    return pwl("vrst_n_source", "rst_n_source", [(f"{RESET_RELEASE - EDGE / 2:.6e}", 1)], 0)
+
+
+def sense_pins():
+    """The sense_step pins from the deck parameter sense_step, the step number 2 to 5."""
+    return ["vsense_step0_source sense_step0_source 0 {vdd*(sense_step-2-2*floor((sense_step-2)/2))}",
+            "vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}"]
 
 
 def latch_conditions():
@@ -199,25 +206,29 @@ def word_cells(word, data):
     return {(row, 2 * bit + phase): (data >> bit) & 1 for bit in range(BITS)}
 
 
-def stimulus(title, cycles, contents):
+def stimulus(title, cycles, contents, clk8_pin=True):
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(f".param sense_step={SENSE_STEP}")
-    lines.append(f".param launch={ARRIVAL - EDGE / 2 - BUFFER_GUESS:.6e}")
-    lines.append(f".csparam arrival={ARRIVAL:.6e}")
-    lines.append(f".csparam half_edge={EDGE / 2:.6e}")
     lines.append(f".param stop_time={stop_time(cycles):.6e}")
     lines.append("")
-    lines.append("* bench clock, the reference for read access")
-    lines.append(clock(cycles))
+    lines.append("* clocks, CLK the reference for read access")
+    clk, clk8 = clocks(cycles)
+    lines.append(clk)
+    if clk8_pin:
+        lines.append(clk8)
+    else:
+        lines.append("* clk8 comes from inside the co-simulated sequencer, so the pin stays low")
+        lines.append("vclk8_source clk8_source 0 0")
     lines.append("")
-    lines.append("* controls, launched after their step edge")
-    initial = {"precharge_b": 0, "wl_en": 0, "write_en": 0, "sense_en": 0}
-    for name, edges in control_edges(cycles).items():
-        lines.append(pwl(f"v{name}_source", f"{name}_source", edges, initial[name]))
+    lines.append("* reset, released in the first CLK period")
+    lines.append(reset())
     lines.append("")
-    lines.append("* address and data, launched at step 0")
-    for name, edges in address_edges(cycles).items():
+    lines.append("* synchronous inputs, zero hold after CLK")
+    for name, edges in input_edges(cycles).items():
         lines.append(pwl(f"v{name}_source", f"{name}_source", edges, 0))
+    lines.append("")
+    lines.append("* static sense_step pins")
+    lines.extend(sense_pins())
     lines.append("")
     lines.append("* initial cell and output latch contents")
     lines.extend(cell_conditions(contents))
@@ -230,13 +241,17 @@ def checkerboard():
 
 
 def standby(title):
-    """Static inputs: precharge on, wordlines, write and sense off, a checkerboard stored."""
+    """Clocks stopped and reset held, so the controls are idle: precharge on,
+    wordlines, write and sense off, a checkerboard stored."""
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
+    lines.append(".param sense_step=2")
+    lines.append("")
     lines.append("* standby inputs")
-    names = ["clk", "precharge_b", "wl_en", "write_en", "sense_en"]
+    names = ["clk", "clk8", "rst_n", "ce", "we"]
     names += [f"a{bit}" for bit in range(5)] + [f"din{bit}" for bit in range(BITS)]
     for name in names:
         lines.append(f"v{name}_source {name}_source 0 0")
+    lines.extend(sense_pins())
     lines.append("")
     lines.append("* checkerboard, q high where row plus column is even")
     lines.extend(cell_conditions(checkerboard()))
@@ -255,7 +270,7 @@ def pattern_contents():
 def main():
     here = Path(__file__).parent
     (here / "pattern_stimulus.sp").write_text(
-        stimulus("pattern stimulus", pattern_cycles(), pattern_contents()))
+        stimulus("pattern stimulus", pattern_cycles(), pattern_contents(), clk8_pin=False))
     (here / "access_stimulus.sp").write_text(
         stimulus("access stimulus", access_cycles(), access_contents()))
     (here / "power_stimulus.sp").write_text(

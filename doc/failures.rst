@@ -139,3 +139,42 @@ Fix: every simulation uses KLU (1.75 times faster on the access bench, with
 the same figures), the access bench starts its words by ``.ic`` and runs six
 cycles with a 50 ps print step. An access run now takes about 2.5 min and a
 pattern run about 11 min, and the whole CI run 120 CPU-minutes.
+
+Sequencer: control delay and recovery at the slow corner
+--------------------------------------------------------
+
+What failed: the first routed sequencer delivered its controls 1.31 ns after
+the clk8 edge at the slow Liberty with 5% derate, against the 0.95 ns that
+the read budget allows, and the release of its reset missed recovery by
+0.19 ns.
+
+Cause: the flow put a buffer on every output port (0.22 ns), and synthesis
+folded the sense_step choice and the command qualifier into three gate levels
+after the step flops. The reset was synchronised into clk8, so its release had
+to reach 23 flops within one 625 ps step: clock-to-Q, a fan-out buffer and
+the recovery time did not fit.
+
+Fix: outputs are not buffered by the flow. The input registers load one
+command flop for each command and sense_step setting, so every control is an
+AND-OR of those flops and two-input step decodes. A command flop reaches an
+output only through a decode that stays low until step 1, 2 or 3, and the SDC
+gives those paths that many more steps. The reset is synchronised to CLK,
+where it has a whole 5 ns period, and the step register has no reset. The
+controls now reach their pins 0.95 ns after the step edge at slow.
+
+Sequencer: shift path and power of the clk8 tree
+------------------------------------------------
+
+What failed: with the outputs met, the step register's own shift path
+missed setup by 9 ps at slow, and the routed sequencer drew 0.71 mA at tt on
+transistors (0.85 mW, against 0.65 mW for the whole macro in the power
+budget).
+
+Cause: the timing repair split the load of s[3] with a buffer that then sat
+in the shift path to s[4], and clock tree synthesis built two levels of
+sg13g2_buf_8 for the four clk8 flops, which switch at 1.6 GHz.
+
+Fix: clock tree synthesis builds a tree for CLK only (sg13g2_buf_4 and
+sg13g2_buf_8). clk8 drives the four step flops straight from the clock
+generator's buffer, so the output paths keep their slack, no buffer lands
+in the shift path, and the sequencer alone draws 0.34 mA at tt.

@@ -53,17 +53,37 @@ def test_access_reads_follow_reads_of_the_opposite_data():
             assert before.data == measured.data ^ 0xFF
 
 
-def test_controls_follow_the_step_table():
-    cycles = [stimulus.Cycle("read", 0, 0), stimulus.Cycle("write", 0, 0)]
-    edges = stimulus.control_edges(cycles)
-    step = stimulus.STEP
-    start = stimulus.START
+def test_step_table_of_read_and_write():
+    read = stimulus.control_steps("read", 3)
+    assert read[("sense_en", 1)] == 3 and read[("wl_en", 0)] == 3 and read[("precharge_b", 0)] == 4
+    assert read[("wl_en", 1)] == 1 and read[("sense_en", 0)] == 7 and read[("precharge_b", 1)] == 0
+    write = stimulus.control_steps("write")
+    assert write[("write_en", 1)] == 1 and write[("write_en", 0)] == 5
+    assert write[("wl_en", 0)] == 4 and write[("precharge_b", 0)] == 5
+    assert ("sense_en", 1) not in write and ("write_en", 1) not in read
 
-    def times(name, level):
-        return [eval(when, {"sense_step": stimulus.SENSE_STEP, "launch": 0}) for when, new in edges[name] if new == level]
 
-    assert times("sense_en", 1) == pytest.approx([start + 2 * step], abs=1e-15)
-    assert times("wl_en", 1) == pytest.approx([start + step, start + stimulus.PERIOD + step], abs=1e-15)
-    assert times("wl_en", 0) == pytest.approx([start + 2 * step, start + stimulus.PERIOD + 4 * step], abs=1e-15)
-    assert times("precharge_b", 0) == pytest.approx([start + 3 * step, start + stimulus.PERIOD + 5 * step], abs=1e-15)
-    assert times("write_en", 1) == pytest.approx([start + stimulus.PERIOD], abs=1e-15)
+def _times(edges):
+    return [(float(when), level) for when, level in edges]
+
+
+def test_inputs_change_one_hold_after_the_clock_before_their_cycle():
+    cycles = [stimulus.Cycle("write", 5, 0xA5), stimulus.Cycle("read", 30, 0xA5)]
+    edges = stimulus.input_edges(cycles)
+    half = stimulus.EDGE / 2
+    first = stimulus.START - stimulus.PERIOD + stimulus.HOLD
+    assert [when + half for when, _ in _times(edges["ce"])] == pytest.approx(
+        [first, first + stimulus.PERIOD, first + 2 * stimulus.PERIOD], abs=1e-15)
+    assert [level for _, level in _times(edges["ce"])] == [1, 1, 0]
+    assert [level for _, level in _times(edges["we"])] == [1, 0]
+    assert [level for _, level in _times(edges["a1"])] == [0, 1]
+    assert [level for _, level in _times(edges["din0"])] == [1, 0]
+    assert stimulus.HOLD > 0
+
+
+def test_clk_rises_on_a_clk8_rise_and_first_command_comes_a_whole_period_after_reset():
+    sources = stimulus.clocks([stimulus.Cycle("read", 0, 0)])
+    assert len(sources) == 2
+    assert (stimulus.FIRST_CLOCK / stimulus.STEP) == pytest.approx(round(stimulus.FIRST_CLOCK / stimulus.STEP))
+    assert stimulus.RESET_RELEASE < stimulus.FIRST_CLOCK
+    assert stimulus.START == pytest.approx(stimulus.FIRST_CLOCK + 2 * stimulus.PERIOD)

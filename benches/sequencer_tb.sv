@@ -1,0 +1,509 @@
+// Self-checking testbench of hc_sequencer against a model of its step table
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    localparam int FIRST_EDGE_PS = 1000;
+    localparam int STEP_PS = 625;
+    localparam int PERIOD_PS = 8 * STEP_PS;
+    localparam realtime HOLD = 0.060;
+    localparam int OUTPUTS = 6;
+    localparam int LISTED = 200;
+
+    // cases and their sizes
+    localparam int POWER_UP = 0, COMMANDS = 1, ZERO_HOLD = 2, START_STATES = 3,
+                   RELEASES = 4, MID_RESETS = 5, CASES = 6;
+    localparam int TEST_CYCLES = 7;
+    localparam int RESET_CHECKS = 3;
+    localparam int DELAYS = 3;
+    localparam int STREAM_CYCLES = 16;
+    localparam int HOLD_CYCLES = 16;
+    localparam int STATES = 16;
+    localparam int RELEASE_POINTS = 32;
+    localparam int MID_RESET_TESTS = 2;
+    localparam int TOTAL_CYCLES = TEST_CYCLES + DELAYS * 4 * STREAM_CYCLES + HOLD_CYCLES
+                                + 3 * STATES * 8 + (2 * RELEASE_POINTS + MID_RESET_TESTS) * TEST_CYCLES;
+
+
+    function automatic int planned(input int which);
+        case (which)
+            POWER_UP:     return TEST_CYCLES * 8 * OUTPUTS + RESET_CHECKS;
+            COMMANDS:     return DELAYS * 4 * STREAM_CYCLES * 8 * OUTPUTS;
+            ZERO_HOLD:    return HOLD_CYCLES * 8 * OUTPUTS;
+            START_STATES: return 3 * STATES * 8 * 8 * OUTPUTS;
+            RELEASES:     return 2 * RELEASE_POINTS * (TEST_CYCLES * 8 * OUTPUTS + RESET_CHECKS);
+            MID_RESETS:   return MID_RESET_TESTS * (TEST_CYCLES * 8 * OUTPUTS + RESET_CHECKS);
+            default:      return 0;
+        endcase
+    endfunction
+
+    function automatic string case_name(input int which);
+        case (which)
+            POWER_UP:     return "power-up reset";
+            COMMANDS:     return "commands at each sense_step and clk_d delay";
+            ZERO_HOLD:    return "zero hold";
+            START_STATES: return "step register start states";
+            RELEASES:     return "reset release points";
+            MID_RESETS:   return "reset during a command";
+            default:      return "unknown case";
+        endcase
+    endfunction
+
+    function automatic realtime delay_of(input int index);
+        case (index)
+            0:       return 0.10;
+            1:       return 0.22;
+            default: return 0.35;
+        endcase
+    endfunction
+
+    function automatic int now_ps();
+        return $rtoi($realtime * 1000.0 + 0.5);
+    endfunction
+
+    function automatic int edge_ps(input int index);
+        return FIRST_EDGE_PS + index * STEP_PS;
+    endfunction
+
+    // device
+    logic clk = 1'b0, clk8 = 1'b0, clk_d = 1'b0, rst_n;
+    logic ce, we;
+    logic [4:0] addr;
+    logic [7:0] din;
+    logic [1:0] sense_step = 2'd0;
+    realtime clk_delay = 0.22;
+    wire [4:0] addr_q;
+    wire [7:0] din_q;
+    wire precharge_b, wl_en, write_en, sense_en;
+
+    hc_sequencer dut (
+        .clk(clk), .clk8(clk8), .clk_d(clk_d), .rst_n(rst_n),
+        .ce(ce), .we(we), .addr(addr), .din(din), .sense_step(sense_step),
+        .addr_q(addr_q), .din_q(din_q),
+        .precharge_b(precharge_b), .wl_en(wl_en), .write_en(write_en), .sense_en(sense_en)
+    );
+
+    // kit delay cell on CLK
+    always @(clk) clk_d <= #(clk_delay) clk;
+
+    // clocks, and the inputs as they were at each CLK rise
+    int edge_index = -1, step = 7, period = -1;
+    logic edge_ce, edge_we;
+    logic [4:0] edge_addr;
+    logic [7:0] edge_din;
+    string drive_label = "", period_label = "";
+    int drive_case = POWER_UP, period_case = POWER_UP;
+
+    initial begin
+        #1.0;
+        forever begin
+            edge_index++;
+            step = edge_index % 8;
+            period = edge_index / 8;
+            if (step == 0) begin
+                {edge_ce, edge_we, edge_addr, edge_din} = {ce, we, addr, din};
+                period_label = drive_label;
+                period_case = drive_case;
+            end
+            clk8 = 1'b1;
+            if (step == 0) clk = 1'b1;
+            if (step == 4) clk = 1'b0;
+            #0.312 clk8 = 1'b0;
+            #0.313;
+        end
+    end
+
+    // output changes: how many in each step, and any away from a clk8 edge or rst_n's fall
+    int changes [OUTPUTS];
+    int stray_ps [OUTPUTS];
+    int rst_fall_ps = 0;
+    bit rst_fell = 1'b0;
+    int precharge_rise_ps = -1;
+
+    task automatic note_change(input int which);
+        changes[which]++;
+        if (now_ps() != edge_ps(edge_index) && now_ps() != rst_fall_ps && stray_ps[which] == 0)
+            stray_ps[which] = now_ps();
+    endtask
+
+    always @(precharge_b) note_change(0);
+    always @(wl_en)       note_change(1);
+    always @(write_en)    note_change(2);
+    always @(sense_en)    note_change(3);
+    always @(addr_q)      note_change(4);
+    always @(din_q)       note_change(5);
+
+    always @(posedge precharge_b) precharge_rise_ps = now_ps();
+
+    // model state
+    logic m_seen = 1'b0, m_running = 1'b0, m_active = 1'b0, m_write = 1'b0;
+    logic [4:0] m_addr = '0;
+    logic [7:0] m_din = '0;
+    int m_first = -1, release_ps = -1;
+    int rule_first [2];
+    int first_seen = -1, first_rise_ps = -1;
+
+    function automatic logic [3:0] controls(input logic active, write, input int at_step, input int setting);
+        int k;
+        k = 2 + setting;
+        if (!active) return 4'b0000;
+        if (write)
+            return {at_step <= 4, at_step >= 1 && at_step <= 3, at_step >= 1 && at_step <= 4, 1'b0};
+        return {at_step <= k, at_step >= 1 && at_step < k, 1'b0, at_step >= k && at_step <= 6};
+    endfunction
+
+    // first CLK period to take a command: the third CLK rise after the release
+    function automatic int first_period(input int since);
+        return since / PERIOD_PS + 3;
+    endfunction
+
+    always @(negedge rst_n) begin
+        rst_fall_ps = now_ps();
+        rst_fell = 1'b1;
+        {m_seen, m_running, m_active} = 3'b000;
+        m_addr = '0;
+        m_din = '0;
+        m_first = -1;
+        release_ps = -1;
+    end
+
+    // A release exactly on a CLK rise may count that rise or not
+    always @(posedge rst_n) begin
+        first_seen = -1;
+        release_ps = now_ps();
+        rule_first[0] = first_period(now_ps() - FIRST_EDGE_PS);
+        rule_first[1] = (now_ps() - FIRST_EDGE_PS) % PERIOD_PS == 0 ? rule_first[0] - 1 : rule_first[0];
+        m_first = rule_first[0];
+    end
+
+    logic [7:0] nominal [OUTPUTS];
+    logic [7:0] expected [OUTPUTS];
+    logic [7:0] previous [OUTPUTS];
+    logic [7:0] actual [OUTPUTS];
+
+    task automatic model_outputs();
+        logic [3:0] control;
+        control = controls(m_active, m_write, step, sense_step);
+        for (int i = 0; i < 4; i++) expected[i] = {7'b0, control[3 - i]};
+        expected[4] = {3'b0, m_addr};
+        expected[5] = m_din;
+    endtask
+
+    // The device itself tells which outcome a release exactly on a CLK rise took
+    task automatic model_edge();
+        bit released;
+        if (step == 0) begin
+            released = release_ps >= 0
+                       && (release_ps < edge_ps(edge_index)
+                           || release_ps == edge_ps(edge_index) && dut.reset_seen === 1'b1);
+            if (released) begin
+                m_active = m_running & edge_ce;
+                m_write = edge_we;
+                m_running = m_seen;
+                m_seen = 1'b1;
+                m_addr = edge_addr;
+                m_din = edge_din;
+            end else begin
+                m_active = 1'b0;
+            end
+        end
+        model_outputs();
+        for (int i = 0; i < OUTPUTS; i++) nominal[i] = expected[i];
+    endtask
+
+    // checking
+    int failures = 0, listed = 0, unknown_outputs = 0;
+    int checks_run [CASES];
+    bit watch_first = 1'b0;
+
+    task automatic fail(input string text);
+        failures++;
+        if (listed < LISTED) begin
+            listed++;
+            $display("FAIL %s", text);
+        end
+    endtask
+
+    task automatic check(input bit ok, input string text);
+        checks_run[drive_case]++;
+        if (!ok) fail(text);
+    endtask
+
+    function automatic string shown(input int which, input logic [7:0] value);
+        if (which < 4) return $sformatf("%b", value[0]);
+        if (which == 4) return $sformatf("0x%h", value[4:0]);
+        return $sformatf("0x%h", value);
+    endfunction
+
+    function automatic string output_name(input int which);
+        case (which)
+            0:       return "precharge_b";
+            1:       return "wl_en";
+            2:       return "write_en";
+            3:       return "sense_en";
+            4:       return "addr_q";
+            default: return "din_q";
+        endcase
+    endfunction
+
+    task automatic check_step();
+        int allowed;
+        string where;
+        model_outputs();
+        actual[0] = {7'b0, precharge_b};
+        actual[1] = {7'b0, wl_en};
+        actual[2] = {7'b0, write_en};
+        actual[3] = {7'b0, sense_en};
+        actual[4] = {3'b0, addr_q};
+        actual[5] = din_q;
+        where = $sformatf("%s, step %0d", period_label, step);
+        for (int i = 0; i < OUTPUTS; i++) begin
+            allowed = (previous[i] !== nominal[i]) + (rst_fell && nominal[i] !== expected[i]);
+            checks_run[period_case]++;
+            if ($isunknown(actual[i])) unknown_outputs++;
+            if (actual[i] !== expected[i])
+                fail($sformatf("%s: %s is %s, expected %s", where, output_name(i),
+                               shown(i, actual[i]), shown(i, expected[i])));
+            else if (changes[i] > allowed)
+                fail($sformatf("%s: %s changed %0d times in the step, %0d expected", where, output_name(i),
+                               changes[i], allowed));
+            else if (stray_ps[i] != 0)
+                fail($sformatf("%s: %s changed at %0d ps, away from the clk8 edge", where, output_name(i),
+                               stray_ps[i]));
+            previous[i] = expected[i];
+            changes[i] = 0;
+            stray_ps[i] = 0;
+        end
+        rst_fell = 1'b0;
+
+        if (watch_first && rst_n && step == 0 && first_seen < 0 && precharge_b === 1'b1) begin
+            first_seen = period;
+            first_rise_ps = precharge_rise_ps;
+        end
+    endtask
+
+    initial for (int i = 0; i < OUTPUTS; i++) previous[i] = 'x;
+
+    // Outputs are sampled 10 ps before the next clk8 edge
+    always @(posedge clk8) begin
+        #0.001 model_edge();
+        #0.614 check_step();
+    end
+
+    // stimulus
+    string label;
+    int cycle_number;
+
+    function automatic string describe(input logic c, w, input logic [4:0] a, input logic [7:0] d);
+        string kind;
+        if ($isunknown({c, w, a, d})) return "inputs unknown";
+        if (c && w) kind = "write";
+        else if (c) kind = "read";
+        else if (w) kind = "idle, we high";
+        else kind = "idle";
+        return $sformatf("%s, addr 0x%h, din 0x%h", kind, a, d);
+    endfunction
+
+    // Drives one cycle's inputs, then changes nothing until HOLD after the CLK rise that takes them
+    task automatic cycle(input logic c, w, input logic [4:0] a, input logic [7:0] d);
+        {ce, we, addr, din} = {c, w, a, d};
+        drive_label = $sformatf("%s, cycle %0d (%s)", label, cycle_number, describe(c, w, a, d));
+        cycle_number++;
+        @(posedge clk);
+        #(HOLD);
+    endtask
+
+    function automatic logic [4:0] address_at(input int at);
+        return 5'(at * 7 + 3);
+    endfunction
+
+    function automatic logic [7:0] data_at(input int at);
+        return 8'(at * 29 + 90);
+    endfunction
+
+    // One reset: rst_n falls in the first cycle (unless already low) and rises in the third, at
+    // release_step plus offset_ps. Commands are issued at every CLK rise up to one after the
+    // first allowed, the earlier kind just before it.
+    task automatic reset_test(input int which, input string name, input int assert_step,
+                              input int release_step, input int offset_ps, input bit write_first,
+                              input bit in_flight_write, input int setting, input int delay_index,
+                              input bit unknown_inputs);
+        int start, release_at;
+        logic active, write;
+        string allowed;
+        label = name;
+        drive_case = which;
+        cycle_number = 0;
+        start = period + 1;
+        release_at = FIRST_EDGE_PS + (start + 2) * PERIOD_PS + release_step * STEP_PS + offset_ps;
+        watch_first = 1'b1;
+
+        fork
+            begin
+                if (assert_step >= 0) begin
+                    #((FIRST_EDGE_PS + start * PERIOD_PS + assert_step * STEP_PS + 200 - now_ps()) / 1000.0);
+                    rst_n = 1'b0;
+                end
+                #((release_at - now_ps()) / 1000.0);
+                rst_n = 1'b1;
+            end
+            for (int c = 0; c < TEST_CYCLES; c++) begin
+                if (c == 2) begin
+                    sense_step = 2'(setting);
+                    clk_delay = delay_of(delay_index);
+                end
+                if (unknown_inputs && c < 2) begin
+                    cycle(1'bx, 1'bx, 'x, 'x);
+                end else if (c == 0) begin
+                    cycle(1'b1, in_flight_write, address_at(start + c), data_at(start + c));
+                end else begin
+                    active = m_first < start || start + c <= m_first + 1;
+                    write = start + c == m_first ? write_first : !write_first;
+                    cycle(active, write, address_at(start + c), data_at(start + c));
+                end
+            end
+        join
+
+        watch_first = 1'b0;
+        check(first_seen >= 0 && edge_ps(8 * first_seen) - release_at >= PERIOD_PS,
+              $sformatf("%s: first command taken at %0d ps, less than a whole CLK period after rst_n rose at %0d ps",
+                        name, first_seen >= 0 ? edge_ps(8 * first_seen) : -1, release_at));
+        if (rule_first[1] == rule_first[0]) allowed = $sformatf("%0d", rule_first[0] - start);
+        else allowed = $sformatf("%0d or %0d", rule_first[1] - start, rule_first[0] - start);
+        check(first_seen == rule_first[0] || first_seen == rule_first[1],
+              $sformatf("%s: first command taken in cycle %0d, expected in cycle %s", name, first_seen - start,
+                        allowed));
+        check(first_seen >= 0 && first_rise_ps == edge_ps(8 * first_seen),
+              $sformatf("%s: precharge_b of the first command rose at %0d ps, CLK rose at %0d ps",
+                        name, first_rise_ps, edge_ps(8 * first_seen)));
+    endtask
+
+    // read, write or idle in each cycle of a stream
+    string stream_ops = "IRWRRWWIRIWIRRWI";
+
+    task automatic command_stream(input int setting, input int delay_index);
+        byte op;
+        label = $sformatf("commands at sense_step %0d, clk_d %.2f ns", setting, delay_of(delay_index));
+        drive_case = COMMANDS;
+        cycle_number = 0;
+        for (int c = 0; c < STREAM_CYCLES; c++) begin
+            op = stream_ops[c];
+            cycle(op != "I", op == "W" || op == "I" && c % 2 == 1,
+                  address_at(c + 5 * setting + 11 * delay_index), data_at(c + 3 * setting + 7 * delay_index));
+            // the first op is idle, so the static pins change between commands
+            if (c == 0) begin
+                sense_step = 2'(setting);
+                clk_delay = delay_of(delay_index);
+            end
+        end
+    endtask
+
+    // Each input is the complement of the one before, so a late capture shows
+    task automatic zero_hold();
+        label = "inputs changed 60 ps after CLK";
+        drive_case = ZERO_HOLD;
+        cycle_number = 0;
+        for (int c = 0; c < HOLD_CYCLES; c++) begin
+            cycle(c % 4 != 0, c % 2 == 1, c % 2 ? 5'b01001 : 5'b10110, c % 2 ? 8'b10010110 : 8'b01101001);
+            if (c == 0) begin
+                sense_step = 2'd1;
+                clk_delay = delay_of(0);
+            end
+        end
+    endtask
+
+    // The step register is set to each code in each step of an idle cycle, and a command follows
+    // after one more idle cycle, four clk8 edges being enough to realign it
+    logic [4:1] start_state;
+
+    task automatic start_states();
+        drive_case = START_STATES;
+        for (int code = 0; code < STATES; code++)
+            for (int at_step = 0; at_step < 8; at_step++) begin
+                label = $sformatf("step register set to %b in step %0d", 4'(code), at_step);
+                cycle_number = 0;
+                cycle(1'b0, 1'b0, address_at(code), data_at(at_step));
+                sense_step = 2'(code + at_step);
+                #(at_step * 0.625 + 0.3 - HOLD);
+                start_state = 4'(code);
+                force dut.s = start_state;
+                #0.001 release dut.s;
+                cycle(1'b0, 1'b1, address_at(code + 1), data_at(at_step + 1));
+                cycle(1'b1, (code + at_step) % 2 == 1, address_at(code + 2), data_at(at_step + 2));
+            end
+    endtask
+
+    task automatic report();
+        int run, plan, total_run, total_plan;
+        total_run = 0;
+        total_plan = 0;
+        for (int c = 0; c < CASES; c++) begin
+            run = checks_run[c];
+            plan = planned(c);
+            total_run += run;
+            total_plan += plan;
+            if (run != plan) begin
+                failures += run > plan ? run - plan : plan - run;
+                $display("FAIL %s: %0d checks ran, %0d were planned", case_name(c), run, plan);
+            end
+        end
+        if (failures > listed) $display("%0d failures are not listed", failures - listed);
+        $display("Checks run: %0d of %0d planned", total_run, total_plan);
+        $display("sequencer.failures = %0d", failures);
+        $display("sequencer.unknown_outputs = %0d", unknown_outputs);
+        $finish(0);
+    endtask
+
+    initial begin
+        #(TOTAL_CYCLES * 5.0 + 100.0);
+        fail("the run did not reach its end");
+        report();
+    end
+
+    initial begin
+        int index;
+        rst_n = 1'b0;
+        for (int c = 0; c < CASES; c++) checks_run[c] = 0;
+        for (int i = 0; i < OUTPUTS; i++) begin
+            changes[i] = 0;
+            stray_ps[i] = 0;
+        end
+
+        // power-up, inputs unknown at first
+        reset_test(POWER_UP, "power-up", -1, 3, 200, 1'b1, 1'b0, 0, 1, 1'b1);
+
+        for (int d = 0; d < DELAYS; d++)
+            for (int setting = 0; setting < 4; setting++) command_stream(setting, d);
+
+        zero_hold();
+        start_states();
+
+        // release in the middle of each step, and 5 ps before, on and 5 ps after each clk8 edge
+        index = 0;
+        for (int write_first = 0; write_first < 2; write_first++)
+            for (int point = 0; point < RELEASE_POINTS; point++) begin
+                int at_edge, offset;
+                string kind, where;
+                at_edge = point % 8;
+                offset = point < 8 ? 300 : (point / 8 - 2) * 5;
+                if (write_first) kind = "write";
+                else kind = "read";
+                if (point < 8) where = $sformatf("in step %0d", at_edge);
+                else if (offset == 0) where = $sformatf("on clk8 edge %0d", at_edge);
+                else if (offset < 0) where = $sformatf("5 ps before clk8 edge %0d", at_edge);
+                else where = $sformatf("5 ps after clk8 edge %0d", at_edge);
+                reset_test(RELEASES, $sformatf("reset released %s, %s first", where, kind),
+                           index % 7, at_edge, offset, write_first, index % 2, index % 4, index % 3, 1'b0);
+                index++;
+            end
+
+        reset_test(MID_RESETS, "reset during a write's wordline", 2, 5, 300, 1'b0, 1'b1, 1, 2, 1'b0);
+        reset_test(MID_RESETS, "reset while a read senses", 4, 1, 100, 1'b1, 1'b0, 2, 0, 1'b0);
+
+        // past the last step's sample
+        #(5.0 - HOLD - 0.005);
+        report();
+    end
+
+endmodule

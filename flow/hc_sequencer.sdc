@@ -1,0 +1,74 @@
+# hc_sequencer constraints, for the flow and for its timing reports
+
+# clocks
+# CLK and clk8 come from one generator with their rising edges aligned at
+# step 0, so both are defined from time 0 and timed as related clocks.
+create_clock -name clk8 -period 0.625 -waveform {0 0.3125} [get_ports clk8]
+create_clock -name clk -period 5.0 -waveform {0 2.5} [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+set_max_transition 0.08 -clock_path [all_clocks]
+set_input_transition 0.05 [all_inputs]
+
+# derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# clk_d
+# CLK through sg13g2_dlygate4sd2_1 in hc_sram (Liberty, 50 ps input slew and
+# 5 fF load): 0.1350 ns fast (fall), 0.3282 ns slow (rise). It is sampled by
+# clk8, so the delay is given against clk8's source edge.
+set_input_delay -clock clk8 -max 0.3282 [get_ports clk_d]
+set_input_delay -clock clk8 -min 0.1350 [get_ports clk_d]
+
+# synchronous inputs
+# Zero hold after CLK, and a 2.0 ns setup window before the next CLK edge.
+set sync_inputs [get_ports {ce we addr[*] din[*]}]
+set_input_delay -clock clk -max 3.0 $sync_inputs
+set_input_delay -clock clk -min 0.0 $sync_inputs
+
+# sense_step is set before operation and held, and all four settings are
+# used, so its paths are cut rather than held at one value.
+set_false_path -from [get_ports {sense_step[*]}]
+
+# rst_n clears the CLK flops asynchronously. Its release is resolved by the
+# two-flop synchroniser, and no command is taken until both have set.
+set_false_path -from [get_ports rst_n]
+
+# loads
+# hc_ctlbuf input, first stage 4.0/2.0 um at 0.13 um (ngspice, tt): 12.0 fF
+set_load 0.0120 [get_ports {precharge_b wl_en write_en sense_en}]
+# one hc_predec address input, inverter and two NAND gates (ngspice, tt): 6.5 fF
+set_load 0.0065 [get_ports {addr_q[4] addr_q[3] addr_q[2] addr_q[1]}]
+# hc_colsel input, one inverter 1.0/0.5 um (ngspice, tt): 3.0 fF
+set_load 0.0030 [get_ports {addr_q[0]}]
+# hc_writedrv din input, one inverter 0.8/1.5 um (ngspice, tt): 4.9 fF
+set_load 0.0049 [get_ports {din_q[*]}]
+
+# outputs
+# Every control must reach its macro pin 0.95 ns after the clk8 edge of its
+# step. Capture on the next clk8 edge (0.625 ns) with -0.325 ns gives that.
+set controls [get_ports {precharge_b wl_en write_en sense_en}]
+set_output_delay -clock clk8 -max -0.325 $controls
+set_output_delay -clock clk8 -min 0.0 $controls
+
+# The address and data must settle at the decoders and write drivers within
+# the same 0.95 ns after CLK as the controls.
+set registered [get_ports {addr_q[*] din_q[*]}]
+set_output_delay -clock clk -max 4.05 $registered
+set_output_delay -clock clk -min 0.0 $registered
+
+# command flops
+# They load at step 0, but each reaches an output only through a step decode
+# that is low until later: the wl_en and write_en terms from step 1, the
+# sense_en terms from step 2, and the precharge_b terms other than the one of
+# command from step 3, since steps 0 to 2 are held by command's own term. So
+# each such path has until its first step plus 0.95 ns.
+set command_flops [get_cells {read_at* to_step_4* write*}]
+set_multicycle_path -setup 2 -from $command_flops -to [get_ports {wl_en write_en}]
+set_multicycle_path -hold 1 -from $command_flops -to [get_ports {wl_en write_en}]
+set_multicycle_path -setup 3 -from $command_flops -to [get_ports sense_en]
+set_multicycle_path -hold 2 -from $command_flops -to [get_ports sense_en]
+set_multicycle_path -setup 4 -from $command_flops -to [get_ports precharge_b]
+set_multicycle_path -hold 3 -from $command_flops -to [get_ports precharge_b]

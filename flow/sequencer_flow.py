@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+"""Runs hc_sequencer through the kit's stock OpenROAD flow and prints its timing."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+sys.dont_write_bytecode = True
+import routed_spice  # noqa: E402
+
+DESIGN = "hc_sequencer"
+PLATFORM = "ihp-sg13g2"
+CONTROLS = ["precharge_b", "wl_en", "write_en", "sense_en"]
+
+TRACKS_TCL = """\
+# Metal1 to Metal5 on the cells' own grid
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+"""
+
+PDN_TCL = """\
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VDD} -pin_pattern {^VDDPE$}
+add_global_connection -net {VDD} -pin_pattern {^VDDCE$}
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+add_global_connection -net {VSS} -pin_pattern {^VSSE$}
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {20.16} -offset {5.0}
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+"""
+
+STAGE_TCL = """\
+source $::env(PLATFORM_DIR)/setRC.tcl
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_max_transition 0.08 -clock_path [all_clocks]
+"""
+
+FASTROUTE_TCL = """\
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+"""
+
+# The SDC is read again once the tree exists so that clocks are propagated
+# before the repair, which then sees both corners.
+POST_CTS_TCL = """\
+set ::clock_tree_built 1
+read_sdc $::env(HC_SDC_FILE)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
+"""
+
+
+# One corner per session. Paths go to reports in the timing folder and the
+# figures the script reads to lines starting with "HC ".
+TIMING_TCL = """\
+read_liberty {liberty}
+read_verilog {results}/6_final.v
+link_design hc_sequencer
+set ::clock_tree_built 1
+read_sdc {sdc}
+read_spef {results}/6_final.spef
+
+report_checks -path_delay max -group_path_count 20 -format full_clock_expanded -digits 4 > {out}/setup.rpt
+report_checks -path_delay min -group_path_count 20 -format full_clock_expanded -digits 4 > {out}/hold.rpt
+report_check_types -max_delay -recovery -min_delay -removal -min_pulse_width -min_period -max_slew -max_capacitance -max_fanout -verbose -digits 4 > {out}/checks.rpt
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_check_types -min_pulse_width -min_period -digits 4
+
+foreach port {{{controls}}} {{
+    report_checks -to [get_ports $port] -path_delay max -format full -digits 4 > {out}/control_$port.rpt
+}}
+
+set data_pins {{}}
+foreach pin [all_registers -data_pins] {{
+    if {{[get_property $pin lib_pin_name] eq "D"}} {{ lappend data_pins $pin }}
+}}
+report_checks -from [all_registers -clock_pins] -to $data_pins -path_delay max -group_path_count 1000 -endpoint_path_count 1 -format full -digits 4 > {out}/flop_to_flop.rpt
+
+foreach pin [all_registers -clock_pins] {{
+    puts "HC clock_slew [get_full_name $pin] [get_property $pin slew_max]"
+}}
+exit
+"""
+
+# Clocks toggle twice a period. CLK's delayed copy does the same, the
+# synchronous inputs change in half of the CLK cycles, and rst_n and
+# sense_step are held.
+POWER_TCL = """\
+read_liberty {liberty}
+read_verilog {results}/6_final.v
+link_design hc_sequencer
+set ::clock_tree_built 1
+read_sdc {sdc}
+read_spef {results}/6_final.spef
+set_power_activity -input_ports {{ce we addr[*] din[*]}} -activity 0.5 -clock clk
+set_power_activity -input_ports {{clk_d}} -activity 2.0 -clock clk
+set_power_activity -input_ports {{rst_n sense_step[*]}} -activity 0.0
+report_power -digits 6
+exit
+"""
+
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+class FlowError(Exception):
+    pass
+
+
+# step register 4, reset synchroniser 2, command flops 7, address and data 13
+REGISTERS = 26
+
+def work_folder():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return ROOT / "build" / "flow"
+
+
+def prepare(work):
+    design = work / "design"
+    for name in ("logs", "objects", "reports", "results", "design", "timing"):
+        shutil.rmtree(work / name, ignore_errors=True)
+    design.mkdir(parents=True)
+    shutil.copy(ROOT / "flow" / "config.mk", design)
+    shutil.copy(ROOT / "flow" / "hc_sequencer.sdc", design)
+    shutil.copy(ROOT / "rtl" / "hc_sequencer.sv", design)
+    (design / "tracks.tcl").write_text(TRACKS_TCL)
+    (design / "fastroute.tcl").write_text(FASTROUTE_TCL)
+    (design / "pdn.tcl").write_text(PDN_TCL)
+    (design / "stage.tcl").write_text(STAGE_TCL)
+    (design / "post_cts.tcl").write_text(POST_CTS_TCL)
+    return design
+
+
+def flow_env():
+    env = dict(os.environ)
+    # Yosys's abc hangs with a dumb terminal and a long TMPDIR
+    env["TMPDIR"] = "/tmp"
+    env["TERM"] = "xterm"
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env.pop("SDC_FILE", None)
+    return env
+
+
+def run_flow(work, design):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold the ORFS Makefile")
+    cores = os.environ.get("NUM_CORES", "2")
+    command = ["make", "-f", f"{flow_home}/Makefile",
+               f"DESIGN_CONFIG={design / 'config.mk'}",
+               f"WORK_HOME={work}", "FLOW_VARIANT=base",
+               f"NUM_CORES={cores}", "finish"]
+    log = work / "flow.log"
+    start = time.monotonic()
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=work, env=flow_env(),
+                                stdout=out, stderr=subprocess.STDOUT)
+    minutes = (time.monotonic() - start) / 60
+    print(f"flow: {' '.join(command)}")
+    print(f"flow: exit {result.returncode} after {minutes:.1f} min on {cores} cores, log {log}")
+    if result.returncode != 0:
+        tail = log.read_text().splitlines()[-30:]
+        raise FlowError("the flow failed:\n" + "\n".join(tail))
+
+
+def run_sta(script, log):
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=600)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^(Error|\[ERROR)", result.stdout + result.stderr, re.M):
+        raise FlowError(f"sta failed on {script}, see {log}")
+    return result.stdout
+
+
+def search(pattern, text, what):
+    match = re.search(pattern, text, re.M)
+    if not match:
+        raise FlowError(f"cannot read {what}")
+    return match
+
+
+def path_blocks(text):
+    return [block for block in re.split(r"^Startpoint:", text, flags=re.M)[1:] if block.strip()]
+
+
+def launch_and_arrival(block, what):
+    edge = float(search(rf"^\s*{NUMBER}\s+{NUMBER}\s+clock \S+ \((?:rise|fall) edge\)", block, what).group(2))
+    network = float(search(rf"^\s*{NUMBER}\s+{NUMBER}\s+clock network delay", block, what).group(2))
+    arrival = float(search(rf"^\s*{NUMBER}\s+data arrival time", block, what).group(1))
+    return edge, network, arrival
+
+
+def time_corner(corner, liberty, results, sdc, timing):
+    out = timing / corner
+    out.mkdir(parents=True)
+    script = out / "timing.tcl"
+    script.write_text(TIMING_TCL.format(liberty=liberty, results=results, sdc=sdc, out=out,
+                                        controls=" ".join(CONTROLS)))
+    text = run_sta(script, out / "timing.log")
+    figures = {
+        "setup": float(search(rf"^worst slack max {NUMBER}", text, f"{corner} setup slack").group(1)),
+        "hold": float(search(rf"^worst slack min {NUMBER}", text, f"{corner} hold slack").group(1)),
+    }
+    widths = re.findall(rf"\s{NUMBER} \((?:MET|VIOLATED)\)$", text, re.M)
+    if not widths:
+        raise FlowError(f"no pulse width check in {corner}")
+    figures["pulse_width"] = min(float(w) for w in widths)
+    slews = re.findall(rf"^HC clock_slew \S+ {NUMBER}$", text, re.M)
+    if len(slews) != REGISTERS:
+        raise FlowError(f"{len(slews)} register clock pins at {corner}, expected {REGISTERS}")
+    figures["clock_slew"] = max(float(s) for s in slews)
+
+    controls = []
+    for port in CONTROLS:
+        blocks = path_blocks((out / f"control_{port}.rpt").read_text())
+        if len(blocks) != 1:
+            raise FlowError(f"no path to {port} at {corner}")
+        edge, _, arrival = launch_and_arrival(blocks[0], f"path to {port}")
+        controls.append(arrival - edge)
+    figures["control_delay"] = max(controls)
+
+    blocks = path_blocks((out / "flop_to_flop.rpt").read_text())
+    if not blocks:
+        raise FlowError(f"no register-to-register path at {corner}")
+    figures["flop_to_flop"] = max(arrival - network for _, network, arrival
+                                  in (launch_and_arrival(b, "register path") for b in blocks))
+    return figures
+
+
+def route_violations(work):
+    report = work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
+    log = work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
+    if not report.is_file() or not log.is_file():
+        raise FlowError("the detailed-route DRC report or log is missing")
+    markers = len(re.findall(r"^\s*violation type", report.read_text(), re.M | re.I))
+    # the router ends by reporting the count it wrote to that report
+    final = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)", log.read_text(), re.M)
+    if not final:
+        raise FlowError(f"no violation count in {log}")
+    if int(final[-1]) != markers:
+        raise FlowError(f"{log} counts {final[-1]} violations, {report} holds {markers}")
+    return markers
+
+
+def power(results, sdc, timing, stdcell):
+    out = timing / "typical"
+    out.mkdir(parents=True)
+    script = out / "power.tcl"
+    liberty = stdcell / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    script.write_text(POWER_TCL.format(liberty=liberty, results=results, sdc=sdc))
+    text = run_sta(script, out / "power.log")
+    total = search(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}", text, "total power")
+    return float(total.group(4)) * 1e3
+
+
+def main():
+    work = work_folder()
+    work.mkdir(parents=True, exist_ok=True)
+    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    try:
+        design = prepare(work)
+        run_flow(work, design)
+        results = work / "results" / PLATFORM / DESIGN / "base"
+        for name in ("6_final.v", "6_final.spef"):
+            if not (results / name).is_file():
+                raise FlowError(f"the flow left no {name}")
+        timing = work / "timing"
+        sdc = design / "hc_sequencer.sdc"
+        slow = time_corner("slow", stdcell / "sg13g2_stdcell_slow_1p08V_125C.lib", results, sdc, timing)
+        fast = time_corner("fast", stdcell / "sg13g2_stdcell_fast_1p32V_m40C.lib", results, sdc, timing)
+        figures = {
+            "setup_slack_ns": min(slow["setup"], fast["setup"]),
+            "hold_slack_ns": min(slow["hold"], fast["hold"]),
+            "pulse_width_slack_ns": min(slow["pulse_width"], fast["pulse_width"]),
+            "route_violations": route_violations(work),
+            "control_delay_ns": slow["control_delay"],
+            "clock_slew_ns": slow["clock_slew"],
+            "flop_to_flop_ns": slow["flop_to_flop"],
+            "power_mw": power(results, sdc, timing, stdcell),
+        }
+        netlist = work / "hc_sequencer_routed.sp"
+        text, cells, wires = routed_spice.convert(
+            results / "6_final.v", results / "6_final.spef",
+            source="the flow's 6_final.v and 6_final.spef of hc_sequencer")
+        netlist.write_text(text)
+        print(f"sequencerflow: {cells} cells and {wires} wire capacitors in {netlist}")
+    except (FlowError, routed_spice.NetlistError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"sequencerflow: {error}", file=sys.stderr)
+        return 1
+    # signoff files each line under this bench's name itself
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
