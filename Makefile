@@ -53,9 +53,9 @@ $(STIMULI) &: benches/stimulus.py | $(VENV)/ready
 	$(PYTHON) $<
 
 # The sequencer's RTL, compiled for co-simulation in the pattern bench
-$(SEQUENCER_RTL): rtl/hc_sequencer.sv benches/sequencer_cosim.sv
+$(SEQUENCER_RTL): rtl/hc_sequencer.sv
 	@mkdir -p build/sequencer
-	iverilog -g2012 -s hc_sequencer_cosim -o $@ $^
+	iverilog -g2012 -o $@ $<
 
 # The typical pattern run, timed; ngspice runs on one thread
 pattern: netlists layout $(VENV)/ready

@@ -21,6 +21,8 @@ vdin4_source din4_source 0 0
 vdin5_source din5_source 0 0
 vdin6_source din6_source 0 0
 vdin7_source din7_source 0 0
+xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8
+vclk8_meter clk8_drive clk8 0
 vsense_step0_source sense_step0_source 0 {vdd*(sense_step-2-2*floor((sense_step-2)/2))}
 vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}
 

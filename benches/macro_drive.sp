@@ -6,13 +6,11 @@ vdd_macro vdd 0 {vdd}
 vdd_sequencer vdd_seq 0 {vdd}
 vdd_bench vddb 0 {vdd}
 
-* clocks from one generator, each through the same kit buffer
+* CLK from the clock generator through a kit buffer; clk8's driver comes with the stimulus
 * The meters give the charge that the generator puts into the macro's clock
 * pins, which the power bench counts with the macro.
 xbuf_clk clk_drive clk_source vddb 0 sg13g2_buf_8
 vclk_meter clk_drive clk 0
-xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8
-vclk8_meter clk8_drive clk8 0
 
 * reset and synchronous inputs, as from the processor's registers
 xbuf_rst_n rst_n rst_n_source vddb 0 sg13g2_buf_2

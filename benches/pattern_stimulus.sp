@@ -210,8 +210,11 @@ vclk_source clk_source 0 pwl(
 + {2.505850e-07+8.000e-11} {1*vdd}
 + {2.530850e-07} {1*vdd}
 + {2.530850e-07+8.000e-11} {0*vdd})
-* clk8 comes from inside the co-simulated sequencer, so the pin stays low
-vclk8_source clk8_source 0 0
+* In co-simulation clk8 feeds only the sequencer's input bridge, so it comes
+* straight from the generator as a sine crossing vdd/2 on every step edge:
+* a kit buffer's edges, or a pulse source's corners, doubled the run time.
+vclk8_source clk8_source 0 sin({vdd/2} {vdd/2} 1.600000e+09 0 0 0)
+vclk8_meter clk8_source clk8 0
 
 * reset, released in the first CLK period
 vrst_n_source rst_n_source 0 pwl(

@@ -380,6 +380,8 @@ vclk8_source clk8_source 0 pwl(
 + {5.121000e-08+8.000e-11} {1*vdd}
 + {5.152250e-08} {1*vdd}
 + {5.152250e-08+8.000e-11} {0*vdd})
+xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8
+vclk8_meter clk8_drive clk8 0
 
 * reset, released in the first CLK period
 vrst_n_source rst_n_source 0 pwl(

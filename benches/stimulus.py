@@ -216,9 +216,14 @@ def stimulus(title, cycles, contents, clk8_pin=True):
     lines.append(clk)
     if clk8_pin:
         lines.append(clk8)
+        lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
+        lines.append("vclk8_meter clk8_drive clk8 0")
     else:
-        lines.append("* clk8 comes from inside the co-simulated sequencer, so the pin stays low")
-        lines.append("vclk8_source clk8_source 0 0")
+        lines.append("* In co-simulation clk8 feeds only the sequencer's input bridge, so it comes")
+        lines.append("* straight from the generator as a sine crossing vdd/2 on every step edge:")
+        lines.append("* a kit buffer's edges, or a pulse source's corners, doubled the run time.")
+        lines.append(f"vclk8_source clk8_source 0 sin({{vdd/2}} {{vdd/2}} {1 / STEP:.6e} 0 0 0)")
+        lines.append("vclk8_meter clk8_source clk8 0")
     lines.append("")
     lines.append("* reset, released in the first CLK period")
     lines.append(reset())
@@ -251,6 +256,8 @@ def standby(title):
     names += [f"a{bit}" for bit in range(5)] + [f"din{bit}" for bit in range(BITS)]
     for name in names:
         lines.append(f"v{name}_source {name}_source 0 0")
+    lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
+    lines.append("vclk8_meter clk8_drive clk8 0")
     lines.extend(sense_pins())
     lines.append("")
     lines.append("* checkerboard, q high where row plus column is even")

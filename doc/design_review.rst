@@ -5,9 +5,8 @@ The plan of the macro was reviewed before any design work by reviewers who had
 no part in it and saw only the requirements and the plan. They worked concrete
 cases through it by reading and arithmetic, and every fault that held was fixed
 in the plan. The table below keeps each fault with its failing case, its fix
-and the test or run that covers it. "Now" means the test exists and runs in CI
-today. "Later" means the part that the test needs is not built yet, and the
-item stands in ``signoff/pending`` until it is.
+and the test or run that covers it. "Now" means the test exists and runs in CI.
+"Recorded" means a run outside CI whose result is committed under ``runs/``.
 
 First review
 ------------
@@ -33,37 +32,52 @@ First review
      - Now: the access bench checks that dout holds across the writes that
        follow each measured read and never moves before sense_en, and the
        planted fault ``tests/faults/sa_open_tail.patch`` must fail
-       read_access. With the extracted core it fails read_access at every
-       corner and at -20 and 100 C. On the first macro's schematic core it
-       passed at ff, where the bitline swung fully before sense_en and the
-       isolation devices passed that level onto the latch.
+       read_access_tt, the one-corner copy of read_access (a fault reruns
+       its row at every corner, see RV5). With the extracted core and the
+       bench-timed controls it failed read_access at every corner and at
+       -20 and 100 C. On the first macro's schematic core it passed at ff,
+       where the bitline swung fully before sense_en and the isolation
+       devices passed that level onto the latch.
    * - DR2
      - Logic between clk8 flops does not fit a 625 ps step at the slow
        Liberty with 5% derate.
      - Serious
      - Johnson counter, glitch-free decodes after the flops, sense_step mux on
-       static pins.
-     - Later: sequencer_setup_slack from the flow.
+       static pins. As built (after RV3): a shift register of clk_d samples
+       with nothing between its flops, and each control an AND-OR of
+       two-input step decodes and command flops.
+     - Now: sequencer_setup_slack from ``flow/sequencer_flow.py`` at the slow
+       and fast Liberty with 5% derate, which also prints the control delay
+       from clk8 to each output and the longest flop-to-flop path.
    * - DR3
      - A 312 ps clock phase is at the flops' minimum pulse width when the
        clock slew is 100 ps.
      - Serious
      - Clock slew under 80 ps at slow, pulse-width slack reported.
-     - Later: sequencer_pulse_width_slack.
+     - Now: sequencer_pulse_width_slack, and the flow script's clock_slew_ns
+       at slow.
    * - DR4
      - Twelve always-clocked flops put the sequencer near 1 mW.
      - Serious
      - Four counter flops on clk8, input registers on the 200 MHz counter bit,
-       no clock-gate cells.
-     - Later: the power bench with the sequencer's routed netlist prints its
-       supply current as its own figure.
+       no clock-gate cells. As built: four step flops on clk8, with no clock
+       tree of their own, and the input and command flops on CLK.
+     - Now: the power bench runs the routed sequencer at transistor level
+       on its own supply pin and prints its power (sequencer_mw) beside the
+       array's and the clock pins'.
    * - DR5
      - rst_n released on a clk8 edge violates recovery, and a zero-delay
        reset test cannot show it.
      - Serious
-     - Two-flop reset synchroniser, self-correcting counter.
-     - Later: sequencer bench cases around the recovery window, recovery and
-       removal slack from the flow.
+     - Two-flop reset synchroniser, self-correcting counter. As built: the
+       synchroniser is on CLK, whose 5 ns period holds the release, and the
+       step register has no reset (see RV3). The command flops are cleared
+       straight from rst_n, but while running is low their D input equals
+       their reset value, so a release near a CLK rise cannot upset them.
+     - Now: the sequencer bench releases rst_n in every step, and 5 ps
+       before, on and 5 ps after every clk8 edge, and asserts it during a
+       write and a read. rst_n is cut from timing in the SDC as an
+       asynchronous input, so the flow times no recovery path from it.
    * - DR6
      - Bare NAND2 predecoders are active low, so one access raises nine
        wordlines.
@@ -91,21 +105,23 @@ First review
      - A minimum flop on 70 to 80 fF control nets gives 0.5 to 0.6 ns slews.
      - Moderate
      - Sized buffers on each control net and real loads in the SDC.
-     - Now in part: the benches drive each control through a kit buffer into
-       hc_ctlbuf, reaching the pin 0.95 ns after its step at every corner,
-       and read_access runs at every corner. Later: the sequencer's own
-       buffers and SDC.
+     - Now: the SDC loads each control with hc_ctlbuf's input (12.0 fF) and
+       the address and data outputs with their decoder and driver inputs,
+       and the access bench runs the routed sequencer into hc_ctlbuf at
+       every corner.
    * - DR10
      - Co-simulation bridges default to 1 ns delays and a 1.0 V high level.
      - Moderate
      - 1 ps delays, out_high of vdd, a kit buffer after every bridge.
-     - Later: the pattern row with the co-simulated sequencer.
+     - Now: the pattern row at every corner with the sequencer's RTL
+       co-simulated (``benches/sequencer_cosim.sp``).
    * - DR11
      - Eight words cannot test the row decoder.
      - Moderate
      - No decoder coverage is claimed from the pattern. The full-array march
        covers it.
-     - Later: the march on the model in CI and on transistors at tt.
+     - Now: model_march, the march on the sequencer RTL and the model.
+       Recorded: ``make march`` on transistors at tt (``runs/march.md``).
    * - DR12
      - CI has little time margin.
      - Moderate
@@ -118,9 +134,7 @@ Second review
 -------------
 
 A second reading of the plan found two faults in the sequencer's timing. Both
-hold for the plan as written. The sequencer is not built yet, so both rules are
-written into its description (Sequencer, Rules it must keep) and both cases stand in
-``signoff/pending``.
+held for the plan as written, and both are fixed in the sequencer as built.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +154,8 @@ written into its description (Sequencer, Rules it must keep) and both cases stan
      - Serious
      - CLK becomes a data input sampled by clk8 one step later, and the
        counter starts from its detected rise.
-     - Later: a sequencer bench case for a reset release in each of the
-       eight steps, checking step 0 against CLK.
+     - Now: the sequencer bench releases rst_n in each of the eight steps
+       and checks that precharge_b of the first command rises with CLK.
    * - SR2
      - Inputs launched by the processor's CLK flops change one flop delay
        after CLK, while the macro's input registers capture on a counter bit
@@ -150,8 +164,10 @@ written into its description (Sequencer, Rules it must keep) and both cases stan
      - Zero hold after CLK is specified for every synchronous input, and the
        SDC gives it as a minimum input delay against the generated capture
        clock.
-     - Later: sequencer_hold_slack with that constraint, and routed-netlist
-       benches that change inputs one fast flop delay after CLK.
+     - Now: sequencer_hold_slack with that constraint (the input registers
+       are clocked by CLK itself), the access and power benches, which
+       change every input 100 ps after CLK into the routed netlist, and the
+       sequencer bench, which changes them 60 ps after CLK.
 
 Review of the first macro
 -------------------------
@@ -225,9 +241,7 @@ Review of the changed plan
 
 The plan was changed after the first macro (the sequencer takes CLK as an
 input, the core is drawn and extracted, the model and the datasheet are
-defined) and read once more. Eight faults held. RV1, RV5 and RV8 are built in
-this revision. The others wait for the sequencer and the model, and each
-stands in ``signoff/pending`` under the key named in its last column.
+defined) and read once more. Eight faults held, and all are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -245,14 +259,13 @@ stands in ``signoff/pending`` under the key named in its last column.
        first macro's 2.55 ns at ss, -20 C becomes about 2.9 to 3.2 ns.
      - Serious
      - The sequencer must deliver every control within 0.95 ns, with the
-       sense_step choice as a static AND-OR after the decodes. The benches
-       launch their controls so that they reach the pins 0.95 ns after each
-       step at every corner, and the macro's own read path was shortened
-       (see the README).
+       sense_step choice as a static AND-OR after the decodes. Until the
+       routed sequencer existed, the benches launched their controls 0.95 ns
+       after each step, and the macro's own read path was shortened (see the
+       README).
      - Now: read_access at every corner and at -20 and 100 C on the
-       extracted core with controls at 0.95 ns (2.66 ns at worst, ss,
-       -20 C), run once before on the schematic (2.65 ns). Later: read_access with the
-       routed sequencer (pending ``sequencer``).
+       extracted core with the routed sequencer at transistor level, and the
+       flow script's control_delay_ns at slow.
    * - RV2
      - CLK sampled exactly on a clk8 edge is seen at step 0 or step 1 by
        chance, so co-simulation and the routed netlist can run a whole step
@@ -261,47 +274,54 @@ stands in ``signoff/pending`` under the key named in its last column.
      - CLK reaches the sequencer through a kit delay cell (clk_d) placed in
        hc_sram, outside the synthesised block, and the SDC gives clk_d that
        input delay.
-     - Later: the sequencer bench with clk_d leading and lagging; the
-       co-simulated pattern and the routed access run agree on every
-       control's step (pending ``sequencer_clk_delay``).
+     - Now: the sequencer bench with clk_d at 0.10, 0.22 and 0.35 ns, and
+       ``benches/check_steps.py`` after every signoff run, which counts every
+       control edge of the co-simulated pattern and of the routed access
+       runs in steps and checks that both views issue step 0 within one
+       step of each other at tt.
    * - RV3
      - A self-correcting, steerable Johnson counter needs a gate in its
        loop, and 625 ps cannot hold it at slow.
      - Serious
      - The step register is a shift register of clk_d samples, aligned four
        clk8 edges after any start, with no feedback.
-     - Later: sequencer_setup_slack, and the sequencer bench from every
-       start state (pending ``sequencer_step_register``).
+     - Now: sequencer_setup_slack, and the sequencer bench, which forces the
+       step register to each of its 16 codes in each of the eight steps and
+       checks the command that follows.
    * - RV4
      - The first command after reset release is lost for most release steps.
      - Serious
      - The controls stay idle until one whole CLK period after rst_n is
        released, and the datasheet gives the number of cycles before the
        first command.
-     - Later: sequencer bench cases with a read and a write at the first
-       allowed edge and one edge earlier, for each release step (pending
-       ``sequencer_first_command``).
+     - Now: the sequencer bench issues a read and a write at the first
+       allowed edge and one edge earlier for each release, and checks that
+       the first command comes a whole CLK period or more after rst_n rose.
+       The datasheet states the three CLK cycles.
    * - RV5
      - With the extracted core, the routed sequencer, co-simulation and more
        faults, CI on a 2-core machine can pass 120 minutes.
      - Serious
-     - The access and pattern runs on the extracted core were timed at tt
-       before anything was built on them, the new fault is aimed at LVS, and
-       the whole run is kept under about 180 CPU-minutes.
+     - The access and pattern runs were timed at tt before anything was
+       built on them, each new fault is aimed at LVS, the sequencer bench or
+       a one-corner row (sa_offset_budget), and the whole run is kept under
+       about 180 CPU-minutes.
      - Now: the README records the single-threaded times and the CI run's
        wall time and CPU minutes.
    * - RV6
      - The model put sense_en one step late (27% error at tt).
      - Moderate
      - sense_en at step k, with k = 2 + sense_step.
-     - Later: model_error_pct (pending ``model``).
+     - Now: model_error_pct, with the model's read access at tt against the
+       access bench's.
    * - RV7
      - The model's control delay cannot come from the RTL, which has no
        delay in Icarus.
      - Moderate
      - t_control comes from the routed sequencer netlist driving hc_ctlbuf
        at transistor level, inside the model bench.
-     - Later: model_error_pct (pending ``model_control_delay``).
+     - Now: model_error_pct. The model bench's control deck runs the routed
+       netlist into hc_ctlbuf.
    * - RV8
      - Under a layout fault only nets labelled in the top cell are
        reachable, and the benches set all 256 cells by ``.ic``.

@@ -42,16 +42,18 @@ export LAYER_PARASITICS_FILE = $(HERE)stage.tcl
 # of 8, on clock nets too.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk \
                   -distance_between_buffers 60 -sink_clustering_size 8 \
-                  -sink_clustering_max_diameter 30 -buf_list "sg13g2_buf_4 sg13g2_buf_8"
+                  -sink_clustering_max_diameter 30 -buf_list "sg13g2_buf_8 sg13g2_buf_16"
 
 # The stock flow repairs timing after the tree before the clocks are
 # propagated, so the hook reads the SDC again and repairs both corners.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HERE)post_cts.tcl
 
-# Outputs are not buffered: each control must drive hc_ctlbuf straight from
-# its gate, and a port buffer adds about 0.2 ns at slow.
-export BUFFER_PORTS_ARGS = -inputs
+# Ports are not buffered: each control must drive hc_ctlbuf straight from its
+# gate, and clk_d must reach the step register with nothing in series, since
+# a port buffer adds 0.1 to 0.2 ns at slow on paths with less than that to
+# spare. The block sits inside the macro, next to what drives and loads it.
+export DONT_BUFFER_PORTS = 1
 
 # repair
 export HOLD_SLACK_MARGIN = 0.0

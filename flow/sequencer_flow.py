@@ -87,11 +87,12 @@ foreach port {{{controls}}} {{
     report_checks -to [get_ports $port] -path_delay max -format full -digits 4 > {out}/control_$port.rpt
 }}
 
+# clk8 flop to flop: the step register's shift path
 set data_pins {{}}
-foreach pin [all_registers -data_pins] {{
+foreach pin [all_registers -data_pins -clock clk8] {{
     if {{[get_property $pin lib_pin_name] eq "D"}} {{ lappend data_pins $pin }}
 }}
-report_checks -from [all_registers -clock_pins] -to $data_pins -path_delay max -group_path_count 1000 -endpoint_path_count 1 -format full -digits 4 > {out}/flop_to_flop.rpt
+report_checks -from [all_registers -clock_pins -clock clk8] -to $data_pins -path_delay max -group_path_count 1000 -endpoint_path_count 1 -format full -digits 4 > {out}/flop_to_flop.rpt
 
 foreach pin [all_registers -clock_pins] {{
     puts "HC clock_slew [get_full_name $pin] [get_property $pin slew_max]"

@@ -1,0 +1,141 @@
+Hagstone-cache datasheet
+========================
+
+Hagstone-cache is a 512-bit single-port SRAM macro in IHP SG13G2 (sg13_lv
+devices) for the scratchpad of a small processor. It holds 32 words of 8 bits
+in a 16 by 16 array of thin-cell (type 4) 6T bitcells with a 2:1 column mux,
+and runs at 200 MHz from one supply of 1.08 to 1.32 V over -20 to 100 C. A
+synchronous sequencer inside the macro times each 5 ns cycle in eight 625 ps
+steps of clk8, a clock at eight times the macro rate, and two static pins
+choose the step at which the sense amplifiers fire.
+
+The processor sees an ordinary synchronous memory. It presents a command,
+an address and data before CLK rises, holds them for zero time after it, and
+reads dout in the same cycle, about 2 to 2.7 ns after CLK depending on the
+corner.
+
+Pins
+----
+
+=================  ======  ===========================================================
+Pin                Dir     Function
+=================  ======  ===========================================================
+clk                in      CLK, 200 MHz, 50% duty. Commands are captured at its rise
+clk8               in      step clock, 1.6 GHz, rising edges aligned with CLK's
+rst_n              in      asynchronous reset, active low
+ce                 in      chip enable: 1 for a read or a write, 0 for an idle cycle
+we                 in      1 for a write, 0 for a read
+a0 to a4           in      word address. a0 selects the column of the 2:1 mux, a4 to a1 the row
+din0 to din7       in      write data
+sense_step0, 1     in      static sense step setting, held for the whole operation
+dout0 to dout7     out     read data, changes only while the sense amplifiers are enabled
+vdd                supply  array and periphery
+vdd_seq            supply  sequencer and the CLK delay cell
+vss                supply  ground
+=================  ======  ===========================================================
+
+vdd and vdd_seq are separate pins so that the sequencer's current can be
+measured on its own. In use both are tied to the same supply.
+
+Timing
+------
+
+Every command is captured at the rise of CLK (step 0). Step n starts n clk8
+edges later. A read puts data on dout at the read access time after CLK, and
+dout then holds until the next read's sense step. Writes never disturb dout.
+
+The step table gives the controls inside the macro. k is the sense step, 2 +
+sense_step.
+
+=====  ==========  ===========================================  =================================
+Step   Start (ns)  Read                                         Write
+=====  ==========  ===========================================  =================================
+0      0.000       command captured, precharge off              command captured, precharge off
+1      0.625       wordline on                                  wordline and write driver on
+k      0.625 k     sense amplifiers on, wordline off
+k + 1              precharge on
+4      2.500                                                    wordline off
+5      3.125                                                    write driver off, precharge on
+7      4.375       sense amplifiers off
+=====  ==========  ===========================================  =================================
+
+==========  ===========  ====================================================
+sense_step  Sense step   Use
+==========  ===========  ====================================================
+00          2 (1.25 ns)  default, used for every row of the electrical table
+01          3 (1.88 ns)  more split, read access about 0.6 ns longer
+10          4 (2.50 ns)  margin for a weak cell, read access over 3 ns at ss
+11          5 (3.13 ns)  characterisation only
+==========  ===========  ====================================================
+
+A read at the default setting, with the controls drawn at their step edges
+(each reaches its pin the sequencer's delay later, 0.3 ns at tt and up to
+0.95 ns at the slow corner)::
+
+    CLK          ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾
+    clk8         /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+    step         7   0   1   2   3   4   5   6   7   0
+    ce, we, a    ==X==X==============================X==X====
+    precharge_b  ____/‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾
+    wl_en        ________/‾‾‾\_______________________________
+    sense_en     ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+    dout         ==================X==========================
+
+The inputs may change right after CLK's rise (zero hold) and must be stable
+again before the next one. dout changes once, the read access time after CLK,
+and holds through any write until the next read.
+
+Setup and hold
+--------------
+
+ce, we, a and din are captured by flops clocked by CLK inside the macro.
+They need zero hold after CLK's rise: the benches change them 100 ps after
+CLK, and the sequencer's flow constrains them with a minimum input delay of
+0 against CLK. Their setup before CLK is set by the flow's maximum input
+delay of 3.0 ns after the previous CLK rise, so inputs must be stable 2.0 ns
+before CLK.
+
+Reset
+-----
+
+While rst_n is low the macro is idle: precharge on, no wordline, no write,
+no sensing, and the registered address and data are 0. rst_n is synchronised
+to CLK by two flops. After rst_n rises, the first command is taken at the
+third CLK rise, or the fourth when rst_n rises within the flops' recovery
+window of a CLK rise. A command issued at an earlier CLK rise is ignored
+whole. So a processor must wait three CLK cycles after releasing rst_n
+before its first command. CLK and clk8 must run for at least one CLK period
+before that command, because the step register is aligned by its last four
+samples of CLK.
+
+.. include:: datasheet_tables.rst
+
+Plots
+-----
+
+The plots are made by ``doc/plots.py`` from the recorded runs named in each
+caption (``make butterfly leakagetemp sensestep datasheet-plots``).
+
+.. image:: butterfly.png
+
+Butterfly of the schematic bitcell at 1.08 V, tt and fs, nominal devices. The
+read noise margin of the table is the mean minus three sigma over mismatch.
+
+.. image:: read_ss.png
+
+A read of the far cell (word 31, bit 7) at ss, 1.08 V, 100 C, on the
+extracted core with the routed sequencer.
+
+.. image:: sense_step.png
+
+Bitline split at sense_en and read access against the sense step, ss, on the
+extracted core with the routed sequencer (``runs/sense_step.md``).
+
+.. image:: leakage_temperature.png
+
+Leakage per bit against temperature at ff, 1.32 V, extracted core
+(``runs/leakage_temperature.md``).
+
+.. image:: hc_core.png
+
+The drawn core (array, precharge row and tap rows).
