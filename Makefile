@@ -66,11 +66,14 @@ unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core alone first, then the macro on its extracted netlist. The
-# last step reads the run folders to show that the extracted core ran.
+# last steps read the run folders to show that the extracted core ran and
+# that the co-simulated RTL and the routed sequencer issue every control at
+# the same step.
 signoff: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	$(PYTHON) benches/check_extracted.py build/signoff/hagstone/spec
+	$(PYTHON) benches/check_steps.py build/signoff/hagstone/spec
 
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; the table is committed

@@ -146,11 +146,11 @@ def chunk_result(chunk, folder):
 ABOUT = """\
 The march runs on the whole macro: the extracted core, the periphery as
 schematics and the sequencer RTL co-simulated in Icarus through d_cosim, with
-CLK, reset and the inputs driven as in the pattern testbench and sense_step at
-its default (sense_en at step 2). Every word is written and read in both
-address orders, so every row and column address and the row decoder are
-exercised. A cell holds (row + column) mod 2 in the checkerboard (CB), so a
-word is 0xFF where its row plus its column phase is odd and 0x00 elsewhere.
+CLK, clk8, reset and the inputs driven as in the pattern testbench and
+sense_step at its default (sense_en at step 2). Every word is written and read
+in both address orders, so every row and column address and the row decoder
+are exercised. In the checkerboard (CB) a cell holds (row + column) mod 2, so
+a word is 0xFF where its row plus its column phase is odd and 0x00 elsewhere.
 
 | Element | Order | Operations on each word |
 |---|---|---|
@@ -163,23 +163,22 @@ word is 0xFF where its row plus its column phase is odd and 0x00 elsewhere.
 | M6 | descending | read inverse CB |
 
 The 288 cycles run as separate decks (chunks) side by side. Each chunk starts
-after the usual reset preamble with the array that the elements before it
-leave, set by .ic, and the output latches at 0. The array starts M0 in the
-inverse checkerboard, so every write of the march flips its cells. Because
-the next chunk takes the array over by .ic rather than from the simulation,
-each chunk's post script also checks every cell at the end of the chunk
-against the state that the next chunk starts from, and this is what checks
-the writes whose read-back lies in a later chunk.
+after the usual reset preamble, with the output latches at 0 and the array
+set by .ic to what the elements before it leave. The array starts M0 in the
+inverse checkerboard, so every write of the march flips its cells. A write is
+often read back only in a later chunk, which takes the array over by .ic, so
+each chunk also checks every cell at its end against the state that the next
+chunk starts from.
 
-Each read is sampled at 4.8 ns after its cycle starts and every access must
-raise exactly one wordline. A chunk's failures are its wrong bits, its
-accesses that raised no wordline or more than one, and its cells not in
-their expected state at the end (q and qb beyond 70% and 30% of the supply).
-Where a chunk's first read expects the 0x00 that dout holds from its initial
-latch state, a lead-in read of the other word of the same row (which holds
-0xFF) comes first. A read that expects what dout already holds from the read
-before it would pass even if it were dead; the table counts the reads that
-must move dout.
+A read is sampled 4.8 ns after its cycle starts, and every access must raise
+exactly one wordline. A chunk's failures are its wrong bits, its accesses that
+raised no wordline or more than one, and its cells not firmly in their
+expected state at the end (q and qb beyond 70% and 30% of the supply). Where
+a chunk's first read expects the 0x00 that dout holds from the latches'
+initial state, a lead-in read of the other word of the same row (0xFF) comes
+first. A read that expects what dout already holds from the read before it
+would pass even if it were dead, so the table counts the reads that must move
+dout.
 """
 
 

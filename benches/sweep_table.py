@@ -52,7 +52,7 @@ SWEEPS = {
         title="Sense step at ss",
         target="sensestep",
         command="signoff sim signoff/hagstone.toml access --corner ss --at sense_step=2,3,4,5 "
-                "--out build/sweeps/sensestep -j 4",
+                "--at temp=-20,100 --out build/sweeps/sensestep -j 4",
         bench="access",
         corner="ss",
         parameter="sense_step",
@@ -60,11 +60,12 @@ SWEEPS = {
         points=(2, 3, 4, 5),
         netlist="the extracted core, the routed sequencer as kit cells and the periphery as schematics",
         columns=(
-            Column("sense_en step at the pins", "sense_step", fmt=".0f", swept=True),
+            Column("sense_en step at the pins", "sense_step", fmt=".0f", swept=True, changes=(("temp", 100),)),
             Column("Read access (ns)", "read_access_ns", row="read_access", changes=(("temp", 100),)),
             Column("Read access at -20 C (ns)", "read_access_ns", row="read_access", changes=(("temp", -20),)),
-            Column("Split at sense_en (mV)", "split_mv", row="bitline_split", fmt=".1f"),
-            Column("Control delay (ns)", "control_delay_ns"),
+            Column("Split at sense_en (mV)", "split_mv", row="bitline_split", fmt=".1f", changes=(("temp", 100),)),
+            Column("Split at -20 C (mV)", "split_mv", row="bitline_split", fmt=".1f", changes=(("temp", -20),)),
+            Column("Control delay (ns)", "control_delay_ns", changes=(("temp", 100),)),
         ),
     ),
     "leakagetemp": Sweep(

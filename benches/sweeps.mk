@@ -10,7 +10,7 @@ SWEEPS := build/sweeps
 # then marks every point that gave no value, and fails if there is one.
 sensestep: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
 	@mkdir -p $(SWEEPS) runs
-	-signoff sim $(CONFIG) access --corner ss --at sense_step=2,3,4,5 --out $(SWEEPS)/sensestep -j 4
+	-signoff sim $(CONFIG) access --corner ss --at sense_step=2,3,4,5 --at temp=-20,100 --out $(SWEEPS)/sensestep -j 4
 	$(PYTHON) benches/sweep_table.py sensestep $(SWEEPS)/sensestep runs/sense_step.md
 
 leakagetemp: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready

@@ -178,3 +178,26 @@ Fix: clock tree synthesis builds a tree for CLK only (sg13g2_buf_4 and
 sg13g2_buf_8). clk8 drives the four step flops straight from the clock
 generator's buffer, so the output paths keep their slack, no buffer lands
 in the shift path, and the sequencer alone draws 0.34 mA at tt.
+
+Co-simulated pattern bench too slow
+-----------------------------------
+
+What failed: the first pattern run with the sequencer's RTL co-simulated did
+not finish within its 20 minute limit at tt. The typical run had taken 11
+minutes with bench-timed controls.
+
+Cause: clk8 reached the co-simulation bridge through a kit buffer, as every
+other bench input does. The buffer's 1.6 GHz edges, 16 in every cycle, set
+the time step of the whole extracted macro. A 30 ns slice of the run took
+231 s this way and 42 s with clk8 held still. clk8 generated digitally
+inside the co-simulation was as fast, but Icarus then reported time
+reversals whenever ngspice rejected a step, and signoff voids a run on any
+error.
+
+Fix: in the pattern bench clk8 loads nothing but the sequencer's input
+bridge, so it comes straight from the generator as a sine of amplitude vdd/2,
+which crosses the bridge's vdd/2 threshold exactly on every step edge and puts
+no breakpoint into the analog solution (105 s for the slice). The access,
+power and leakage benches, which run the routed sequencer at transistor
+level, still drive clk8 through a kit buffer. A whole pattern run at tt now
+takes about 15 minutes.

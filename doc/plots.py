@@ -94,7 +94,7 @@ def butterfly(sweeps, out):
 
 def read_ss(sweeps, out):
     runs = folder(sweeps / "sensestep" / "spec" / "access", "sensestep")
-    run = folder(runs / "ss_sense_step_2.0", "sensestep")
+    run = folder(runs / "ss_sense_step_2.0_temp_100.0", "sensestep")
     corner, vdd, temp = conditions(run)
     vectors = read_vectors(run / "access.dat")
     time = require(vectors, "time")
@@ -146,9 +146,9 @@ def point(values, path, row, corner, **changes):
 
 def sense_step(sweeps, out):
     values, path = sweep_values(sweeps, "sensestep")
-    corner, vdd, temp = conditions(folder(path.parent / "access" / "ss_sense_step_2.0", "sensestep"))
+    corner, vdd, temp = conditions(folder(path.parent / "access" / "ss_sense_step_2.0_temp_100.0", "sensestep"))
     steps = [2, 3, 4, 5]
-    split = [point(values, path, "bitline_split", corner, sense_step=k) for k in steps]
+    split = [point(values, path, "bitline_split", corner, sense_step=k, temp=temp) for k in steps]
     hot = [point(values, path, "read_access", corner, sense_step=k, temp=temp) for k in steps]
     cold = [point(values, path, "read_access", corner, sense_step=k, temp=-20) for k in steps]
 

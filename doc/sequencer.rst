@@ -73,36 +73,54 @@ clk_d is CLK through a kit delay cell in hc_sram, outside the synthesised
 block. Sampled right on a clk8 edge, CLK's rise could be seen at step 0 or
 at step 1 by chance, and the RTL in co-simulation and the routed netlist could
 run a whole step apart. With the delay, both see it at step 1. The SDC gives
-clk_d that input delay, so the flow holds the sampling edge in place.
-
-Every control is a two-input decode of step bits (a range of steps such as
-1 to 3 is s1 AND NOT s4), so exactly one of its inputs changes at each clk8
-edge and it cannot glitch. The sense_step choice is a static AND-OR of those
-decodes, and the command qualifier (ce_q, we_q and running) gates the result.
-Nothing but these gates sits between a flop and hc_ctlbuf.
+clk_d that input delay, so the flow holds the sampling edge in place. clk8
+drives the four step flops with no clock tree of its own (the flow builds a
+tree for CLK only), because a tree switching at 1.6 GHz drew about a third of
+the sequencer's power.
 
 The input registers (ce, we, addr, din) are clocked by CLK itself, so the
 processor sees an ordinary synchronous memory: setup before CLK and zero hold
-after it. The SDC gives the inputs a minimum input delay of 0 against CLK,
-and the macro benches change every input 100 ps after CLK's rise.
+after it. Besides addr_q and din_q they load seven command flops, each the
+whole cycle's answer to one question: any command, a write, a command whose
+wordline falls at step 4 and whose precharge returns at step 5 (a write, or a
+read at sense step 4), and a read at each of the four sense steps. Every control is then an AND-OR
+of these flops and two-input step decodes (a range of steps such as 1 to 3
+is s1 AND NOT s4), so one gate level sits between a flop and the sense_step
+choice, and nothing but these gates between a flop and hc_ctlbuf. Exactly
+one input of a decode changes at each clk8 edge, so the decodes cannot
+glitch.
+
+A command flop is loaded at step 0 but reaches an output only through a
+decode that stays low until step 1 (wl_en, write_en), step 2 (sense_en) or
+step 3 (the precharge_b terms other than the one of the command flop). The
+SDC gives those paths that many more clk8 periods.
+
+One hazard remains and is harmless. In an idle cycle after a command, the
+command flop falls on CLK, about 0.3 ns after the step decodes have moved to
+step 0, so precharge_b can rise for that long while no wordline is up. The
+bitlines then float precharged for 0.3 ns.
 
 Reset
 -----
 
-rst_n is synchronised into clk8 by two flops. While the synchronised reset is
-low the step register holds 0000 (CLK low, so no false step 7 appears after
-release), the input registers hold 0 and the controls are idle: precharge on,
-wl_en, write_en and sense_en off. After release, a flop on CLK sets at the
-first CLK rise and a second at the next, and commands are taken only from
-that second rise. The controls therefore stay idle for one whole CLK period
-after rst_n rises.
+rst_n is synchronised to CLK by two flops. While rst_n is low the input
+registers and command flops hold 0, so the controls are idle: precharge on,
+wl_en, write_en and sense_en off. The step register has no reset. It holds
+the last four samples of clk_d, so it is aligned four clk8 edges after the
+clocks start, and no command can be taken before that. We first synchronised
+the reset into clk8 and reset the step register with it, but the release then
+had to reach 23 flops within one 625 ps step, which failed recovery at the
+slow Liberty (see Design failures).
 
-Where rst_n rises in steps 0 to 5 of a CLK period, the first command is taken
-at the second CLK rise after it. Where it rises in step 6 or 7, the
-synchroniser releases on or after the next step 0 and the first command is
-taken at the third rise. A command issued at the third CLK rise after rst_n
-rises is always taken, and one issued earlier is either taken whole or
-ignored whole, never in part.
+After rst_n rises the first synchroniser flop sets at the next CLK rise and
+the second at the one after, and the command flops take commands from the
+CLK rise after that, the third. Where rst_n rises within the flops' recovery
+window of a CLK rise, that rise may not count, and the first command is taken
+at the fourth. The controls are therefore idle for at least one whole CLK
+period after rst_n rises, and a command issued earlier is ignored whole,
+never in part. While the synchroniser is low the command flops' D inputs equal
+their reset value, so the release of rst_n cannot upset them. It can leave
+addr_q or din_q unsettled for the cycle of the release, while no command runs.
 
 Verification
 ------------
@@ -111,10 +129,11 @@ Verification
 RTL with a reference model of the step table. It covers every sense_step
 setting with reads, writes and idle cycles, reset released in each of the
 eight steps and at and around a clk8 edge, clk_d delays across its window,
-inputs changed 60 ps after CLK, and the reset test, which counts unknown
-outputs. The flow script (``flow/sequencer_flow.py``) takes the RTL through
+inputs changed 60 ps after CLK, the step register forced to each of its 16
+codes in each step, and the reset test, which counts unknown outputs. The flow script (``flow/sequencer_flow.py``) takes the RTL through
 the kit's stock OpenROAD flow and times the routed design at the slow and
 fast Liberty with a 5% derate. The pattern bench co-simulates the RTL through
-d_cosim, and the access and power benches run the routed netlist as kit cells
-at transistor level. ``benches/check_steps.py`` reads both sets of run
+d_cosim, and the access, power and leakage benches run the routed netlist
+as kit cells at transistor level (``flow/routed_spice.py`` turns the flow's
+netlist and its extracted wire capacitance into a SPICE subcircuit). ``benches/check_steps.py`` reads both sets of run
 folders and checks that every control comes at its step in both views.

@@ -43,10 +43,12 @@ def control_edges(t, clk, controls, vdd, after, period, step):
     precharge = crossing(t, controls["precharge_b"], half, "rise", after=clock, before=clock + period,
                          name="precharge_b")
     delay = precharge - clock
-    stop = precharge + period - step / 2
+    # The previous command's last edge (step 7) can come after CLK when the
+    # sequencer's delay is long, so the window opens half a step before step 0.
+    start, stop = precharge - step / 2, precharge + period - step / 2
     found = {}
     for name, v in controls.items():
         _, v = _checked(t, v)
-        for when, level in _edges(t, v, half, clock, stop):
+        for when, level in _edges(t, v, half, start, stop):
             found.setdefault((name, level), []).append(round((when - precharge) / step))
     return delay, found

@@ -171,7 +171,8 @@ def test_decks_run_their_own_stimulus_to_the_last_cycle(written):
         text = (folder / f"{chunk.name}_stimulus.sp").read_text()
         stop = float(re.search(r"\.param stop_time=(\S+)", text)[1])
         assert stop == pytest.approx(stimulus.stop_time(chunk.cycles), abs=1e-15)
-        assert "vclk8_source clk8_source 0 0" in text
+        pattern = stimulus.stimulus(f"{chunk.name} stimulus", chunk.cycles, chunk.start, clk8_pin=False)
+        assert text.partition("\n")[2] == pattern.partition("\n")[2]
         assert text.count(".ic v(xsram.xio.xlatch") == stimulus.BITS
 
 

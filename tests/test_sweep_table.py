@@ -57,10 +57,10 @@ def test_missing_point_is_shown_and_fails(run, tmp_path):
     for folder in (run / "spec" / "access").glob("ss_sense_step_5.0*"):
         shutil.rmtree(folder)
     text, missing = write(run)
-    assert "| 5 | missing | missing | missing | missing | missing |" in text
-    assert "| 4 | 4 | 3.792 | 3.907 | 701.3 | 0.861 |" in text
-    assert len(missing) == 5
-    assert "- sense_step = 5, Control delay (ns): no run folder" in text
+    assert "| 5 | missing | missing | missing | missing | missing | missing |" in text
+    assert "| 4 | 4 | 3.792 | 3.907 | 701.3 | 677.5 | 0.861 |" in text
+    assert len(missing) == 6
+    assert "- sense_step = 5, temp = 100, Control delay (ns): no run folder" in text
 
     target = tmp_path / "sense_step.md"
     assert sweep_table.main(["sensestep", str(run), str(target), "--limits", str(CASES / "limits.toml")]) == 1
@@ -70,23 +70,24 @@ def test_missing_point_is_shown_and_fails(run, tmp_path):
 def test_row_without_values_is_missing_with_its_folder(run):
     drop_lines(run / "spec" / "values.csv", "bitline_split")
     text, missing = write(run)
-    assert "| 2 | 2 | 2.542 | 2.657 | missing | 0.861 |" in text
-    assert "no bitline_split in values.csv (see ss_sense_step_2.0)" in text
-    assert len(missing) == 4
+    assert "| 2 | 2 | 2.542 | 2.657 | missing | missing | 0.861 |" in text
+    assert "no bitline_split in values.csv (see ss_sense_step_2.0_temp_100)" in text
+    assert len(missing) == 8
 
 
 def test_figure_missing_from_post_log(run):
-    drop_lines(run / "spec" / "access" / "ss_sense_step_3.0" / "post.log", "control_delay_ns")
+    drop_lines(run / "spec" / "access" / "ss_sense_step_3.0_temp_100" / "post.log", "control_delay_ns")
     text, missing = write(run)
-    assert "| 3 | 3 | 3.167 | 3.282 | 512.9 | missing |" in text
-    assert missing == ["sense_step = 3, Control delay (ns): no control_delay_ns in ss_sense_step_3.0/post.log"]
+    assert "| 3 | 3 | 3.167 | 3.282 | 512.9 | 488.0 | missing |" in text
+    assert missing == ["sense_step = 3, temp = 100, Control delay (ns): "
+                       "no control_delay_ns in ss_sense_step_3.0_temp_100/post.log"]
 
 
 def test_post_script_messages_are_kept(run):
-    log = run / "spec" / "access" / "ss_sense_step_2.0" / "post.log"
+    log = run / "spec" / "access" / "ss_sense_step_2.0_temp_100" / "post.log"
     log.write_text(log.read_text() + "cycle 1 (read word 31): dout 11111110, expected 11111111\n")
     text, _ = write(run)
-    assert "- sense_step = 2: cycle 1 (read word 31): dout 11111110, expected 11111111" in text
+    assert "- sense_step = 2, temp = 100: cycle 1 (read word 31): dout 11111110, expected 11111111" in text
 
 
 @pytest.mark.parametrize("old, new", [
@@ -103,7 +104,7 @@ def test_garbled_value_fails(run, old, new):
 
 
 def test_garbled_post_log_value_fails(run):
-    log = run / "spec" / "access" / "ss_sense_step_4.0" / "post.log"
+    log = run / "spec" / "access" / "ss_sense_step_4.0_temp_100" / "post.log"
     log.write_text(log.read_text().replace("0.861", "0.8.61"))
     with pytest.raises(sweep_table.SweepError, match="not a number"):
         write(run)
@@ -134,7 +135,7 @@ def test_missing_values_file_fails(run):
 
 
 def test_setting_that_did_not_reach_the_pins_fails(run):
-    log = run / "spec" / "access" / "ss_sense_step_4.0" / "post.log"
+    log = run / "spec" / "access" / "ss_sense_step_4.0_temp_100" / "post.log"
     log.write_text(log.read_text().replace("sense_step = 4", "sense_step = 2"))
     with pytest.raises(sweep_table.SweepError, match="asked for 4"):
         write(run)
@@ -155,7 +156,7 @@ def test_schematic_core_fails(run):
 
 
 def test_sequencer_without_kit_cells_fails(run):
-    deck = run / "spec" / "access" / "ss_sense_step_3.0" / "run.sp"
+    deck = run / "spec" / "access" / "ss_sense_step_3.0_temp_100" / "run.sp"
     deck.write_text(deck.read_text().replace("sg13g2_", "rtl_"))
     with pytest.raises(sweep_table.SweepError, match="routed hc_sequencer"):
         write(run)
@@ -175,7 +176,7 @@ def test_leakage_sweep(tmp_path):
         folder = out / "spec" / "leakage" / f"ff_temp_{temp:.1f}"
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(core)
-        shutil.copy(CASES / "sensestep" / "spec" / "access" / "ss_sense_step_2.0" / "run.sp", folder)
+        shutil.copy(CASES / "sensestep" / "spec" / "access" / "ss_sense_step_2.0_temp_100" / "run.sp", folder)
         (folder / "post.log").write_text(f"leakage_per_bit_na = {current:.4f}\n")
         values.append(f"leakage_per_bit,ff temp={temp:.1f},{current},nA,layout")
     (out / "spec" / "values.csv").write_text("\n".join(values) + "\n")

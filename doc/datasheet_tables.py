@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet_tables.rst, the datasheet's electrical and area tables, from a signoff run.
+
+    python3 doc/datasheet_tables.py --run "TEXT" --spec BUILD/signoff/hagstone/spec
+        --core BUILD/signoff/hc_core/spec --flow-report BUILD/flow/logs/.../6_report.json
+        --cells BUILD/cells --out doc/datasheet_tables.rst
+"""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# What each bench simulates, for the table's source column
+SOURCES = {
+    "pattern": "extracted core, schematic periphery, sequencer RTL co-simulated",
+    "access": "extracted core, schematic periphery, routed sequencer",
+    "power": "extracted core, schematic periphery, routed sequencer",
+    "leakage": "extracted core, schematic periphery, routed sequencer",
+    "rnm": "schematic cell",
+    "writedelay": "schematic cell and bit slice",
+    "saoffset": "schematic sense amplifier and bit slice",
+    "model": "model, parameters from block runs at the corner",
+    "sequencer": "sequencer RTL in Icarus",
+    "sequencerflow": "routed sequencer, slow and fast Liberty",
+    "coresplit": "extracted core",
+}
+
+# Periphery estimate: every device drawn as W x (L + 2 x 0.48 um of
+# contacted diffusion), and as much again for wells, spacing and wiring.
+CONTACTED_DIFFUSION_UM = 0.48
+LAYOUT_FACTOR = 2.0
+PERIPHERY_BLOCKS = ("hc_rowdec", "hc_io", "hc_colsel", "hc_ctlbuf")
+
+
+class TableError(Exception):
+    pass
+
+
+def load_config(path):
+    config = tomllib.loads(Path(path).read_text())
+    rows, goals = [], list(config.get("goal", []))
+    include = config.get("include")
+    if include:
+        included = load_config(ROOT / include)
+        rows += included[0]
+        goals += included[1]
+    rows += config.get("spec", [])
+    return rows, goals
+
+
+def read_values(spec_folder):
+    path = Path(spec_folder) / "values.csv"
+    if not path.is_file():
+        raise TableError(f"{path}: no values from the run")
+    values = {}
+    with path.open() as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                value = float(entry["value"])
+            except (KeyError, ValueError) as error:
+                raise TableError(f"{path}: unreadable value in {entry}") from error
+            values.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"]))
+    if not values:
+        raise TableError(f"{path}: no rows")
+    return values
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    return "none"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def electrical(rows, values):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 12 16 10 32", "",
+             "   * - Row", "     - Limit", "     - Where", "     - Value", "     - Source"]
+    missing = []
+    for row in rows:
+        found = values.get(row["name"])
+        if not found:
+            missing.append(row["name"])
+            continue
+        bench = row["figure"].split(".")[0]
+        kind = " (stretch)" if row.get("stretch") else ""
+        for index, (where, value, unit) in enumerate(found):
+            title = f"{row['about']}{kind}" if index == 0 else ""
+            limit = f"{limit_text(row)} {row.get('unit', '')}".strip() if index == 0 else ""
+            lines += [f"   * - {title}", f"     - {limit}", f"     - {where}",
+                      f"     - {number(value)} {unit}", f"     - {SOURCES.get(bench, bench)}"]
+    return lines, missing
+
+
+def goal_lines(goals, values):
+    """Each goal worked out from the worst value of the rows that it names."""
+    lines = []
+    for goal in goals:
+        names = re.findall(r"spec\.(\w+)", goal["value"])
+        scope = {}
+        for name in names:
+            if name not in values:
+                raise TableError(f"goal {goal['figure']} needs row {name}, which has no value")
+            scope[name] = values[name][0][1]
+        expression = re.sub(r"spec\.(\w+)", r"\1", goal["value"])
+        result = eval(expression, {"abs": abs}, scope)  # noqa: S307, the locked file's own formula
+        bound = limit_text(goal)
+        lines.append(f"* {goal['figure']} = {goal['value'].replace('spec.', '')} = {result:.3g} "
+                     f"(goal {bound})")
+    return lines
+
+
+def devices(netlist_text):
+    """{subckt: [(kind, w_um, l_um, ng) or ('x', child)]} from SPICE text."""
+    blocks, current = {}, None
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            blocks[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            plain = [word for word in words if "=" not in word]
+            model = plain[-1]
+            if model.startswith("sg13_lv_"):
+                sizes = dict(word.split("=", 1) for word in words if "=" in word)
+                width = float(sizes["w"].rstrip("u"))
+                length = float(sizes["l"].rstrip("u"))
+                blocks[current].append(("mos", width, length, int(sizes.get("ng", "1"))))
+            else:
+                blocks[current].append(("x", model))
+    return blocks
+
+
+def device_area(blocks, name, seen=()):
+    if name not in blocks:
+        raise TableError(f"no netlist for {name}")
+    if name in seen:
+        raise TableError(f"{name} contains itself")
+    total = 0.0
+    for item in blocks[name]:
+        if item[0] == "mos":
+            _, width, length, _ = item
+            total += width * (length + 2 * CONTACTED_DIFFUSION_UM)
+        elif item[1] != "cparasitic":
+            total += device_area(blocks, item[1], seen + (name,))
+    return total
+
+
+def periphery_area(cell_folder):
+    text = "\n".join(Path(path).read_text() for path in sorted(Path(cell_folder).glob("*.spice")))
+    for upper in ("spice/hc_rowdec.sp", "spice/hc_io.sp"):
+        text += "\n" + (ROOT / upper).read_text()
+    blocks = devices(text)
+    counts = {"hc_rowdec": 1, "hc_io": 1, "hc_colsel": 1, "hc_ctlbuf": 4}
+    return sum(LAYOUT_FACTOR * count * device_area(blocks, name) for name, count in counts.items())
+
+
+def area_lines(core_spec, flow_report, cell_folder):
+    core = read_values(core_spec)
+    if "hc_core_area" not in core and not any(name.endswith("area") for name in core):
+        raise TableError(f"{core_spec}: no area of hc_core")
+    core_area = next(value for name, found in core.items() if "area" in name for _, value, _ in found)
+    report = json.loads(Path(flow_report).read_text())
+    try:
+        sequencer = report["finish"]["finish__design__instance__area__stdcell"]
+    except KeyError:
+        sequencer = None
+    if sequencer is None:
+        found = re.search(r'"finish__design__instance__area__stdcell":\s*([0-9.]+)', Path(flow_report).read_text())
+        if not found:
+            raise TableError(f"{flow_report}: no standard-cell area")
+        sequencer = float(found.group(1))
+    periphery = periphery_area(cell_folder)
+    total = core_area + periphery + sequencer
+    return [
+        ".. list-table::", "   :header-rows: 1", "   :widths: 40 15 45", "",
+        "   * - Part", "     - Area (um2)", "     - Source",
+        "   * - Bitcell, 3.40 x 1.20 um", "     - 4.08", "     - drawn (``layout/hc_core.tcl``)",
+        "   * - hc_core: array, precharge row and tap rows", f"     - {core_area:.1f}",
+        "     - drawn, the layout's bounding box",
+        "   * - Periphery: decoder, bit slices, column select, control buffers", f"     - {periphery:.0f}",
+        f"     - estimated, not drawn: {LAYOUT_FACTOR:g} x the sum over its devices of W x (L + "
+        f"{2 * CONTACTED_DIFFUSION_UM:g} um)",
+        "   * - Sequencer, standard cells", f"     - {sequencer:.0f}",
+        "     - routed by the flow, cell area without fill",
+        "   * - Macro", f"     - {total:.0f}", "     - sum of the above, without wiring between the parts",
+    ]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True, help="the run that made the figures, in words")
+    parser.add_argument("--spec", required=True, help="signoff's spec folder of signoff/hagstone.toml")
+    parser.add_argument("--core", required=True, help="signoff's spec folder of signoff/hc_core.toml")
+    parser.add_argument("--flow-report", required=True)
+    parser.add_argument("--cells", required=True, help="folder of the leaf netlists")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args()
+
+    rows, goals = load_config(ROOT / "signoff/hagstone.toml")
+    values = read_values(arguments.spec)
+    table, missing = electrical(rows, values)
+    text = [f".. Generated by doc/datasheet_tables.py from {arguments.run}; do not edit.", "",
+            "Electrical characteristics", "--------------------------", "",
+            f"Every row of the specification and of our own, at every corner and condition where it "
+            f"ran, from {arguments.run}. The source column says what was simulated. Rows with mismatch "
+            f"give the statistic of their row (sigma, or mean plus or minus three sigma) over fixed-seed "
+            f"samples.", ""]
+    text += table
+    text += ["", "Goals, worked out from the worst value of each row:", ""]
+    text += goal_lines(goals, values)
+    if missing:
+        text += ["", "Rows with no value in this run: " + ", ".join(missing) + "."]
+    text += ["", "Area", "----", ""]
+    text += area_lines(arguments.core, arguments.flow_report, arguments.cells)
+    Path(arguments.out).write_text("\n".join(text) + "\n")
+    if missing:
+        print(f"datasheet_tables: no value for {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TableError, OSError, ValueError) as error:
+        print(f"datasheet_tables: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,24 +7,27 @@ It runs at 200 MHz from one supply of 1.08 to 1.32 V over -20 to 100 C. Each
 200 MHz cycle is timed in 625 ps steps of a clock at eight times the macro
 rate, and every margin is measured on transistors over corners and mismatch.
 
-This revision has the core drawn in Magic and extracted: every macro bench
-simulates the extracted array and precharge row, with the periphery still as
-schematics with estimated wire loads. The controls are still timed by the
-testbenches, because the sequencer is not built yet, and each reaches its
-macro pin 0.95 ns after its step edge at every corner, the delay that the
-sequencer is allowed at the slow corner.
+The macro is complete in this revision: the core is drawn in Magic and
+extracted, the periphery is schematics with estimated wire loads, and the
+sequencer is SystemVerilog (`rtl/hc_sequencer.sv`) taken through the kit's
+stock OpenROAD flow. The pattern bench co-simulates the sequencer's RTL in
+Icarus through d_cosim, and the access, power and leakage benches run its
+routed netlist as kit cells at transistor level. A real-number model of the
+macro (`rtl/hc_sram_model.sv`) takes its parameters from block runs at each
+corner and carries the full-array march and the sense_step sweep in CI. The
+datasheet is `doc/datasheet.rst`.
 
 ```
- bench controls ─► hc_ctlbuf x4 ─ precharge_b, wl_en, write_en, sense_en
- (kit buffers,         │
-  0.95 ns after        ▼
-  each step)    a[4:1] ─► hc_rowdec ── wl[15:0] ──► ┌──────────────────────────────┐
-                          (2 x hc_predec,           │ hc_core: 16 x 16 hc_bitcell  │
-                           16 x hc_wldrv)           │ + hc_precharge row           │
-                a0 ─────► hc_colsel ── sel ──┐      └──────────────┬───────────────┘
-                                             ▼               bl/blb[15:0]
-                din[7:0] ─► 8 x [ hc_colmux ─ dl/dlb ─ hc_writedrv, hc_senseamp ─ hc_outlatch ] ─► dout[7:0]
-                                  └──────────────────── hc_io ───────────────────────┘
+ CLK ─► dlygate ─ clk_d ─┐
+ clk8, rst_n ───────────►│ hc_sequencer      │─ precharge_b, wl_en, ─► hc_ctlbuf x4
+ ce, we, a[4:0], ───────►│ (SystemVerilog,   │  write_en, sense_en        │
+ din[7:0], sense_step ──►│  routed)          │─ addr_q, din_q ─┐          ▼
+                                                              │  a[4:1] ─► hc_rowdec ── wl[15:0] ──► ┌──────────────────────────────┐
+                                                              │           (2 x hc_predec,            │ hc_core: 16 x 16 hc_bitcell  │
+                                                              │            16 x hc_wldrv)            │ + hc_precharge row           │
+                                                              │  a0 ─────► hc_colsel ── sel ──┐      └──────────────┬───────────────┘
+                                                              │                               ▼               bl/blb[15:0]
+                                                              └► din ─► 8 x [ hc_colmux ─ dl/dlb ─ hc_writedrv, hc_senseamp ─ hc_outlatch ] ─► dout[7:0]
 ```
 
 ## Blocks
@@ -42,7 +45,9 @@ sequencer is allowed at the slow corner.
 | hc_colsel | xschem | mux select drivers from a0 |
 | hc_ctlbuf | xschem | two-stage buffer at each control input, about 10 fF on its pin |
 | hc_core | Magic Tcl, `layout/hc_core.tcl`; SPICE reference typed out by `spice/gen_core.py` | the array, its precharge row and two tap rows, drawn and extracted |
-| hc_rowdec, hc_io, hc_sram | SPICE | decoder, eight bit slices, the macro |
+| hc_rowdec, hc_io, hc_sram | SPICE | decoder, eight bit slices, the macro with the CLK delay cell and the sequencer |
+| hc_sequencer | SystemVerilog, `rtl/hc_sequencer.sv`; flow in `flow/` | the 625 ps step sequencer (`doc/sequencer.rst`), routed by the kit's stock OpenROAD flow |
+| hc_sram_model | SystemVerilog, `rtl/hc_sram_model.sv` | real-number model of the macro behind the sequencer |
 
 Leaf cells are in `cells/`, each device with the reason for its size beside
 it. Schematics carry junction areas, and the upper levels other than the core
@@ -67,12 +72,19 @@ clocked latch that resolves from the split on each read, and the bitcells
 power up at random, which the benches cover by writing a cell (or setting it
 by `.ic`) before they read it.
 
-The read path is: CLK, then sense_en at its pin 0.95 ns after step 2, then
-hc_ctlbuf, the sense amplifier, the output latch and dout. The output latch
-can only move while sense_en is high, because both of its pull-downs go
-through one foot device on sense_en, and the sense amplifier's isolation is
-off while sense_en or write_en is high, so neither bitline droop before
-sensing nor a write can reach dout.
+The read path is: CLK, the sequencer's step register and decode, sense_en at
+the sequencer's pin after step 2, hc_ctlbuf, the sense amplifier, the output
+latch and dout. The output latch can only move while sense_en is high,
+because both of its pull-downs go through one foot device on sense_en, and
+the sense amplifier's isolation is off while sense_en or write_en is high, so
+neither bitline droop before sensing nor a write can reach dout.
+
+The sequencer (`doc/sequencer.rst`) takes its step from a shift register of
+CLK samples on clk8, with CLK delayed by a kit delay cell so that its rise is
+never sampled on a clk8 edge, and builds each control from two-input step
+decodes and command flops loaded at CLK. The processor sees a plain
+synchronous memory with zero hold after CLK. After reset the first command is
+taken at the third CLK rise.
 
 ## Layout
 
