@@ -29,6 +29,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 include layout/layout.mk
 include flow/flow.mk
 include benches/sweeps.mk
+include benches/march.mk
 
 .PHONY: all netlists pattern test unit signoff crossings rules pictures clean
 

@@ -235,7 +235,7 @@ def record(expected, out, config, jobs):
     ran = len(chunks) - len(missing)
     if not failures and not missing:
         lines.append(f"No failure in any of the {len(chunks)} chunks: {totals['reads']} reads, "
-                     f"{totals['cycles']} accesses each with one wordline, and every cell at the end of every chunk.")
+                     f"{totals['cycles']} accesses each with one wordline, and every cell in its expected state at the end of its chunk.")
     elif ran == 0:
         lines.append("No chunk ran.")
     elif not failures:

@@ -56,4 +56,4 @@ dout.
 
 ## Failures
 
-No failure in any of the 9 chunks: 163 reads, 291 accesses each with one wordline, and every cell at the end of every chunk.
+No failure in any of the 9 chunks: 163 reads, 291 accesses each with one wordline, and every cell in its expected state at the end of its chunk.
