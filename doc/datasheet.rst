@@ -106,7 +106,8 @@ window of a CLK rise. A command issued at an earlier CLK rise is ignored
 whole. So a processor must wait three CLK cycles after releasing rst_n
 before its first command. CLK and clk8 must run for at least one CLK period
 before that command, because the step register is aligned by its last four
-samples of CLK.
+samples of CLK. The clocks must not stop while rst_n is high: to stop them,
+pull rst_n low first, which idles every control at once.
 
 .. include:: datasheet_tables.rst
 

@@ -2,7 +2,7 @@
 """Writes doc/datasheet_tables.rst, the datasheet's electrical and area tables, from a signoff run.
 
     python3 doc/datasheet_tables.py --run "TEXT" --spec BUILD/signoff/hagstone/spec
-        --core BUILD/signoff/hc_core/spec --flow-report BUILD/flow/logs/.../6_report.json
+        --core BUILD/signoff/hc_core/report.json --flow-report BUILD/flow/logs/.../6_report.json
         --cells BUILD/cells --out doc/datasheet_tables.rst
 """
 
@@ -173,21 +173,15 @@ def periphery_area(cell_folder):
     return sum(LAYOUT_FACTOR * count * device_area(blocks, name) for name, count in counts.items())
 
 
-def area_lines(core_spec, flow_report, cell_folder):
-    core = read_values(core_spec)
-    if "hc_core_area" not in core and not any(name.endswith("area") for name in core):
-        raise TableError(f"{core_spec}: no area of hc_core")
-    core_area = next(value for name, found in core.items() if "area" in name for _, value, _ in found)
-    report = json.loads(Path(flow_report).read_text())
-    try:
-        sequencer = report["finish"]["finish__design__instance__area__stdcell"]
-    except KeyError:
-        sequencer = None
-    if sequencer is None:
-        found = re.search(r'"finish__design__instance__area__stdcell":\s*([0-9.]+)', Path(flow_report).read_text())
-        if not found:
-            raise TableError(f"{flow_report}: no standard-cell area")
-        sequencer = float(found.group(1))
+def area_lines(core_report, flow_report, cell_folder):
+    figures = json.loads(Path(core_report).read_text()).get("figures", {})
+    if "hc_core.area_um2" not in figures:
+        raise TableError(f"{core_report}: no hc_core.area_um2")
+    core_area = float(figures["hc_core.area_um2"])
+    found = re.search(r'"finish__design__instance__area__stdcell":\s*([0-9.]+)', Path(flow_report).read_text())
+    if not found:
+        raise TableError(f"{flow_report}: no standard-cell area")
+    sequencer = float(found.group(1))
     periphery = periphery_area(cell_folder)
     total = core_area + periphery + sequencer
     return [
@@ -209,7 +203,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
     parser.add_argument("--spec", required=True, help="signoff's spec folder of signoff/hagstone.toml")
-    parser.add_argument("--core", required=True, help="signoff's spec folder of signoff/hc_core.toml")
+    parser.add_argument("--core", required=True, help="signoff's report.json of signoff/hc_core.toml")
     parser.add_argument("--flow-report", required=True)
     parser.add_argument("--cells", required=True, help="folder of the leaf netlists")
     parser.add_argument("--out", required=True)

@@ -331,3 +331,52 @@ defined) and read once more. Eight faults held, and all are fixed.
        extracted names (such as xcell_15_15_q) stay reachable.
      - Now: the fault in ``signoff/hc_core.toml`` must fail LVS, and every
        macro bench sets its cells through the extracted names.
+
+Review of the sequencer as built
+--------------------------------
+
+The sequencer as built (RTL, SDC, flow configuration, hc_sram and the
+co-simulation deck) was read by a reviewer with no part in it, against the
+plan's requirements, with static timing of the routed netlist at the slow and
+fast Liberty and a short Icarus run of the RTL. Two faults held. The step
+decodes, the control timing (0.90 ns at slow with derate), clk_d, zero hold
+and reset were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - NR1
+     - In an idle cycle after any command, the step decodes move to step 0
+       on clk8 before the command flops fall through the CLK tree, so
+       precharge_b rises for up to 0.5 ns at slow (a 0.07 to 0.24 ns runt at
+       fast), against "outputs glitch-free". With CLK held and clk8 running,
+       the last command's flops keep precharge off for good.
+     - Moderate
+     - None in the logic: the pulse comes while no wordline is up, so the
+       bitlines only float precharged, and the suggested fix (a command flag
+       that falls at step 7) puts a gate into the step-0 path, which has
+       0.05 ns to spare at slow. The pulse and its cause are written in the
+       sequencer's document, and the datasheet requires rst_n low before the
+       clocks stop.
+     - Now: the pattern and access benches run idle-free command streams,
+       so no run shows the pulse. It was seen in the reviewer's timing run
+       and Icarus run, not in CI.
+   * - NR2
+     - The SDC's multicycle paths from the command flops to precharge_b
+       also covered the flops' falls, which end the NR1 pulse at step 0 (1.04
+       ns at slow after a read at sense step 5), and the hold multipliers,
+       given against the 5 ns launch clock, moved the hold checks by whole
+       CLK periods.
+     - Moderate
+     - Rises into precharge_b keep their four steps, falls get the whole
+       cycle (the end of the NR1 pulse, with no wordline up), and every hold
+       multiplier is given against the capture clock (-end), so the hold
+       checks stay at the step-0 edge.
+     - Now: sequencer_setup_slack and sequencer_hold_slack from
+       ``flow/sequencer_flow.py`` with the corrected SDC.

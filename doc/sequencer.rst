@@ -93,12 +93,23 @@ glitch.
 A command flop is loaded at step 0 but reaches an output only through a
 decode that stays low until step 1 (wl_en, write_en), step 2 (sense_en) or
 step 3 (the precharge_b terms other than the one of the command flop). The
-SDC gives those paths that many more clk8 periods.
+SDC gives those paths that many more clk8 periods for setup, with their hold
+checks left at the step-0 edge.
 
-One hazard remains and is harmless. In an idle cycle after a command, the
-command flop falls on CLK, about 0.3 ns after the step decodes have moved to
-step 0, so precharge_b can rise for that long while no wordline is up. The
-bitlines then float precharged for 0.3 ns.
+One hazard remains. In an idle cycle after a command, the step decodes move
+to step 0 on clk8 before the command flops, clocked through the CLK tree,
+fall, so precharge_b rises for a moment: up to 0.5 ns at the slow corner and
+a runt of 0.07 to 0.24 ns at the fast one. No wordline is up in that cycle,
+so the bitlines only float precharged for that time. Removing the pulse needs
+a command flag that falls before step 0 (a CLK toggle flop and a clk8 flop
+that copies it at step 7), which adds a gate to the step-0 path that has
+0.05 ns to spare at slow, so it is left as it is. The SDC gives the fall at
+the end of the pulse the whole cycle, since nothing depends on it.
+
+For the same reason the clocks must not stop while rst_n is high: with CLK
+held and clk8 running, the step register rests at step 0 and the last
+command's flops keep precharge off. To stop the clocks, pull rst_n low
+first, which idles every control at once.
 
 Reset
 -----

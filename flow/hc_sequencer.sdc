@@ -60,15 +60,23 @@ set_output_delay -clock clk -max 4.05 $registered
 set_output_delay -clock clk -min 0.0 $registered
 
 # command flops
-# They load at step 0, but each reaches an output only through a step decode
-# that is low until later: the wl_en and write_en terms from step 1, the
-# sense_en terms from step 2, and the precharge_b terms other than the one of
-# command from step 3, since steps 0 to 2 are held by command's own term. So
-# each such path has until its first step plus 0.95 ns.
+# They load at step 0, but each reaches wl_en, write_en or sense_en only
+# through a step decode that is closed from step 7 to step 0 and opens at step
+# 1 (wl_en, write_en) or step 2 (sense_en), so those paths have until that
+# step plus 0.95 ns, and their hold check stays at the step-0 edge (-end).
 set command_flops [get_cells {read_at* to_step_4* write*}]
-set_multicycle_path -setup 2 -from $command_flops -to [get_ports {wl_en write_en}]
-set_multicycle_path -hold 1 -from $command_flops -to [get_ports {wl_en write_en}]
-set_multicycle_path -setup 3 -from $command_flops -to [get_ports sense_en]
-set_multicycle_path -hold 2 -from $command_flops -to [get_ports sense_en]
-set_multicycle_path -setup 4 -from $command_flops -to [get_ports precharge_b]
-set_multicycle_path -hold 3 -from $command_flops -to [get_ports precharge_b]
+set_multicycle_path -setup -end 2 -from $command_flops -to [get_ports {wl_en write_en}]
+set_multicycle_path -hold -end 1 -from $command_flops -to [get_ports {wl_en write_en}]
+set_multicycle_path -setup -end 3 -from $command_flops -to [get_ports sense_en]
+set_multicycle_path -hold -end 2 -from $command_flops -to [get_ports sense_en]
+
+# Into precharge_b, a rise through these flops is always carried by the
+# command flop's own term over steps 0 to 2, so their terms must hold it from
+# step 3. They make precharge_b fall at step 0 only in an idle cycle after a
+# command, at the end of the short precharge-off pulse described in the
+# sequencer's document, with no wordline up in that cycle, so that fall has
+# the whole cycle.
+set_multicycle_path -setup -end 4 -from $command_flops -rise_to [get_ports precharge_b]
+set_multicycle_path -hold -end 3 -from $command_flops -rise_to [get_ports precharge_b]
+set_multicycle_path -setup -end 8 -from $command_flops -fall_to [get_ports precharge_b]
+set_multicycle_path -hold -end 7 -from $command_flops -fall_to [get_ports precharge_b]

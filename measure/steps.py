@@ -2,9 +2,12 @@
 
     control_edges(t, clk, controls, vdd, after, period, step) -> (delay, {(name, level): [step, ...]})
 
-Step 0 is the rise of precharge_b, which starts every command. The other
-edges of the cycle are counted in 625 ps steps from it, so a control that comes
-one step early or late shows, whatever the sequencer's own delay.
+Every command raises wl_en at step 1 through a step decode alone, since the
+command flops have settled by then, so step 0 is taken one step before that
+rise. Each edge is then given the last step edge at most three quarters of a
+step before it. Edges that a command flop drives at step 0 come through the
+CLK tree and can trail the decoded ones by up to about 0.4 ns at the slow
+corner, and a control one step early or late still shows.
 """
 
 import numpy as np
@@ -27,28 +30,29 @@ def _edges(t, v, level, start, stop):
         when = hit + 1e-15
 
 
+LAG = 0.75   # of a step: how late after its step edge a control may come
+
+
 def control_edges(t, clk, controls, vdd, after, period, step):
     """Edges of one command cycle: the CLK rise after `after` starts it.
 
-    controls maps a name to its waveform and must hold precharge_b. Returns
-    the delay from CLK to precharge_b rising, and for each (name, level) the
-    steps at which that control went to that level before the next command's
-    precharge_b rise could come.
+    controls maps a name to its waveform and must hold wl_en. Returns the
+    delay from CLK to step 0, and for each (name, level) the steps at which
+    that control went to that level within the command's cycle.
     """
     t, clk = _checked(t, clk)
-    if "precharge_b" not in controls:
-        raise MeasureError("the controls need precharge_b, whose rise is step 0")
+    if "wl_en" not in controls:
+        raise MeasureError("the controls need wl_en, whose rise is step 1")
     half = _half(vdd)
     clock = crossing(t, clk, half, "rise", after=after, name="CLK")
-    precharge = crossing(t, controls["precharge_b"], half, "rise", after=clock, before=clock + period,
-                         name="precharge_b")
-    delay = precharge - clock
+    wordline = crossing(t, controls["wl_en"], half, "rise", after=clock, before=clock + period, name="wl_en")
+    start = wordline - step
+    delay = start - clock
     # The previous command's last edge (step 7) can come after CLK when the
-    # sequencer's delay is long, so the window opens half a step before step 0.
-    start, stop = precharge - step / 2, precharge + period - step / 2
+    # sequencer's delay is long, so the window opens a quarter step before step 0.
     found = {}
     for name, v in controls.items():
         _, v = _checked(t, v)
-        for when, level in _edges(t, v, half, start, stop):
-            found.setdefault((name, level), []).append(round((when - precharge) / step))
+        for when, level in _edges(t, v, half, start - step / 4, start + period - step / 4):
+            found.setdefault((name, level), []).append(int(np.floor((when - start) / step + 1 - LAG)))
     return delay, found

@@ -49,16 +49,32 @@ def test_a_later_sense_setting_moves_its_edges():
     assert steps[("precharge_b", 0)] == [5]
 
 
-def test_missing_precharge_rise_fails():
+def test_precharge_through_the_clock_tree_keeps_its_step():
+    t, clk, controls = read_cycle(0.46e-9)
+    late = PERIOD + 0.46e-9 + 0.36e-9
+    controls["precharge_b"] = pulses(t, [(late, PERIOD + 0.46e-9 + 3 * STEP)])
+    _, steps = control_edges(t, clk, controls, VDD, PERIOD / 2, PERIOD, STEP)
+    assert steps[("precharge_b", 1)] == [0]
+    assert steps[("wl_en", 1)] == [1]
+
+
+def test_a_whole_step_late_is_seen():
+    t, clk, controls = read_cycle(0.3e-9)
+    controls["sense_en"] = pulses(t, [(PERIOD + 0.3e-9 + 3 * STEP, PERIOD + 0.3e-9 + 7 * STEP)])
+    _, steps = control_edges(t, clk, controls, VDD, PERIOD / 2, PERIOD, STEP)
+    assert steps[("sense_en", 1)] == [3]
+
+
+def test_missing_wordline_rise_fails():
     t, clk, controls = read_cycle(0.2e-9)
-    controls["precharge_b"] = np.zeros_like(t)
+    controls["wl_en"] = np.zeros_like(t)
     with pytest.raises(MeasureError):
         control_edges(t, clk, controls, VDD, PERIOD / 2, PERIOD, STEP)
 
 
-def test_without_precharge_b_fails():
+def test_without_wl_en_fails():
     t, clk, controls = read_cycle(0.2e-9)
-    del controls["precharge_b"]
+    del controls["wl_en"]
     with pytest.raises(MeasureError):
         control_edges(t, clk, controls, VDD, PERIOD / 2, PERIOD, STEP)
 

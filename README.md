@@ -191,44 +191,45 @@ specification are still missing, the run ends in `SIGNOFF OPEN` and
 There are two configurations. `signoff/hc_core.toml` (kind analog) holds the
 drawn core alone: the kit's DRC, LVS against `spice/hc_core.sp`, the
 extraction, one row of our own on the far cell and the planted layout fault.
-In this revision it ends in `SIGNOFF PASS`. `signoff/hagstone.toml` (kind
-models) holds every row of the specification on the whole macro, with the
-extracted core in place of the schematic one, and ends in `SIGNOFF OPEN`
-while the sequencer and the model are missing.
+`signoff/hagstone.toml` (kind models) holds every row of the specification on
+the whole macro, with the extracted core in place of the schematic one, the
+sequencer's Icarus bench and flow, the model bench, our own rows and three
+planted faults. It ends in `SIGNOFF OPEN` because the later work of the
+specification (the type 5 comparison and the banked 2 kbit macro) stands in
+`signoff/pending`. After both runs, `benches/check_extracted.py` checks that
+every macro bench simulated the extracted core, and `benches/check_steps.py`
+that the co-simulated RTL (pattern) and the routed sequencer (access) issue
+every control at its step.
 
 ## Building and testing
 
-On a machine of the `chip` kind (xschem, ngspice 45, Magic, Netgen, KLayout,
-signoff and the IHP SG13G2 kit under `PDK_ROOT`), two commands do everything:
+On a machine of the `chip` kind (xschem, ngspice 45 with its Icarus shim,
+Icarus Verilog, Magic, Netgen, KLayout, Yosys and OpenROAD with the OpenROAD
+flow scripts under `FLOW_HOME`, signoff and the IHP SG13G2 kit under
+`PDK_ROOT`), two commands do everything:
 
 ```
 make        # netlists every cell, draws the core and runs the typical pattern testbench
-make test   # unit tests, the rule figures and the whole signoff run of both configurations
+make test   # unit tests, the rule figures, the sequencer's flow and the whole signoff run of both configurations
 ```
 
-Both set up `build/venv` (numpy, pytest and klayout from PyPI) on first use
-and put it first on PATH, so the post scripts that signoff starts as `python3`
-find numpy. `.ci/run` installs the Debian packages it needs, checks the
-machine's tools, and calls `make test`. Other targets:
+Both set up `build/venv` (numpy, pytest, klayout and matplotlib from PyPI) on
+first use and put it first on PATH, so the post scripts that signoff starts
+as `python3` find numpy. `.ci/run` installs the Debian packages it needs,
+checks the machine's tools, and calls `make test`. Other targets:
 
 | Target | What it does |
 |---|---|
 | `make layout` | runs `layout/hc_core.tcl` in Magic and writes `build/layout/` |
+| `make sequencer` | the sequencer through the stock OpenROAD flow (`flow/sequencer_flow.py`), and its routed netlist as SPICE in `build/sequencer/` |
 | `make rules` | the LU.b and wide-line figures of the drawn core |
 | `make pictures` | `doc/hc_core.png` and `doc/hc_bitcell.png` from the GDS |
 | `make crossings` | each block's shortest bench at the crossings, written to `runs/crossings.md` (outside CI) |
+| `make march` | the full-array march on transistors at tt, written to `runs/march.md` (outside CI) |
+| `make sensestep`, `make leakagetemp` | the sense_step sweep at ss and leakage against temperature at ff, written to `runs/` (outside CI) |
+| `make butterfly datasheet-plots` | the butterfly runs and the datasheet's plots in `doc/` |
 
-| Run | Time | Where it was measured |
-|---|---|---|
-| access at tt, extracted core, single-threaded | 2 min 26 s | `signoff sim signoff/hagstone.toml access --corner tt --at temp=27 -j 1`, with three other runs beside it on the 8-core machine |
-| pattern at tt, extracted core, single-threaded | 11 min 14 s | `signoff sim signoff/hagstone.toml pattern --corner tt -j 1`, with three other runs beside it |
-| pattern, each corner in CI | 10 min 25 s to 11 min 9 s | the full run below, 8 runs at a time |
-| access, each run in CI | 2 min 7 s to 2 min 27 s | the full run below |
-| hc_core: DRC, LVS, extraction, core row and layout fault | 2 min | `signoff run signoff/hc_core.toml` |
-| whole CI (`.ci/run` on a clean clone, 8 cores) | 19 min 12 s wall, 115 CPU-minutes (an earlier run of the same design: 20 min 7 s, 120) | `/usr/bin/time bash .ci/run` with HOME unset |
-
-On a 2-core machine the same run needs about 115 / 2 plus the serial steps
-(netlists, layout, extraction, about 2 minutes), so about an hour.
+@@TIMES@@
 
 ## Layout of the repository
 
@@ -236,10 +237,12 @@ On a 2-core machine the same run needs about 115 / 2 plus the serial steps
 |---|---|
 | `cells/` | xschem leaf cells and the xschem set-up |
 | `spice/` | upper levels, and `gen_core.py` with the hc_core it writes |
-| `benches/` | ngspice testbenches, their post scripts, `stimulus.py` with the stimulus files it writes, the crossings configuration and the check that the extracted core ran |
-| `measure/` | Python measurements: vectors, crossings, butterfly read noise margin, pattern read-back |
+| `rtl/` | the sequencer and the real-number model, in SystemVerilog |
+| `flow/` | the sequencer's flow: ORFS configuration, SDC, the flow script and the routed-netlist converter |
+| `benches/` | ngspice testbenches and their post scripts, `stimulus.py` with the stimulus files it writes, the sequencer's Icarus bench and co-simulation wrapper, the model bench, the march and sweep scripts, the crossings and march configurations, and the checks that read the run folders |
+| `measure/` | Python measurements: vectors, crossings, butterfly read noise margin, pattern read-back, control steps, model parameters |
 | `layout/` | `hc_core.tcl` (Magic), the rule-figure script and the layout plot script |
 | `tests/` | pytest tests of the measurements, stimulus and scripts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two signoff configurations (the macro, the drawn core), the locked limits and the pending list |
-| `runs/` | recorded runs outside CI (the crossings) |
-| `doc/` | bitcell, design review, design failures, the sequencer's description, layout pictures |
+| `runs/` | recorded runs outside CI: crossings, march, sense_step sweep, leakage against temperature, the model fault's record |
+| `doc/` | datasheet, sequencer, bitcell, design review, design failures, plots and layout pictures |
