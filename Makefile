@@ -31,7 +31,7 @@ include flow/flow.mk
 include benches/sweeps.mk
 include benches/march.mk
 
-.PHONY: all netlists pattern test unit signoff crossings rules pictures clean
+.PHONY: all netlists pattern test unit signoff crossings rules pictures datasheet-tables clean
 
 all: netlists pattern
 
@@ -88,6 +88,14 @@ crossings: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
 # Figures of two of the kit's rules on the drawn core, and the layout pictures
 rules: layout
 	$(PYTHON_EXE) layout/rule_figures.py build/layout/hc_core.gds --top hc_core
+
+# The datasheet's electrical and area tables from the last make test; RUN
+# names that run in the generated file
+RUN ?= the last make test
+datasheet-tables: $(VENV)/ready
+	$(PYTHON) doc/datasheet_tables.py --run "$(RUN)" --spec build/signoff/hagstone/spec \
+	    --core build/signoff/hc_core/report.json --cells build/cells --out doc/datasheet_tables.rst \
+	    --flow-report build/flow/logs/ihp-sg13g2/hc_sequencer/base/6_report.json
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/hc_core.gds --top hc_core --cell hc_bitcell --out doc

@@ -11,7 +11,7 @@ choose the step at which the sense amplifiers fire.
 
 The processor sees an ordinary synchronous memory. It presents a command,
 an address and data before CLK rises, holds them for zero time after it, and
-reads dout in the same cycle, about 2 to 2.7 ns after CLK depending on the
+reads dout in the same cycle, 1.7 to 2.4 ns after CLK depending on the
 corner.
 
 Pins
@@ -69,8 +69,8 @@ sense_step  Sense step   Use
 ==========  ===========  ====================================================
 
 A read at the default setting, with the controls drawn at their step edges
-(each reaches its pin the sequencer's delay later, 0.3 ns at tt and up to
-0.95 ns at the slow corner)::
+(each reaches the sequencer's pin its delay later: 0.3 ns at tt and 0.5 ns at
+ss in the access runs, and at most 0.90 ns at the slow Liberty)::
 
     CLK          ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾
     clk8         /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_

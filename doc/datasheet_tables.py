@@ -96,7 +96,14 @@ def electrical(rows, values):
             continue
         bench = row["figure"].split(".")[0]
         kind = " (stretch)" if row.get("stretch") else ""
+        # signoff gives a 3sigma row as mean minus and mean plus three sigma, under one condition
+        spread = {}
+        for where, value, _ in found:
+            spread.setdefault(where, []).append(value)
         for index, (where, value, unit) in enumerate(found):
+            if "3sigma" in where and len(spread[where]) == 2:
+                where = where.replace("3sigma", "mean minus 3 sigma" if value == min(spread[where])
+                                      else "mean plus 3 sigma")
             title = f"{row['about']}{kind}" if index == 0 else ""
             limit = f"{limit_text(row)} {row.get('unit', '')}".strip() if index == 0 else ""
             lines += [f"   * - {title}", f"     - {limit}", f"     - {where}",

@@ -201,3 +201,21 @@ no breakpoint into the analog solution (105 s for the slice). The access,
 power and leakage benches, which run the routed sequencer at transistor
 level, still drive clk8 through a kit buffer. A whole pattern run at tt now
 takes about 15 minutes.
+
+CI over its time budget with the sequencer
+------------------------------------------
+
+What failed: with the routed sequencer in the access, power and leakage
+benches and the RTL co-simulated in the pattern bench, the clean-clone CI run
+took 38 min 8 s and 211 CPU-minutes (33 min 22 s and 182 in the run before,
+with the same netlists), against about 30 minutes and 180.
+
+Cause: the routed sequencer adds about 1,000 transistors and a 1.6 GHz clock
+to every access run, which now takes 5 to 6 minutes instead of 2.5, and the
+co-simulated pattern runs take 15 to 18 minutes instead of 11.
+
+Fix, in part: the open-tail fault reruns one access run (read_access_tt)
+instead of eleven, co-simulation's clk8 comes as a sine straight into its
+bridge, and the sequencer's flow runs in about a minute. Not fixed yet: the
+trapezoidal method gave the same access figure 12% faster, and has to be run
+at every corner before it replaces gear.

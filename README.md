@@ -115,47 +115,70 @@ run by signoff.
 ## Results
 
 The figures below come from the full `make test` of this revision on a clean
-clone (`.ci/run`, 8 cores), with the controls timed by the testbenches
-(sense_step 2, every control at its pin 0.95 ns after its step). Rows marked
-extracted ran on the extracted core (array and precharge row from
-`layout/hc_core.tcl`, checked by `benches/check_extracted.py` in every run
-folder) with the periphery as schematics; signoff's table calls these
-"schematic" because part of the netlist is. The cell rows ran on the
-schematic cell. Nothing comes from the model, which is not built yet.
+clone (`.ci/run`, 8 cores), which ended in `SIGNOFF PASS` for both
+configurations. The macro benches ran on the extracted core (array and
+precharge row from `layout/hc_core.tcl`, checked by
+`benches/check_extracted.py` in every run folder) with the periphery as
+schematics and the sequencer as its routed netlist of kit cells (access,
+power, leakage) or as its RTL co-simulated (pattern). signoff's table calls
+these "schematic" because part of the netlist is. The cell rows ran on the
+schematic cell, and the model rows on the real-number model with its
+parameters from block runs at the same corner. The datasheet
+(`doc/datasheet.rst`) lists every row at every corner.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| Pattern, bits wrong out of 128 | 0 | 0 | every corner | extracted core |
-| Read access, clock to dout | 3.0 ns | 2.66 ns | ss, -20 C (2.36 to 2.66 ns over all corners and both temperatures) | extracted core |
-| Read access at typical (stretch) | 2.0 ns | 2.46 ns, missed | tt | extracted core |
-| Bitline split at sense_en | six offset sigmas | 266 mV | ss | extracted core |
-| Sense amplifier offset sigma | | 11.0 mV | ss, 40 samples | schematic |
-| Split over offset sigma (goal) | 6 | 24.1 | ss | |
+| Pattern, bits wrong out of 128 | 0 | 0 | every corner | extracted core, sequencer RTL |
+| Read access, clock to dout | 3.0 ns | 2.43 ns | ss, -20 C (1.71 to 2.43 ns over all corners and both temperatures) | extracted core, routed sequencer |
+| Read access at typical (stretch) | 2.0 ns | 1.97 ns, met | tt | extracted core, routed sequencer |
+| Bitline split at sense_en | six offset sigmas | 484 mV | ss | extracted core, routed sequencer |
+| Sense amplifier offset sigma | 15 mV (our own row, the plan's budget) | 11.0 mV | ss, 40 samples | schematic |
+| Split over offset sigma (goal) | 6 | 43.8 | ss | |
 | Read noise margin, mean minus 3 sigma | 60 mV | 137 mV | fs, 1.08 V, 40 samples | schematic cell |
 | Write delay (stretch) | 150 ps | 89 ps | ss | schematic cell and slice |
 | Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 92 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell and slice |
-| Leakage per bit | 10 nA | 5.2 nA | ff, 1.32 V, 100 C | extracted core |
-| Power, alternating read and write | 1 mW | 0.34 mW, macro alone | tt | extracted core |
+| Leakage per bit | 10 nA | 5.2 nA | ff, 1.32 V, 100 C | extracted core, routed sequencer on its own supply |
+| Power, alternating read and write, sequencer included | 1 mW | 0.92 mW | tt | extracted core, routed sequencer |
+| Model read access | | 1.92 ns | tt | model |
+| Model error against transistors (goal) | 15% | 2.4% | tt | |
+| Full-array march on the model (our own row) | 0 | 0 of 160 reads failed | tt | model and sequencer RTL |
+| Sequencer bench, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | sequencer RTL in Icarus |
+| Sequencer setup, hold and pulse-width slack, slow and fast Liberty with 5% derate | 0 ns | 0.047, 0.123 and 0.056 ns | | routed sequencer |
+| Sequencer route violations | 0 | 0 | | routed sequencer |
 | Far-cell split after one step, core alone (our own row, `signoff/hc_core.toml`) | 90 mV | 740 mV | ss | extracted core |
 
-The drawn core passes the kit's DRC and matches its schematic in LVS
-(1584 devices), and the planted layout fault (`tests/faults/bitcell_bitline_via.patch`)
-fails LVS. The planted open sense-amplifier tail fails read_access at every
-corner. The power figure leaves out the sequencer, which is not built yet,
-so the power row stays open in `signoff/pending`. The typical stretch row
-for read access is missed, because every control reaches its pin 0.95 ns
-after its step at every corner, the sequencer's budget at the slow corner.
+The power row splits as 0.34 mW for the array and periphery, 0.53 mW for the
+sequencer on its own supply pin and 0.06 mW for the charge that the clock
+generator puts into the CLK and clk8 pins. The sequencer's flow prints 0.90
+ns from clk8 to the latest control at the slow Liberty with derate (budget
+0.95 ns), 0.33 ns on the step register's shift path, 52 ps of clock slew at
+the flops (limit 80 ps) and 1.59 mW from the typical Liberty, which counts
+internal power far above what its transistors draw.
 
-The split at sense_en on the extracted core (266 mV at ss) is smaller than
-the first macro's 632 mV on the schematic core, because the extracted
-bitlines and wordlines carry their real wiring and the access device is now
-0.30 um. It is still 24 offset sigmas. `runs/crossings.md` holds the
-crossings (ss cold, ff hot at 1.08 V, passives against transistors), where
-every block met every row.
+Four planted faults are caught: the open sense-amplifier tail
+(`tests/faults/sa_open_tail.patch`) fails read_access_tt, the narrow
+sense-amplifier pair (`tests/faults/sa_narrow_pair.patch`) fails
+sa_offset_budget and moves the model's offset sigma from 11.4 to 34.9 mV
+(`runs/fault_model_figure.md`), the sense_en decode slip
+(`tests/faults/sequencer_sense_decode.patch`) fails the sequencer bench, and
+the missing bitline via (`tests/faults/bitcell_bitline_via.patch`) fails LVS
+of the drawn core. `benches/check_steps.py` found every control of the 48
+co-simulated pattern commands at every corner and of the routed access runs at
+its step, with the routed step 0 0.26 ns behind the co-simulated one at tt.
+
+Recorded runs outside CI: the full-array march on transistors at tt found no
+failure (`runs/march.md`, 288 march cycles in nine chunks), the sense_step
+sweep at ss is in `runs/sense_step.md` (read access 2.42, 2.94, 3.58 and 4.29
+ns at sense steps 2 to 5, so only the default step meets 3.0 ns at ss), and
+leakage against temperature at ff in `runs/leakage_temperature.md`.
+`runs/crossings.md` holds the crossings (ss cold, ff hot at 1.08 V, passives
+against transistors) of the previous revision, whose controls were timed by
+the testbenches.
 
 ### Read path at the sequencer's delay
 
-With the controls at 0.95 ns the macro's own part of the read (sense_en pin
+Before the sequencer was built, the benches launched every control 0.95 ns
+after its step, the sequencer's budget at slow. With the controls at 0.95 ns the macro's own part of the read (sense_en pin
 to dout) set the margin. We shortened it from 0.70 ns to 0.45 ns at ss,
 -20 C (schematic core, `signoff sim` of the access bench on copies with the
 netlists changed):
@@ -228,8 +251,35 @@ checks the machine's tools, and calls `make test`. Other targets:
 | `make march` | the full-array march on transistors at tt, written to `runs/march.md` (outside CI) |
 | `make sensestep`, `make leakagetemp` | the sense_step sweep at ss and leakage against temperature at ff, written to `runs/` (outside CI) |
 | `make butterfly datasheet-plots` | the butterfly runs and the datasheet's plots in `doc/` |
+| `make datasheet-tables RUN="..."` | the datasheet's electrical and area tables (`doc/datasheet_tables.rst`) from the last `make test` |
 
-@@TIMES@@
+Run times, each measured once on the 8-core machine:
+
+| Run | Time | Where it was measured |
+|---|---|---|
+| access at tt, extracted core, routed sequencer, single-threaded | 5 min 38 s of CPU (7 min 45 s wall) | `signoff sim signoff/hagstone.toml access --corner tt --at temp=27 -j 1`, with four sweep runs beside it |
+| pattern at tt, extracted core, co-simulated sequencer RTL, single-threaded | 15 min 43 s | `signoff sim signoff/hagstone.toml pattern --corner tt`, alone on the machine |
+| power at tt | 8 min 48 s | `signoff sim signoff/hagstone.toml power --corner tt`, beside other runs |
+| model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt` |
+| sequencer bench; sequencer flow with its timing | 1.4 s; 1 min 10 s on 2 cores | `signoff sim signoff/hagstone.toml sequencer sequencerflow` |
+| hc_core: DRC, LVS, extraction, core row and layout fault | 1 min | `signoff run signoff/hc_core.toml` |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | 38 min 8 s wall, 211 CPU-minutes (the run before, of the same netlists: 33 min 22 s and 182 CPU-minutes) | `/usr/bin/time bash .ci/run` with HOME unset |
+| `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded |
+| `make sensestep` | 12 min 47 s wall, 38 CPU-minutes | eight access runs at ss, `-j 4` |
+
+In CI the signoff run of the macro spends 26 to 29 minutes on its rows, with
+the five co-simulated pattern runs (15 to 18 minutes each) the longest, and
+then 6 to 7 minutes on the planted faults, of which the open-tail fault's
+access run is most. This misses the CI budget of about 30 minutes and 180
+CPU-minutes by a quarter at worst: the routed sequencer made every access run
+more than twice as long (5 to 6 minutes against 2.5), and co-simulation made
+the pattern run about 40% longer. On a 2-core machine the run needs about
+211 / 2 minutes plus the serial steps (netlists, layout, flow, extraction and
+the faults, about 10 minutes), so about 115 minutes, just inside CI's 120.
+The trapezoidal method ran the access bench 12% and a co-simulated pattern
+slice 20 to 25% faster with the same figures (1.9575 against 1.9593 ns at
+tt), and is the first thing to try, once it has run at every corner.
+
 
 ## Layout of the repository
 

@@ -37,5 +37,8 @@ fails.
 
 The specification's row sa_offset_sigma has no limit, so it cannot fail with
 this patch. The pair was sized for a 15 mV offset budget (the note beside
-MNLL in the schematic), and a row with that bound at ss, 40 samples, would
-catch the patch at 28.53 mV and pass the unpatched 11.04 mV.
+MNLL in the schematic), so the fault is entered in `signoff/hagstone.toml` as
+sense_amp_narrow_pair against our own row sa_offset_budget (at most 15 mV at
+ss, sigma of 40 samples), which it fails at 28.53 mV and which the unpatched
+design meets at 11.04 mV. In the clean-clone CI run of this revision the
+fault check passed: the patched copy failed sa_offset_budget.
