@@ -171,9 +171,9 @@ failure (`runs/march.md`, 288 march cycles in nine chunks), the sense_step
 sweep at ss is in `runs/sense_step.md` (read access 2.42, 2.94, 3.58 and 4.29
 ns at sense steps 2 to 5, so only the default step meets 3.0 ns at ss), and
 leakage against temperature at ff in `runs/leakage_temperature.md`.
-`runs/crossings.md` holds the crossings (ss cold, ff hot at 1.08 V, passives
-against transistors) of the previous revision, whose controls were timed by
-the testbenches.
+`runs/crossings.md` holds the crossings of this revision (ss cold, ff hot at
+1.08 V, passives against transistors), where every block met every row: read
+access 1.75 to 2.43 ns, worst at ss cold.
 
 ### Read path at the sequencer's delay
 

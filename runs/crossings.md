@@ -4,7 +4,8 @@ Each block's shortest bench, run once at the crossings of the specification's
 supply, temperature and passives ranges, outside CI. Written by
 `python3 benches/crossings.py` from `signoff sim benches/crossings.toml rnm writedelay saoffset access leakage --samples 0 --out build/crossings`
 (`make crossings`). The core is the extracted layout, the periphery its
-schematic. The passives corners move the kit's resistor and capacitor models,
+schematic, and the access and leakage benches run the sequencer's routed
+netlist. The passives corners move the kit's resistor and capacitor models,
 which carry the periphery's estimated wire loads; the core's extracted
 capacitors are one set at every corner.
 
@@ -31,14 +32,14 @@ capacitors are one set at every corner.
 | sa_offset | ff_hot_low | -0.1 | -15 to 15 | mV | schematic |
 | sa_offset | ss_low_c | -0.1 | -15 to 15 | mV | schematic |
 | sa_offset | ff_high_c | -0.1 | -15 to 15 | mV | schematic |
-| read_access | ss_cold | 2.657 | at most 3 | ns | schematic |
-| read_access | ff_hot_low | 2.469 | at most 3 | ns | schematic |
-| read_access | ss_low_c | 2.645 | at most 3 | ns | schematic |
-| read_access | ff_high_c | 2.375 | at most 3 | ns | schematic |
-| bitline_split | ss_cold | 256.7 | at least 90 | mV | schematic |
-| bitline_split | ff_hot_low | 771.3 | at least 90 | mV | schematic |
-| bitline_split | ss_low_c | 269.7 | at least 90 | mV | schematic |
-| bitline_split | ff_high_c | 1177 | at least 90 | mV | schematic |
+| read_access | ss_cold | 2.434 | at most 3 | ns | schematic |
+| read_access | ff_hot_low | 1.955 | at most 3 | ns | schematic |
+| read_access | ss_low_c | 2.392 | at most 3 | ns | schematic |
+| read_access | ff_high_c | 1.746 | at most 3 | ns | schematic |
+| bitline_split | ss_cold | 501.3 | at least 90 | mV | schematic |
+| bitline_split | ff_hot_low | 900.7 | at least 90 | mV | schematic |
+| bitline_split | ss_low_c | 485.6 | at least 90 | mV | schematic |
+| bitline_split | ff_high_c | 1226 | at least 90 | mV | schematic |
 | leakage_per_bit | ss_cold | 0.0022 | at most 10 | nA | schematic |
 | leakage_per_bit | ff_hot_low | 4.318 | at most 10 | nA | schematic |
 | leakage_per_bit | ss_low_c | 0.0821 | at most 10 | nA | schematic |
@@ -51,6 +52,6 @@ capacitors are one set at every corner.
 | Butterfly read noise margin at 1.08 V, nominal sample | at least 60 | 184.8 | mV | ff_hot_low vdd=1.08 | 184.8 | 243.7 | met on the schematic |
 | Write delay, wordline to node crossing, mean of both transitions | at most 150 | 88.4 | ps | ss_cold | 39.7 | 88.4 | met on the schematic |
 | Sense amplifier input offset of the nominal sample, within the 15 mV budget | at least -15, at most 15 | 0.1 | mV | ss_cold | -0.1 | 0.1 | met on the schematic |
-| Read access at 200 MHz, clock to latched data, extracted core | at most 3 | 2.6566 | ns | ss_cold | 2.3747 | 2.6566 | met on the schematic |
-| Split at the sense amplifier inputs when sense_en rises, at least six times the 15 mV offset budget | at least 90 | 256.7 | mV | ss_cold | 256.7 | 1177 | met on the schematic |
+| Read access at 200 MHz, clock to latched data, extracted core | at most 3 | 2.4344 | ns | ss_cold | 1.7455 | 2.4344 | met on the schematic |
+| Split at the sense amplifier inputs when sense_en rises, at least six times the 15 mV offset budget | at least 90 | 485.6 | mV | ss_low_c | 485.6 | 1226 | met on the schematic |
 | Macro standby supply current over 512 bits | at most 10 | 5.1592 | nA | ff_high_c | 0.0022 | 5.1592 | met on the schematic |
