@@ -66,15 +66,19 @@ check_placement -verbose
 """
 
 
-# One corner per session. Paths go to reports in the timing folder and the
-# figures the script reads to lines starting with "HC ".
-TIMING_TCL = """\
+# The routed design at one Liberty, with its extracted wiring
+LOAD_TCL = """\
 read_liberty {liberty}
 read_verilog {results}/6_final.v
 link_design hc_sequencer
 set ::clock_tree_built 1
 read_sdc {sdc}
 read_spef {results}/6_final.spef
+"""
+
+# One corner per session. Paths go to reports in the timing folder and the
+# figures the script reads to lines starting with "HC ".
+TIMING_TCL = LOAD_TCL + """\
 
 report_checks -path_delay max -group_path_count 20 -format full_clock_expanded -digits 4 > {out}/setup.rpt
 report_checks -path_delay min -group_path_count 20 -format full_clock_expanded -digits 4 > {out}/hold.rpt
@@ -103,13 +107,7 @@ exit
 # Clocks toggle twice a period. CLK's delayed copy does the same, the
 # synchronous inputs change in half of the CLK cycles, and rst_n and
 # sense_step are held.
-POWER_TCL = """\
-read_liberty {liberty}
-read_verilog {results}/6_final.v
-link_design hc_sequencer
-set ::clock_tree_built 1
-read_sdc {sdc}
-read_spef {results}/6_final.spef
+POWER_TCL = LOAD_TCL + """\
 set_power_activity -input_ports {{ce we addr[*] din[*]}} -activity 0.5 -clock clk
 set_power_activity -input_ports {{clk_d}} -activity 2.0 -clock clk
 set_power_activity -input_ports {{rst_n sense_step[*]}} -activity 0.0

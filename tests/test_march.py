@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import check_extracted  # noqa: E402
+from extracted_core import flat_core  # noqa: E402
 import march  # noqa: E402
 import march_record  # noqa: E402
 import post_march  # noqa: E402
@@ -237,14 +237,6 @@ def test_post_takes_the_chunk_from_the_run_folder(tmp_path):
 
 
 # Record
-
-def flat_core():
-    lines = [".subckt hc_core bl0 blb0 wl0 precharge_b vdd vss"]
-    for index in range(check_extracted.DEVICES):
-        lines.append(f"X{index} vss xcell_0_0_q xcell_0_0_qb vss sg13_lv_nmos ad=76f pd=0.78u as=83f ps=0.88u")
-    lines += ["Cw0 bl0 vss 1.5e-16", ".ends"]
-    return "\n".join(lines) + "\n"
-
 
 @pytest.fixture
 def case(tmp_path):
