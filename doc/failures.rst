@@ -219,3 +219,21 @@ instead of eleven, co-simulation's clk8 comes as a sine straight into its
 bridge, and the sequencer's flow runs in about a minute. Not fixed yet: the
 trapezoidal method gave the same access figure 12% faster, and has to be run
 at every corner before it replaces gear.
+
+Step check misread a command's first cycle at ss
+------------------------------------------------
+
+What failed: the first clean-clone CI run with ``benches/check_steps.py``
+stopped at that check: in the first command of each access run at ss it found
+wl_en rising at step 0.
+
+Cause: the check took step 0 from precharge_b's rise. In a command that
+follows an idle cycle, that rise comes from the command flop through the CLK
+tree, 0.82 ns after CLK at ss, while in back-to-back commands it comes from
+the step decode, 0.46 ns after CLK. Counted from the late rise, wl_en's step
+1 edge rounded to step 0.
+
+Fix: step 0 is now taken one step before wl_en's rise, which every command
+makes through a step decode alone, and each edge is given the last step edge
+at most three quarters of a step before it. The same run folders then passed,
+with every control of both views at its step.
