@@ -28,8 +28,8 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 
 include layout/layout.mk
 include flow/flow.mk
-include benches/sweeps.mk
-include benches/march.mk
+include records/sweeps.mk
+include records/march.mk
 
 .PHONY: all netlists pattern test unit signoff crossings rules pictures datasheet-tables clean
 
@@ -59,29 +59,31 @@ $(SEQUENCER_RTL): rtl/hc_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # The typical pattern run, timed; ngspice runs on one thread
-pattern: netlists layout $(VENV)/ready
+pattern: netlists layout $(CORE_LOADS) $(VENV)/ready
 	@mkdir -p build
 	/usr/bin/time -f "pattern at tt: %e s" signoff sim $(CONFIG) pattern --corner tt
 
-unit: $(VENV)/ready
+unit: $(SEQUENCER_NETLIST) $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core alone first, then the macro on its extracted netlist. The
 # last steps read the run folders to show that the extracted core ran and
 # that the co-simulated RTL and the routed sequencer issue every control at
 # the same step.
-signoff: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
+signoff: netlists layout $(CORE_LOADS) $(SEQUENCER_NETLIST) $(VENV)/ready
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	$(PYTHON) benches/check_extracted.py build/signoff/hagstone/spec
 	$(PYTHON) benches/check_steps.py build/signoff/hagstone/spec
 
 # Each block's shortest bench once at the crossings of the specification's
-# ranges, outside CI; the table is committed
-crossings: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
+# ranges, outside CI; the table is committed. signoff sim exits 1 when a row
+# misses, as leakage does at ff, 1.32 V, 100 C, so its status is ignored and
+# the table writer fails if a figure is missing.
+crossings: netlists layout $(CORE_LOADS) $(SEQUENCER_NETLIST) $(VENV)/ready
 	@mkdir -p runs
-	signoff sim benches/crossings.toml rnm writedelay saoffset access leakage --samples 0 --out build/crossings
-	$(PYTHON) benches/crossings.py benches/crossings.toml build/crossings/spec/values.csv \
+	-signoff sim records/crossings.toml rnm writedelay saoffset access leakage --samples 0 --out build/crossings
+	$(PYTHON) records/crossings.py records/crossings.toml build/crossings/spec/values.csv \
 	    build/crossings/spec/table.md > runs/crossings.md.tmp
 	mv runs/crossings.md.tmp runs/crossings.md
 

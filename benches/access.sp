@@ -7,7 +7,7 @@
 .include benches/access_stimulus.sp
 .include benches/macro_drive.sp
 
-.tran 50p {stop_time}
+.tran 50p {stop_time} 0 200p
 
 .control
 save time v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -5,15 +5,23 @@ Kind models does not say which netlist of a block ran, so we read the
 netlist that signoff wrote into every run folder of the macro benches: hc_core
 must be flat (no hc_bitcell or hc_precharge instance left), hold every device
 of the drawn array with its junction areas, and carry extracted capacitors.
+A run that set core_loads simulated hc_core_loads, which must then be exactly
+what benches/core_loads.py derives from that run's own hc_core.
 """
 
 import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import core_loads  # noqa: E402
+
 BENCHES = ("pattern", "access", "leakage", "power")
 DEVICES = 16 * 16 * 6 + 16 * 3
 JUNCTION = re.compile(r"\b(as|ad|ps|pd)=([0-9.eE+-]+)([a-zA-Z]*)")
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+LOADS_PARAM = re.compile(r"^\.param\s+core_loads\s*=\s*(\S+)", re.IGNORECASE)
 
 
 class CheckError(Exception):
@@ -51,15 +59,65 @@ def check_core(netlist):
     return len(capacitors)
 
 
+def uses_loads(deck):
+    """Whether a run deck sets core_loads, from its one .param line."""
+    values = [match.group(1) for line in deck.read_text().splitlines()
+              if (match := LOADS_PARAM.match(line.strip()))]
+    if len(values) != 1 or values[0] not in ("0", "1"):
+        raise CheckError(f"{deck}: core_loads is set {len(values)} times ({', '.join(values) or 'never'}), not once to 0 or 1")
+    return values[0] == "1"
+
+
+def loads_text(netlist):
+    """The netlist text that holds hc_core_loads: the cells file itself or a file it includes."""
+    text = netlist.read_text()
+    if re.search(r"^\.subckt hc_core_loads ", text, re.IGNORECASE | re.MULTILINE):
+        return text
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match:
+            included = Path(match.group(1))
+            if not included.is_absolute():
+                included = netlist.parent / included
+            body = included.read_text()
+            if re.search(r"^\.subckt hc_core_loads ", body, re.IGNORECASE | re.MULTILINE):
+                return body
+    raise CheckError(f"{netlist}: no .subckt hc_core_loads, though the run set core_loads")
+
+
+def check_loads(netlist):
+    """hc_core_loads of a run against the one derived from the run's own hc_core."""
+    try:
+        expected = core_loads.derive(netlist.read_text())
+        _, body = core_loads.subcircuit(loads_text(netlist), "hc_core_loads")
+    except core_loads.LoadsError as error:
+        raise CheckError(f"{netlist}: {error}") from None
+    simulated = [line.split() for line in body if line.strip() and not line.startswith("*")]
+    derived = [line.split() for line in expected[1:-1]]
+    if simulated != derived:
+        first = next((index for index, (a, b) in enumerate(zip(simulated, derived)) if a != b),
+                     min(len(simulated), len(derived)))
+        raise CheckError(f"{netlist}: hc_core_loads is not the one derived from this run's hc_core "
+                         f"({len(simulated)} lines against {len(derived)}, first difference at line {first + 1})")
+    return sum(1 for fields in simulated if fields[0][0].upper() == "X")
+
+
 def main(root):
     folders = [folder for bench in BENCHES for folder in sorted((root / bench).glob("*")) if folder.is_dir()]
     missing = [bench for bench in BENCHES if not any(folder.parent.name == bench for folder in folders)]
     if missing:
         raise CheckError(f"{root}: no run folder for {', '.join(missing)}")
+    loads, devices = [], None
     for folder in folders:
         capacitors = check_core(folder / "cells.spice")
+        if uses_loads(folder / "run.sp"):
+            devices = check_loads(folder / "cells.spice")
+            loads.append(f"{folder.parent.name}/{folder.name}")
     print(f"extracted hc_core in all {len(folders)} run folders of {', '.join(BENCHES)}: "
           f"{DEVICES} MOS with junction areas, {capacitors} capacitors")
+    if loads:
+        print(f"hc_core_loads derived from the run's own hc_core in {len(loads)} of them "
+              f"({devices} MOS): {', '.join(loads)}")
 
 
 if __name__ == "__main__":

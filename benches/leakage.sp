@@ -1,4 +1,4 @@
-* leakage: standby supply current of the array and periphery with a checkerboard stored, clocks stopped
+* leakage: standby current of every supply pin of the macro with a checkerboard stored, clocks stopped
 .include spice/hc_core.sp
 .include spice/hc_rowdec.sp
 .include spice/hc_io.sp
@@ -14,12 +14,12 @@
 .tran 10p 3n
 
 .control
-save time i(vdd_macro) v(xsram.xcore.xcell_0_0_q) v(xsram.xcore.xcell_0_15_q)
+save time i(vdd_array) i(vdd_macro) i(vdd_sequencer) v(xsram.xcore.xcell_0_0_q) v(xsram.xcore.xcell_0_15_q)
 + v(xsram.xcore.xcell_15_0_q) v(xsram.xcore.xcell_15_15_q)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata leakage.dat i(vdd_macro) v(xsram.xcore.xcell_0_0_q) v(xsram.xcore.xcell_0_15_q)
+wrdata leakage.dat i(vdd_array) i(vdd_macro) i(vdd_sequencer) v(xsram.xcore.xcell_0_0_q) v(xsram.xcore.xcell_0_15_q)
 + v(xsram.xcore.xcell_15_0_q) v(xsram.xcore.xcell_15_15_q)
 .endc
 .end

@@ -1,6 +1,7 @@
 * leakage stimulus: written by benches/stimulus.py, do not edit
 
 .param sense_step=2
+.param core_loads=0
 
 * standby inputs
 vclk_source clk_source 0 0

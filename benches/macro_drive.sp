@@ -1,7 +1,8 @@
 * hc_sram driven as a processor drives it: kit buffers after every source, loaded outputs
 * Included by the pattern, access, power and leakage testbenches after their stimulus.
 
-* supplies: the array and periphery, the sequencer and the bench, each on its own source
+* supplies: the array, the periphery, the sequencer and the bench, each on its own source
+vdd_array vdd_array 0 {vdd}
 vdd_macro vdd 0 {vdd}
 vdd_sequencer vdd_seq 0 {vdd}
 vdd_bench vddb 0 {vdd}
@@ -34,7 +35,7 @@ xbuf_sense_step1 sense_step1 sense_step1_source vddb 0 sg13g2_buf_2
 
 * the macro
 xsram clk clk8 rst_n ce we a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7
-+ sense_step0 sense_step1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdd_seq 0 hc_sram
++ sense_step0 sense_step1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd_array vdd vdd_seq 0 hc_sram
 
 * 10 fF on each output: a processor input and its wire
 xcdout0 dout0 0 cparasitic c=10f

@@ -8,6 +8,9 @@
 .include benches/pattern_stimulus.sp
 .include benches/macro_drive.sp
 
+* The trapezoidal method read back the same bits as gear at tt and ss, faster.
+* This line comes after the configuration's method=gear and overrides it.
+.options method=trap
 .tran 50p {stop_time}
 
 .control

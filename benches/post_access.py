@@ -8,13 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError
 from measure.pattern import sample_bits
-from measure.report import emit, run_post
+from measure.report import check_conditions, emit, run_post
 from measure.waveform import access_time, crossing, split_at_edge, worst
 from measure.wrdata import read_vectors, require
 import stimulus
 
 
 def main(run, vdd):
+    check_conditions(run)
     vectors = read_vectors(run / "access.dat")
     t = require(vectors, "time")
     clk = require(vectors, "v(clk)")

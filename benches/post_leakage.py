@@ -1,4 +1,4 @@
-"""leakage: standby supply current of the macro over its 512 bits, in nA per bit."""
+"""leakage: standby current of every supply pin of the macro, and their sum over its 256 bits."""
 
 import sys
 from pathlib import Path
@@ -8,11 +8,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError
-from measure.report import emit, run_post
+from measure.report import check_conditions, emit, run_post
 from measure.waveform import mean_over, value_at
 from measure.wrdata import read_vectors, require
 
-BITS = 512
+BITS = 256
+# Supply pins of the macro and the source that feeds each in the bench
+PINS = {"array": "vdd_array", "periphery": "vdd_macro", "sequencer": "vdd_sequencer"}
 WINDOW = 1e-9
 # Within the last window, and from the window before, the current may move by this share at most
 SETTLED = 0.05
@@ -21,9 +23,11 @@ CORNER_CELLS = {(0, 0): 1, (0, 15): 0, (15, 0): 0, (15, 15): 1}
 
 
 def main(run, vdd):
+    check_conditions(run)
     vectors = read_vectors(run / "leakage.dat")
     t = require(vectors, "time")
-    supply = -require(vectors, "i(vdd_macro)")
+    # the source's current is positive into its + node, so the macro draws -i
+    supplies = {pin: -require(vectors, f"i({source})") for pin, source in PINS.items()}
     end = t[-1]
 
     # The written state must still be there at the end
@@ -32,15 +36,24 @@ def main(run, vdd):
         if abs(q - bit * vdd) > 0.1 * vdd:
             raise MeasureError(f"cell {row},{column} holds q = {q:.3f} V at the end, it was set to {bit}")
 
+    currents = {pin: settled(t, supply, pin) for pin, supply in supplies.items()}
+    for pin, current in currents.items():
+        emit(f"{pin}_ua", current * 1e6, ".4f")
+    emit("leakage_per_bit_na", sum(currents.values()) / BITS * 1e9, ".4f")
+
+
+def settled(t, supply, pin):
+    """Mean current of the last window, once it has settled."""
+    end = t[-1]
     current = mean_over(t, supply, end - WINDOW, end)
     before = mean_over(t, supply, end - 2 * WINDOW, end - WINDOW)
     last = supply[t >= end - WINDOW]
     if not current > 0:
-        raise MeasureError(f"the macro returns {-current:.4g} A to its supply")
+        raise MeasureError(f"the {pin} pin returns {-current:.4g} A to its supply")
     if abs(before - current) > SETTLED * current or np.ptp(last) > SETTLED * current:
-        raise MeasureError(f"supply current has not settled: {before:.4g} A, then {current:.4g} A,"
+        raise MeasureError(f"{pin} current has not settled: {before:.4g} A, then {current:.4g} A,"
                            f" spanning {last.min():.4g} A to {last.max():.4g} A in the last {WINDOW * 1e9:.0f} ns")
-    emit("leakage_per_bit_na", current / BITS * 1e9, ".4f")
+    return current
 
 
 if __name__ == "__main__":

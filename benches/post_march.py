@@ -33,7 +33,7 @@ def expected_chunk(path, name):
     try:
         setup = json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file; run benches/march.py first") from None
+        raise MeasureError(f"{path}: no such file; run records/march.py first") from None
     except json.JSONDecodeError as error:
         raise MeasureError(f"{path}: not JSON ({error})") from None
     found = [chunk for chunk in setup.get("chunks", []) if chunk.get("name") == name]

@@ -8,12 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError
 from measure.pattern import bit_errors, count_wordline_pulses, sample_bits
-from measure.report import emit, run_post
+from measure.report import check_conditions, emit, run_post
 from measure.wrdata import read_vectors, require
 import stimulus
 
 
 def main(run, vdd):
+    check_conditions(run)
     vectors = read_vectors(run / "pattern.dat")
     t = require(vectors, "time")
     douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]

@@ -4,11 +4,13 @@
 The sequencer inside hc_sram times the controls. The testbenches drive CLK,
 clk8, rst_n, the synchronous inputs and the sense_step pins from PWL sources,
 each followed by a kit buffer. clk8 rises every 625 ps and CLK every 5 ns on a
-clk8 edge. rst_n is released before the first CLK rise, and the first
-command is taken at the third CLK rise after that, once the reset
-synchroniser has set. Every input for a cycle is applied one fast flop delay after the CLK
-rise before it and held until the same delay after its own, so the macro sees
-zero hold after CLK.
+clk8 edge. In the pattern bench rst_n is released before the first CLK rise,
+and the first command is taken at the third CLK rise after that, once the
+reset synchroniser has set. The access and power benches run the routed
+sequencer and start its flops by .ic in the state that reset leaves, so
+their first command is taken at the first CLK rise. Every input for a cycle
+is applied one fast flop delay after the CLK rise before it and held until
+the same delay after its own, so the macro sees zero hold after CLK.
 
 python3 benches/stimulus.py writes the stimulus files
 benches/pattern_stimulus.sp, access_stimulus.sp, power_stimulus.sp and
@@ -23,6 +25,7 @@ STEP = 625e-12
 EDGE = 80e-12
 FIRST_CLOCK = 625e-12  # CLK's first rise, with rst_n already released
 START = FIRST_CLOCK + 2 * PERIOD   # first command, at the third CLK rise after the release
+STARTED = FIRST_CLOCK              # first command of a sequencer started by .ic
 RESET_RELEASE = 0.2e-9
 HOLD = 100e-12        # inputs change this long after CLK, about a fast flop's clock-to-Q
 SENSE_STEP = 2        # sense_en step, 2 + the sense_step pins
@@ -30,6 +33,9 @@ SAMPLE = 4.8e-9       # dout is read back this long after its cycle starts
 
 ROWS = 16
 BITS = 8
+# Rows simulated whole in hc_core_loads; the other rows' cells are loads
+# holding 1, so the benches that use it address and set only these rows
+LIVE_ROWS = (0, 7, 8, 15)
 
 # Pattern words: rows 0, 7, 8 and 15 in both mux phases.
 PATTERN_WORDS = [0, 1, 14, 15, 16, 17, 30, 31]
@@ -42,9 +48,10 @@ class Cycle:
     operation: str     # "write" or "read"
     word: int
     data: int          # written data, or the data a read must return
+    origin: float = START   # start of the first cycle
 
     def start(self, index):
-        return START + index * PERIOD
+        return self.origin + index * PERIOD
 
 
 def data_bits(data):
@@ -64,7 +71,7 @@ def pattern_cycles():
 
 
 ACCESS_NEAR = 0      # row 0, even column, holds 0x00 from the start
-ACCESS_ONES = 2      # row 1, even column, holds 0xFF from the start
+ACCESS_ONES = 14     # row 7, even column, holds 0xFF from the start
 ACCESS_FAR = 31      # row 15, odd column: the far cell of bit 7, holds 0xFF from the start
 
 
@@ -73,15 +80,16 @@ def access_cycles():
 
     The words start in their state by .ic, so no cycle is spent writing them
     first, and each measured read is followed by a write that dout must not
-    follow.
+    follow. A write of the far word right before its measured read raised
+    the split at ss by 67 mV, so a read of another word comes between them.
     """
     return [
-        Cycle("read", ACCESS_NEAR, 0x00),
-        Cycle("read", ACCESS_FAR, 0xFF),     # dout rises
-        Cycle("write", ACCESS_FAR, 0x00),    # dout must hold 1
-        Cycle("read", ACCESS_ONES, 0xFF),
-        Cycle("read", ACCESS_FAR, 0x00),     # dout falls, reading the written word
-        Cycle("write", ACCESS_FAR, 0xFF),    # dout must hold 0
+        Cycle("read", ACCESS_NEAR, 0x00, STARTED),
+        Cycle("read", ACCESS_FAR, 0xFF, STARTED),     # dout rises
+        Cycle("write", ACCESS_FAR, 0x00, STARTED),    # dout must hold 1
+        Cycle("read", ACCESS_ONES, 0xFF, STARTED),
+        Cycle("read", ACCESS_FAR, 0x00, STARTED),     # dout falls, reading the written word
+        Cycle("write", ACCESS_FAR, 0xFF, STARTED),    # dout must hold 0
     ]
 
 
@@ -89,7 +97,8 @@ def access_contents():
     return word_cells(ACCESS_NEAR, 0x00)
 
 
-POWER_WORDS = [3, 20, 9, 26]
+# rows 0, 15, 7 and 8, the rows that hc_core_loads keeps whole
+POWER_WORDS = [1, 30, 15, 16]
 POWER_DATA = [0x5A, 0xA5, 0x3C, 0xC3]
 POWER_FIRST = 2      # cycles before this one only settle the bench
 
@@ -98,13 +107,13 @@ def power_cycles():
     """Alternating write and read, each read returning the word just written."""
     cycles = []
     for word, data in zip(POWER_WORDS, POWER_DATA):
-        cycles.append(Cycle("write", word, data))
-        cycles.append(Cycle("read", word, data))
+        cycles.append(Cycle("write", word, data, STARTED))
+        cycles.append(Cycle("read", word, data, STARTED))
     return cycles
 
 
 def stop_time(cycles):
-    return START + len(cycles) * PERIOD + 1e-9
+    return cycles[0].start(len(cycles)) + 1e-9
 
 
 def control_steps(operation, sense_step=SENSE_STEP):
@@ -117,12 +126,17 @@ def control_steps(operation, sense_step=SENSE_STEP):
 
 
 def input_edges(cycles):
-    """ce, we, address and data for each cycle, from HOLD after the CLK rise before it."""
+    """ce, we, address and data for each cycle, from HOLD after the CLK rise before it.
+
+    A cycle at the first CLK rise has no rise before it, so its levels are
+    given from time 0.
+    """
     lines = {"ce": [], "we": []}
     lines.update({f"a{bit}": [] for bit in range(5)})
     lines.update({f"din{bit}": [] for bit in range(BITS)})
     for index, cycle in enumerate(cycles):
-        when = f"{START + (index - 1) * PERIOD + HOLD - EDGE / 2:.6e}"
+        when = cycle.start(index - 1) + HOLD - EDGE / 2
+        when = f"{when:.6e}" if when > 0 else "0"
         lines["ce"].append((when, 1))
         lines["we"].append((when, int(cycle.operation == "write")))
         for bit in range(5):
@@ -130,14 +144,17 @@ def input_edges(cycles):
         for bit in range(BITS):
             level = (cycle.data >> bit) & 1 if cycle.operation == "write" else 0
             lines[f"din{bit}"].append((when, level))
-    when = f"{START + (len(cycles) - 1) * PERIOD + HOLD - EDGE / 2:.6e}"
+    when = f"{cycles[0].start(len(cycles) - 1) + HOLD - EDGE / 2:.6e}"
     lines["ce"].append((when, 0))
     return lines
 
 
 def pwl(name, node, edges, initial):
-    points = [f"0 {{{initial}*vdd}}"]
     level = initial
+    if edges and edges[0][0] == "0":
+        level = edges[0][1]
+        edges = edges[1:]
+    points = [f"0 {{{level}*vdd}}"]
     for time, new in edges:
         if new == level:
             continue
@@ -170,6 +187,29 @@ def reset():
     return pwl("vrst_n_source", "rst_n_source", [(f"{RESET_RELEASE - EDGE / 2:.6e}", 1)], 0)
 
 
+# Routed flops of the sequencer and the state that reset and the synchroniser
+# leave them in. The names are those that the flow gives the flops.
+SEQUENCER_FLOPS = {"reset_seen__DFF_PN0_": 1, "running__DFF_PN0_": 1,
+                   "command__DFF_PN0_": 0, "write__DFF_PN0_": 0, "to_step_4__DFF_PN0_": 0}
+SEQUENCER_FLOPS.update({f"read_at_{k}___DFF_PN0_": 0 for k in range(4)})
+SEQUENCER_FLOPS.update({f"addr_q_{bit}___DFF_PN0_": 0 for bit in range(5)})
+SEQUENCER_FLOPS.update({f"din_q_{bit}___DFF_PN0_": 0 for bit in range(BITS)})
+SEQUENCER_FLOPS.update({f"s_{k}___DFF_P_": 0 for k in range(1, 5)})
+
+
+def sequencer_conditions():
+    """.ic lines that start the routed sequencer out of reset, with CLK low.
+
+    In the kit's dfrbpq flops the slave holds Q on net5 and its inverse on
+    net2. With the clock low the master follows D, so only the slave is set.
+    """
+    lines = []
+    for flop, value in SEQUENCER_FLOPS.items():
+        slave = f"xsram.xseq.x{flop}"
+        lines.append(f".ic v({slave}.net5)={{{value}*vdd}} v({slave}.net2)={{{1 - value}*vdd}}")
+    return lines
+
+
 def sense_pins():
     """The sense_step pins from the deck parameter sense_step, the step number 2 to 5."""
     return ["vsense_step0_source sense_step0_source 0 {vdd*(sense_step-2-2*floor((sense_step-2)/2))}",
@@ -186,14 +226,14 @@ def latch_conditions():
     return lines
 
 
-def cell_conditions(contents):
-    """.ic lines: contents maps (row, column) to 0 or 1; other cells hold 1.
+def cell_conditions(contents, rows=range(ROWS)):
+    """.ic lines for the cells of rows: contents maps (row, column) to 0 or 1; other cells hold 1.
 
     The names are those of the extracted core, which is flat: the storage node
     q of instance xcell_R_C is the net xcell_R_C_q.
     """
     lines = []
-    for row in range(ROWS):
+    for row in rows:
         for column in range(2 * BITS):
             value = contents.get((row, column), 1)
             cell = f"xsram.xcore.xcell_{row}_{column}"
@@ -206,10 +246,11 @@ def word_cells(word, data):
     return {(row, 2 * bit + phase): (data >> bit) & 1 for bit in range(BITS)}
 
 
-def stimulus(title, cycles, contents, clk8_pin=True):
+def stimulus(title, cycles, contents, clk8_pin=True, core_loads=False):
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(f".param sense_step={SENSE_STEP}")
     lines.append(f".param stop_time={stop_time(cycles):.6e}")
+    lines.append(f".param core_loads={int(core_loads)}")
     lines.append("")
     lines.append("* clocks, CLK the reference for read access")
     clk, clk8 = clocks(cycles)
@@ -225,8 +266,13 @@ def stimulus(title, cycles, contents, clk8_pin=True):
         lines.append(f"vclk8_source clk8_source 0 sin({{vdd/2}} {{vdd/2}} {1 / STEP:.6e} 0 0 0)")
         lines.append("vclk8_meter clk8_source clk8 0")
     lines.append("")
-    lines.append("* reset, released in the first CLK period")
-    lines.append(reset())
+    started = cycles[0].origin == STARTED
+    if started:
+        lines.append("* reset not asserted, the sequencer's flops start by .ic")
+        lines.append("vrst_n_source rst_n_source 0 {vdd}")
+    else:
+        lines.append("* reset, released in the first CLK period")
+        lines.append(reset())
     lines.append("")
     lines.append("* synchronous inputs, zero hold after CLK")
     for name, edges in input_edges(cycles).items():
@@ -236,8 +282,12 @@ def stimulus(title, cycles, contents, clk8_pin=True):
     lines.extend(sense_pins())
     lines.append("")
     lines.append("* initial cell and output latch contents")
-    lines.extend(cell_conditions(contents))
+    lines.extend(cell_conditions(contents, LIVE_ROWS if core_loads else range(ROWS)))
     lines.extend(latch_conditions())
+    if started:
+        lines.append("")
+        lines.append("* sequencer out of reset, no command, step register at step 0")
+        lines.extend(sequencer_conditions())
     return "\n".join(lines) + "\n"
 
 
@@ -250,6 +300,7 @@ def standby(title):
     wordlines, write and sense off, a checkerboard stored."""
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(".param sense_step=2")
+    lines.append(".param core_loads=0")
     lines.append("")
     lines.append("* standby inputs")
     names = ["clk", "clk8", "rst_n", "ce", "we"]
@@ -277,11 +328,11 @@ def pattern_contents():
 def main():
     here = Path(__file__).parent
     (here / "pattern_stimulus.sp").write_text(
-        stimulus("pattern stimulus", pattern_cycles(), pattern_contents(), clk8_pin=False))
+        stimulus("pattern stimulus", pattern_cycles(), pattern_contents(), clk8_pin=False, core_loads=True))
     (here / "access_stimulus.sp").write_text(
-        stimulus("access stimulus", access_cycles(), access_contents()))
+        stimulus("access stimulus", access_cycles(), access_contents(), core_loads=True))
     (here / "power_stimulus.sp").write_text(
-        stimulus("power stimulus", power_cycles(), {}))
+        stimulus("power stimulus", power_cycles(), {}, core_loads=True))
     (here / "leakage_stimulus.sp").write_text(standby("leakage stimulus"))
 
 

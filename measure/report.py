@@ -2,6 +2,7 @@
 
     emit(name, value, fmt=".4f")
     fail(message)
+    check_conditions(run)
     run_post(bench, measure)
 """
 
@@ -37,6 +38,17 @@ def fail(message):
     """Print message on stderr and exit with status 1."""
     print(message, file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def check_conditions(run):
+    """ngspice only warns when an .ic names a node that is not in the circuit,
+    and the node then starts from the operating point. A bench that sets its
+    state by .ic must have every line applied, so its log may hold no such warning."""
+    log = Path(run) / "run.log"
+    text = log.read_text(errors="replace")
+    ignored = [line.strip() for line in text.splitlines() if "IC on non-existent node" in line]
+    if ignored:
+        raise MeasureError(f"{log}: {len(ignored)} .ic lines name no node, the first: {ignored[0]}")
 
 
 def run_post(bench, measure):

@@ -18,6 +18,7 @@ def netlist():
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
     lines = [
         "* hc_core: written by spice/gen_core.py, do not edit",
+        "* 256-bit array, 16 rows by 16 columns, with its precharge row",
         f".subckt hc_core {bitlines} {complements} {wordlines} precharge_b vdd vss",
     ]
 

@@ -1,9 +1,10 @@
-* hc_sram: 512-bit macro, 32 words of 8 bits, with its sequencer
-* a0 is the column (mux) bit, a4..a1 the row. The sequencer has its own supply
-* pin, vdd_seq, so that its current is measured apart from the array's.
+* hc_sram: 256-bit macro, 32 words of 8 bits, with its sequencer
+* a0 is the column (mux) bit, a4..a1 the row. The array (cells and precharge
+* row), the periphery and the sequencer each have their own supply pin, vdd_array,
+* vdd and vdd_seq, so that the current of each is measured apart.
 
 .subckt hc_sram clk clk8 rst_n ce we a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7
-+ sense_step0 sense_step1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdd_seq vss
++ sense_step0 sense_step1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd_array vdd vdd_seq vss
 
 * CLK through a delay cell, so that the step register never samples its rise on a clk8 edge
 xdelay_clk clk_d clk vdd_seq vss sg13g2_dlygate4sd2_1
@@ -24,10 +25,18 @@ xbuf_sense_en sense_en sense_eni vdd vss hc_ctlbuf
 xcolsel addr_q0 sel0 sel0_b sel1 sel1_b vdd vss hc_colsel
 xrowdec addr_q1 addr_q2 addr_q3 addr_q4 wl_eni wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss hc_rowdec
 
-* array and precharge row
+* array and precharge row. Benches that address only rows 0, 7, 8 and 15 set
+* core_loads and take hc_core_loads, the extracted core with the other rows'
+* cells reduced to their access devices on held storage nodes.
+.if (core_loads == 1)
 xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 precharge_bi vdd vss hc_core
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 precharge_bi vdd_array vss hc_core_loads
+.else
+xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 precharge_bi vdd_array vss hc_core
+.endif
 
 * bit slices
 xio bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

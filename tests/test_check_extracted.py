@@ -6,6 +6,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import check_extracted  # noqa: E402
+import core_loads  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from extracted_core import array_core  # noqa: E402
 
 PORTS = "bl0 blb0 wl0 precharge_b vdd vss"
 
@@ -24,13 +29,24 @@ def schematic_core():
     return f".subckt hc_core {PORTS}\nxcell_0_0 bl0 blb0 wl0 vdd vss hc_bitcell\n.ends hc_core\n"
 
 
-def run_folders(root, core):
+def run_folders(root, core, loads=False):
     for bench in check_extracted.BENCHES:
         for corner in ("tt", "ss"):
             folder = root / bench / corner
             folder.mkdir(parents=True)
             (folder / "cells.spice").write_text(core)
+            (folder / "run.sp").write_text(f"* run\n.param vdd=1.2\n.param core_loads={int(loads)}\n")
     return root
+
+
+def loads_folders(root, loads_lines=None):
+    """Run folders whose cells file includes a derived hc_core_loads, as signoff writes them."""
+    lines = loads_lines if loads_lines is not None else core_loads.derive(array_core())
+    derived = root / "hc_core_loads.spice"
+    derived.write_text("* derived\n" + "\n".join(lines) + "\n")
+    runs = root / "spec"
+    run_folders(runs, f'.include "{derived}"\n' + array_core(), loads=True)
+    return runs
 
 
 def test_flat_core_with_junctions_passes(tmp_path, capsys):
@@ -62,7 +78,8 @@ def test_one_bad_folder_fails_the_run(tmp_path):
 def test_a_missing_bench_fails(tmp_path):
     root = run_folders(tmp_path, flat_core())
     for folder in (root / "power").iterdir():
-        (folder / "cells.spice").unlink()
+        for name in ("cells.spice", "run.sp"):
+            (folder / name).unlink()
         folder.rmdir()
     with pytest.raises(check_extracted.CheckError, match="power"):
         check_extracted.main(root)
@@ -72,4 +89,29 @@ def test_a_missing_netlist_fails(tmp_path):
     root = run_folders(tmp_path, flat_core())
     (root / "leakage" / "tt" / "cells.spice").unlink()
     with pytest.raises(OSError):
+        check_extracted.main(root)
+
+
+def test_loads_derived_from_the_run_core_pass(tmp_path, capsys):
+    check_extracted.main(loads_folders(tmp_path))
+    assert "hc_core_loads derived from the run's own hc_core in 8" in capsys.readouterr().out
+
+
+def test_loads_that_differ_from_the_run_core_fail(tmp_path):
+    lines = core_loads.derive(array_core())
+    changed = [line.replace("w=0.3u", "w=0.35u", 1) if index == 5 else line for index, line in enumerate(lines)]
+    with pytest.raises(check_extracted.CheckError, match="not the one derived"):
+        check_extracted.main(loads_folders(tmp_path, changed))
+
+
+def test_loads_missing_from_the_run_fail(tmp_path):
+    runs = run_folders(tmp_path, array_core(), loads=True)
+    with pytest.raises(check_extracted.CheckError, match="no .subckt hc_core_loads"):
+        check_extracted.main(runs)
+
+
+def test_a_run_deck_without_core_loads_fails(tmp_path):
+    root = run_folders(tmp_path, flat_core())
+    (root / "access" / "tt" / "run.sp").write_text("* run\n.param vdd=1.2\n")
+    with pytest.raises(check_extracted.CheckError, match="core_loads"):
         check_extracted.main(root)

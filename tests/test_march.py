@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "records"))
 sys.path.insert(0, str(ROOT))
 
 from extracted_core import flat_core  # noqa: E402
@@ -178,13 +179,13 @@ def test_decks_run_their_own_stimulus_to_the_last_cycle(written):
 
 def test_configuration_and_make_fragment_name_every_chunk():
     names = [chunk.name for chunk in march.chunks()]
-    setup = tomllib.loads((ROOT / "benches" / "march.toml").read_text())
+    setup = tomllib.loads((ROOT / "records" / "march.toml").read_text())
     assert [bench["name"] for bench in setup["bench"]] == names
     assert all(bench["deck"] == f"build/march/{bench['name']}.sp" for bench in setup["bench"])
     assert [spec["figure"] for spec in setup["spec"]] == [f"{name}.failures" for name in names]
     assert all(spec["max"] == 0 for spec in setup["spec"])
     assert [corner["name"] for corner in setup["corner"]] == ["tt"]
-    fragment = (ROOT / "benches" / "march.mk").read_text()
+    fragment = (ROOT / "records" / "march.mk").read_text()
     listed = re.search(r"MARCH_CHUNKS := \$\(foreach chunk,([\d ]+),march_\$\(chunk\)\)", fragment)
     assert [f"march_{number}" for number in listed[1].split()] == names
 
@@ -260,7 +261,7 @@ def test_record_lists_every_failure(case, tmp_path):
     target = tmp_path / "march.md"
     assert write_record(case, target) == 0
     text = target.read_text()
-    assert "`signoff sim benches/march.toml march_0 march_1 --corner tt --out build/march/sim -j 8`" in text
+    assert "`signoff sim records/march.toml march_0 march_1 --corner tt --out build/march/sim -j 8`" in text
     assert "Corner tt (tt devices, 1.20 V, 27 C), netlist: the extracted core with the sequencer RTL co-simulated." in text
     assert "| march_0 | lead-in read, M1 words 0 to 0 | 2 | 2 | 2 | 0 | pass |" in text
     assert "| march_1 | M2 words 0 to 0, M3 words 0 to 0 | 2 | 1 | 1 | 4 | 2 bits, 1 wordline counts, 1 cells |" in text

@@ -87,3 +87,41 @@ def test_clk_rises_on_a_clk8_rise_and_first_command_comes_a_whole_period_after_r
     assert (stimulus.FIRST_CLOCK / stimulus.STEP) == pytest.approx(round(stimulus.FIRST_CLOCK / stimulus.STEP))
     assert stimulus.RESET_RELEASE < stimulus.FIRST_CLOCK
     assert stimulus.START == pytest.approx(stimulus.FIRST_CLOCK + 2 * stimulus.PERIOD)
+
+
+def test_benches_on_the_loads_core_address_and_set_only_its_live_rows():
+    for cycles in (stimulus.pattern_cycles(), stimulus.access_cycles(), stimulus.power_cycles()):
+        assert {cycle.word >> 1 for cycle in cycles} <= set(stimulus.LIVE_ROWS)
+    text = stimulus.stimulus("t", stimulus.access_cycles(), stimulus.access_contents(), core_loads=True)
+    assert ".param core_loads=1" in text
+    rows = {int(line.split("xcell_")[1].split("_")[0]) for line in text.splitlines() if "xcell_" in line}
+    assert rows == set(stimulus.LIVE_ROWS)
+
+
+def test_a_started_sequencer_takes_its_first_command_at_the_first_clock():
+    cycles = stimulus.access_cycles()
+    assert cycles[0].start(0) == pytest.approx(stimulus.FIRST_CLOCK)
+    edges = stimulus.input_edges(cycles)
+    assert edges["ce"][0] == ("0", 1)
+    assert float(edges["ce"][1][0]) + stimulus.EDGE / 2 == pytest.approx(
+        stimulus.FIRST_CLOCK + stimulus.HOLD, abs=1e-15)
+    text = stimulus.stimulus("t", cycles, {})
+    assert "vrst_n_source rst_n_source 0 {vdd}" in text
+    flops = [line for line in text.splitlines() if line.startswith(".ic v(xsram.xseq.")]
+    assert len(flops) == len(stimulus.SEQUENCER_FLOPS) == 26
+    assert ".ic v(xsram.xseq.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xseq.xrunning__DFF_PN0_.net2)={0*vdd}" in flops
+
+
+def test_a_level_from_time_zero_starts_the_source_there():
+    source = stimulus.pwl("va", "a", [("0", 1), ("1e-9", 0)], 0)
+    assert source.splitlines()[1] == "+ 0 {1*vdd}"
+    assert "{1e-9} {1*vdd}" in source
+
+
+def test_the_flops_started_are_those_of_the_routed_netlist():
+    routed = Path(__file__).resolve().parent.parent / "build/sequencer/hc_sequencer_routed.sp"
+    if not routed.exists():
+        pytest.fail(f"{routed} is not built; make sequencer first")
+    names = {line.split()[0][1:] for line in routed.read_text().splitlines()
+             if line.split() and line.split()[-1].startswith("sg13g2_dfrbpq_")}
+    assert names == set(stimulus.SEQUENCER_FLOPS)

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Writes the crossings table (runs/crossings.md) from a signoff sim of benches/crossings.toml."""
+"""Writes the crossings table (runs/crossings.md) from a signoff sim of records/crossings.toml."""
 
 import csv
 import sys
 import tomllib
 from pathlib import Path
 
-COMMAND = ("signoff sim benches/crossings.toml rnm writedelay saoffset access leakage "
+COMMAND = ("signoff sim records/crossings.toml rnm writedelay saoffset access leakage "
            "--samples 0 --out build/crossings")
 
 
@@ -45,10 +45,11 @@ def table(config, values, verdicts):
         "",
         "Each block's shortest bench, run once at the crossings of the specification's",
         "supply, temperature and passives ranges, outside CI. Written by",
-        f"`python3 benches/crossings.py` from `{COMMAND}`",
-        "(`make crossings`). The core is the extracted layout, the periphery its",
-        "schematic, and the access and leakage benches run the sequencer's routed",
-        "netlist. The passives corners move the kit's resistor and capacitor models,",
+        f"`python3 records/crossings.py` from `{COMMAND}`",
+        "(`make crossings`). The core is the extracted layout (in the access bench",
+        "with the rows it does not address as loads), the periphery its schematic,",
+        "and the access and leakage benches run the sequencer's routed netlist.",
+        "The passives corners move the kit's resistor and capacitor models,",
         "which carry the periphery's estimated wire loads; the core's extracted",
         "capacitors are one set at every corner.",
         "",

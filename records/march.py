@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import stimulus  # noqa: E402
 
@@ -146,7 +146,7 @@ def span(chunk):
 
 def expected(chunk_list):
     return {
-        "written_by": "benches/march.py",
+        "written_by": "records/march.py",
         "sample_ns": stimulus.SAMPLE * 1e9,
         "chunks": [{
             "name": chunk.name,
@@ -180,7 +180,7 @@ def deck(chunk, folder):
     cells = state_nodes()
     lines = [
         f"* {chunk.name}: march chunk {chunk.number} ({span(chunk)}), sequencer RTL co-simulated,"
-        " written by benches/march.py, do not edit",
+        " written by records/march.py, do not edit",
         ".include spice/hc_core.sp",
         ".include spice/hc_rowdec.sp",
         ".include spice/hc_io.sp",
@@ -212,7 +212,7 @@ def deck(chunk, folder):
 def chunk_stimulus(chunk):
     text = stimulus.stimulus(f"{chunk.name} stimulus", chunk.cycles, chunk.start, clk8_pin=False)
     body = text.partition("\n")[2]
-    return (f"* {chunk.name} stimulus: written by benches/march.py with the functions of"
+    return (f"* {chunk.name} stimulus: written by records/march.py with the functions of"
             f" benches/stimulus.py, do not edit\n{body}")
 
 

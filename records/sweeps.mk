@@ -8,18 +8,18 @@ SWEEPS := build/sweeps
 # signoff sim exits 1 when a row misses its limit, as read access does by
 # design at the late sense steps, so its status is ignored. The table writer
 # then marks every point that gave no value, and fails if there is one.
-sensestep: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
+sensestep: netlists layout $(CORE_LOADS) $(SEQUENCER_NETLIST) $(VENV)/ready
 	@mkdir -p $(SWEEPS) runs
 	-signoff sim $(CONFIG) access --corner ss --at sense_step=2,3,4,5 --at temp=-20,100 --out $(SWEEPS)/sensestep -j 4
-	$(PYTHON) benches/sweep_table.py sensestep $(SWEEPS)/sensestep runs/sense_step.md
+	$(PYTHON) records/sweep_table.py sensestep $(SWEEPS)/sensestep runs/sense_step.md
 
-leakagetemp: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
+leakagetemp: netlists layout $(CORE_LOADS) $(SEQUENCER_NETLIST) $(VENV)/ready
 	@mkdir -p $(SWEEPS) runs
 	-signoff sim $(CONFIG) leakage --corner ff --at temp=-20,27,100 --out $(SWEEPS)/leakagetemp -j 3
-	$(PYTHON) benches/sweep_table.py leakagetemp $(SWEEPS)/leakagetemp runs/leakage_temperature.md
+	$(PYTHON) records/sweep_table.py leakagetemp $(SWEEPS)/leakagetemp runs/leakage_temperature.md
 
 # Nominal cell, no mismatch; the forced sweeps stay in the run folders for the plot
-butterfly: netlists $(VENV)/ready
+butterfly: netlists $(CORE_LOADS) $(VENV)/ready
 	@mkdir -p $(SWEEPS)
 	signoff sim $(CONFIG) rnm --corner tt,fs --at vdd=1.08 --samples 0 --out $(SWEEPS)/butterfly -j 2
 
