@@ -34,23 +34,28 @@ widths changed (junction areas scaled with the widths):
   candidate);
 * write delay: the writedelay bench at ss, and over 40 mismatch seeds at sf,
   1.08 V, -20 C (mean plus three sigma);
-* leakage: the leakage bench at ff, 1.32 V, 100 C, the whole macro over 512
-  bits, with the first cut's estimated wire loads in the core;
+* leakage: the leakage bench at ff, 1.32 V, 100 C, with the first cut's
+  estimated wire loads in the core. Those runs took the current of the
+  macro's vdd pin alone and divided it by 512 bits. The column gives the same
+  current over the 256 bits that the array holds, twice the figure that the
+  runs printed. It does not count the sequencer's supply, so it is not the
+  leakage row, which counts every supply pin and is not met (see the
+  datasheet);
 * area: the pitch that the drawn thin cell (``layout/hc_core.tcl``) needs for
   those widths under the kit's logic rules.
 
 =====  ==========================  =========  ===========  ===============  =========  =========
-Name   Driver / access / pull-up   RNM (mV)   Write, ss    Write, sf cold   Leakage    Area
+Name   Driver / access / pull-up   RNM (mV)   Write, ss    Write, sf cold   vdd pin    Area
        W (um)                      fs, -3s    (ps)         mean+3s (ps)     (nA/bit)   (um2)
 =====  ==========================  =========  ===========  ===============  =========  =========
-A      0.60 / 0.40 / 0.30          143.4      90.2         90.5             4.90       4.16
-B      0.50 / 0.35 / 0.30          141.2      89.6         91.2             4.65       4.08
-F      0.45 / 0.32 / 0.30          140.5      90.0         92.7             4.53       4.08
-G      0.40 / 0.30 / 0.30          136.8      88.8         91.9             4.42       4.08
-C      0.45 / 0.30 / 0.22          135.1      86.1         86.0             4.13       4.08 (*)
-E      0.40 / 0.30 / 0.22          126.6      81.6         81.0             4.05       4.08 (*)
-D      0.36 / 0.24 / 0.18          128.3      82.3         83.3             3.72       4.08 (*)
-H      0.30 / 0.20 / 0.15          124.4      77.4         81.3             3.50       4.08 (*)
+A      0.60 / 0.40 / 0.30          143.4      90.2         90.5             9.80       4.16
+B      0.50 / 0.35 / 0.30          141.2      89.6         91.2             9.30       4.08
+F      0.45 / 0.32 / 0.30          140.5      90.0         92.7             9.06       4.08
+G      0.40 / 0.30 / 0.30          136.8      88.8         91.9             8.84       4.08
+C      0.45 / 0.30 / 0.22          135.1      86.1         86.0             8.26       4.08 (*)
+E      0.40 / 0.30 / 0.22          126.6      81.6         81.0             8.10       4.08 (*)
+D      0.36 / 0.24 / 0.18          128.3      82.3         83.3             7.44       4.08 (*)
+H      0.30 / 0.20 / 0.15          124.4      77.4         81.3             7.00       4.08 (*)
 =====  ==========================  =========  ===========  ===============  =========  =========
 
 (*) Devices narrower than 0.30 um need their Activ widened to 0.30 um at every

@@ -1,13 +1,15 @@
 Hagstone-cache datasheet
 ========================
 
-Hagstone-cache is a 512-bit single-port SRAM macro in IHP SG13G2 (sg13_lv
+Hagstone-cache is a 256-bit single-port SRAM macro in IHP SG13G2 (sg13_lv
 devices) for the scratchpad of a small processor. It holds 32 words of 8 bits
 in a 16 by 16 array of thin-cell (type 4) 6T bitcells with a 2:1 column mux,
 and runs at 200 MHz from one supply of 1.08 to 1.32 V over -20 to 100 C. A
 synchronous sequencer inside the macro times each 5 ns cycle in eight 625 ps
 steps of clk8, a clock at eight times the macro rate, and two static pins
-choose the step at which the sense amplifiers fire.
+choose the step at which the sense amplifiers fire. The specification's first
+line says 512 bits, but its arrangement of 16 by 16 cells holds 256, and every
+figure per bit in this datasheet is over those 256 bits.
 
 The processor sees an ordinary synchronous memory. It presents a command,
 an address and data before CLK rises, holds them for zero time after it, and
@@ -29,13 +31,15 @@ a0 to a4           in      word address. a0 selects the column of the 2:1 mux, a
 din0 to din7       in      write data
 sense_step0, 1     in      static sense step setting, held for the whole operation
 dout0 to dout7     out     read data, changes only while the sense amplifiers are enabled
-vdd                supply  array and periphery
+vdd_array          supply  bitcells and the precharge row
+vdd                supply  periphery: decoders, wordline drivers, bit slices, control buffers
 vdd_seq            supply  sequencer and the CLK delay cell
 vss                supply  ground
 =================  ======  ===========================================================
 
-vdd and vdd_seq are separate pins so that the sequencer's current can be
-measured on its own. In use both are tied to the same supply.
+vdd_array, vdd and vdd_seq are separate pins so that the current of the
+array, the periphery and the sequencer can each be measured on its own. In use
+all three are tied to the same supply.
 
 Timing
 ------
@@ -109,6 +113,41 @@ before that command, because the step register is aligned by its last four
 samples of CLK. The clocks must not stop while rst_n is high: to stop them,
 pull rst_n low first, which idles every control at once.
 
+Supply current
+--------------
+
+Each supply pin is measured on its own. At 200 MHz with alternating writes
+and reads at tt, 1.2 V, 27 C (the power bench, extracted core, routed
+sequencer):
+
+==========================  ==========
+Pin                         Power
+==========================  ==========
+vdd_array                   0.100 mW
+vdd                         0.236 mW
+vdd_seq                     0.526 mW
+CLK and clk8 pins           0.056 mW
+Total                       0.918 mW
+==========================  ==========
+
+In standby the clocks are stopped and rst_n is held low, so every control is
+idle with precharge on. At ff, 1.32 V, 100 C (the leakage bench, extracted
+core, routed sequencer, a checkerboard stored):
+
+==========================  ==========  ============
+Pin                         Current     Per bit
+==========================  ==========  ============
+vdd_array                   1.316 uA    5.1 nA
+vdd                         1.326 uA    5.2 nA
+vdd_seq                     1.825 uA    7.1 nA
+All pins                    4.466 uA    17.4 nA
+==========================  ==========  ============
+
+This misses the specification's 10 nA a bit by 74%, and the leakage row is
+open until the standby state is redesigned. The array alone takes half of
+the allowance, so the periphery and the sequencer together must come down
+from 3.15 uA to about 1.2 uA in standby.
+
 .. include:: datasheet_tables.rst
 
 Plots
@@ -125,17 +164,20 @@ read noise margin of the table is the mean minus three sigma over mismatch.
 .. image:: read_ss.png
 
 A read of the far cell (word 31, bit 7) at ss, 1.08 V, 100 C, on the
-extracted core with the routed sequencer.
+extracted core (the rows that the bench does not address as loads) with the
+routed sequencer.
 
 .. image:: sense_step.png
 
 Bitline split at sense_en and read access against the sense step, ss, on the
-extracted core with the routed sequencer (``runs/sense_step.md``).
+extracted core (the rows that the bench does not address as loads) with the
+routed sequencer (``runs/sense_step.md``).
 
 .. image:: leakage_temperature.png
 
-Leakage per bit against temperature at ff, 1.32 V, extracted core
-(``runs/leakage_temperature.md``).
+Standby current of every supply pin per bit against temperature at ff, 1.32
+V, extracted core (``runs/leakage_temperature.md``). Interpolated on the log
+scale between the 27 and 100 C points, it crosses 10 nA at about 83 C.
 
 .. image:: hc_core.png
 

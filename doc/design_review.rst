@@ -382,3 +382,268 @@ and reset were found sound.
        checks stay at the step-0 edge.
      - Now: sequencer_setup_slack and sequencer_hold_slack from
        ``flow/sequencer_flow.py`` with the corrected SDC.
+
+Review of the complete macro
+----------------------------
+
+The complete macro was reviewed after both configurations passed sign-off. Its
+netlists, decks and CI figures were read, CI was run on a clean clone, and the
+leakage bench, one bitcell at ff by ``.op`` and the sequencer RTL in Icarus
+with CLK stopped after a read were run as well. "Later" means that the test
+belongs to the later design work and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - leakage_per_bit was divided by 512 bits, but the array holds 256 (16 x
+       16 cells, 32 words of 8 bits), and the bench counted vdd alone,
+       without the sequencer's vdd_seq. At ff, 1.32 V, 100 C, vdd draws 2.64
+       uA and vdd_seq 1.82 uA, which is 10.3 nA a bit on vdd alone and 17.4
+       nA a bit for the whole macro, against 10 nA. One cell leaks 4.7 nA, so
+       the array takes 1.21 uA and the periphery 1.43 uA.
+     - Serious
+     - Every per-bit figure is divided by 256, and the standby current
+       counts every supply pin of the macro. The standby current must come
+       down to at most 8 nA a bit (2.05 uA), which is a 74% cut of the
+       periphery and sequencer. The expected way is a sleep pin whose header
+       devices switch off the periphery and the sequencer while the array
+       keeps its supply.
+     - Now: the leakage bench (``benches/leakage.sp``, post script
+       ``benches/post_leakage.py``) counts the standby current of every
+       supply pin of the macro, the array pin vdd_array, the periphery's vdd
+       and the sequencer's vdd_seq, over 256 bits, and prints each pin's
+       figure beside leakage_per_bit. At ff, 1.32 V, 100 C it reads 1.32 uA
+       on vdd_array, 1.33 uA on vdd and 1.82 uA on vdd_seq, 17.4 nA a bit,
+       so the row fails and stands in ``signoff/pending`` with its figure. Later: a standby row
+       of our own at 8 nA a bit at ff over all supply pins, with the standby
+       current without sleep printed as its own figure, and the wake bench
+       of RL2, which wakes the macro and reads it back.
+   * - CR2
+     - After a read, the processor's clock gate holds CLK low while clk8
+       keeps running. The step register then rests at step 0 (0000) and the
+       read's command flop keeps precharge_b high, so 100 ns after the stop
+       Icarus shows precharge_b at 1 and wl_en at 0. The bitlines float and
+       droop by about 1 V/us at ff, 100 C, and the first command after CLK
+       restarts fires a wordline onto discharged bitlines, which destroys
+       the row it reads. The datasheet forbids stopping the clocks with
+       rst_n high, yet a processor gates its clocks all the time.
+     - Serious
+     - Precharge is released at step 1 together with the wordline (RL1), so
+       step 0, where a stopped CLK rests, has no control active.
+     - Later: sequencer bench cases that stop CLK low and high after every
+       kind of command, with clk8 running or stopped, and then issue a read
+       and a write, and a short transistor run at ff, 100 C that stops CLK
+       after a read and reads the same row back after the restart.
+   * - CR3
+     - The clean-clone CI run took 32.6 min and 177 CPU-minutes on 8 cores
+       (the run recorded under RV5 took 38 min and 211), so a 2-core machine
+       needs about 100 of its 120 minutes before the type 5 and 2 kbit
+       benches are added. Most of it is the co-simulated pattern runs (15 to
+       18 min each) and eleven access runs with the routed sequencer (5 to 6
+       min each), and every access run spends its first three CLK cycles on
+       reset.
+     - Serious
+     - Before the later work, CI must take at most 25 min and 130
+       CPU-minutes (RL5). Each lever is kept only where it gives the same
+       figures at tt and ss (bit errors equal, access within 1%). The levers
+       are the reset state set by ``.ic``, fewer cycles, the trapezoidal
+       method and the rows that a bench does not address simulated as loads.
+     - Now: the routed sequencer's flops and the output latches are started
+       by ``.ic`` in the access and power benches, so no CLK cycles go to
+       reset, the pattern bench uses the trapezoidal method, and the rows
+       that the pattern, access and power benches do not address are
+       simulated as loads (hc_core_loads, derived from the extracted core by
+       ``benches/core_loads.py`` and checked against each run's own
+       extracted core by ``benches/check_extracted.py``). Two levers were
+       tried and not kept: five access cycles instead of six and the
+       trapezoidal method in the access and power benches both moved a
+       figure (Design failures). The before-and-after figures are in the
+       README with the wall time and CPU-minutes of the clean-clone CI run.
+   * - CR4
+     - The datasheet asks for inputs 2.0 ns before CLK only because the SDC
+       gives them 3.0 ns of input delay. The flops need far less, and the
+       processor loses 40% of its cycle. The kit's 256 x 8 macro needs no
+       setup and up to 1.1 ns of hold at slow.
+     - Moderate
+     - The SDC constrains the inputs with the setup that the datasheet
+       promises (at most 0.5 ns before CLK at the slow Liberty with derate)
+       and zero hold, and the flow prints both slacks.
+     - Later: sequencer_setup_slack and sequencer_hold_slack from
+       ``flow/sequencer_flow.py`` with the new SDC.
+   * - CR5
+     - The sequencer draws 0.53 mW on vdd_seq against the plan's 0.40 mW,
+       more than the array and periphery, and the macro's 0.92 mW leaves 8%
+       to the 1 mW limit. The routed netlist has five buf_8 in the CLK tree
+       for 22 flops at 200 MHz and 16 hold-fix delay cells.
+     - Moderate
+     - Find on transistors where the sequencer's current goes and cut it to
+       at most 0.33 mW, its share of the power budget at tt.
+     - Later: the power row and the sequencer's own figure (sequencer_mw)
+       against that budget.
+   * - CR6
+     - Typical read access is 1.97 ns against the 2.0 ns stretch row, a
+       1.5% margin. At ss the bitline is split by 484 mV when sense_en rises
+       (44 offset sigmas), so a finer sense step could gain a few hundred
+       picoseconds.
+     - Moderate
+     - Left to the later work.
+     - Later: none is defined yet, since the finer sense step is not
+       designed. The margin itself is read_access_typical in every CI run.
+
+Review of the plan for the later work
+-------------------------------------
+
+The plan for the later work (standby and stopped clocks, the type 5
+comparison, the banked 2 kbit and the CPU and power budgets) was read against
+the specification and the complete macro, by reading and arithmetic, before
+any of it was built. Each fault was checked against the RTL, the thin-cell
+reference paper and the kit's 256 x 8 datasheet, and the plan was fixed
+without easing any requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RL1
+     - A fifth step sample that idles the controls does not make a stopped
+       CLK safe. With CLK held high for five steps in a read, the controls
+       idle, then CLK falls and the register reads step 5, so sense_en fires
+       again on precharged bitlines (split about 0 V against an offset sigma
+       of 11 mV) and dout takes random bits. With both clocks frozen in step
+       0 of a command, precharge is off with no wordline up, the bitlines
+       leak away in about 2 us at ff, 100 C, and step 1 writes the row at
+       random.
+     - Serious
+     - Precharge is released at step 1 with the wordline, and the 4-bit step
+       register is kept. Every frozen state then leaves precharge on, a
+       wordline up on its own row's bitlines, or the wordline down.
+     - Later: Icarus cases in the sequencer bench that hold CLK high and low
+       for 20 steps after every command and sense_step setting and stop both
+       clocks at each of the eight steps, failing if precharge_b is high at
+       step 0 or sense_en rises again after a restart. On transistors, both
+       clocks stopped at step 0 (or the bitlines started at 0.1 V by
+       ``.ic``), a restart and a read of the row. read_access,
+       bitline_split, write_delay and pattern at every corner with the
+       overlap at step 1.
+   * - RL2
+     - With vdd_seq switched off in sleep, the sequencer's flops (command,
+       write, read_at, s and addr_q) power up at random. A state such as
+       write at 1 with s at 1000 raises wl_en and write_en as the rail comes
+       up and writes random data into a random word. ngspice powers flops up
+       the same way every time, so a bench that wakes and reads back passes
+       by luck.
+     - Serious
+     - Sleep clears the sequencer (its internal reset is rst_n and not
+       sleep, released once the rail is up), and the first command is taken
+       at the third CLK rise. The precharge devices stay on the kept VDD,
+       and so does hc_outlatch, or else the datasheet declares dout
+       undefined after sleep.
+     - Later: the wake bench, which starts the routed flops in that worst
+       state by ``.ic`` and reads back the checkerboard corners, and an
+       Icarus case with every flop at X during sleep, in which the controls
+       must stay idle until the third CLK rise.
+   * - RL3
+     - In the 2 kbit, a read of bank 7 follows a read of bank 0. An output
+       select loaded at CLK switches about 0.5 ns after CLK, and dout shows
+       bank 7's old latch content at about 0.7 ns, 2 ns early. If that old
+       content already equals the new data, read access measures the mux,
+       and a dead bank passes.
+     - Serious
+     - The select register is loaded at the read's sense step, from the
+       step decode and the bank bits registered at step 0.
+     - Later: a case of the 2 kbit bank pattern that reads bank 7 right
+       after a read of bank 0, with bank 7's output latches preset to the
+       new data. A dout edge before bank 7's sense_en is an error.
+   * - RL4
+     - The broadcast addr_q and din_q switch the predecode lines, mux
+       selects and write-driver inverters of every unselected bank, about
+       90 fF a bank a cycle, or 0.19 mW for seven banks. With about 0.2 mW
+       of spine wires and decodes on top, the 2 kbit draws about 1.1 to
+       1.25 mW against 1 mW, and a run with the unselected banks as loads
+       cannot show it.
+     - Serious
+     - Each bank's address and data inputs are held while it is unselected,
+       so its loads are exact, and the 2 kbit gets its own power budget (at
+       most 0.25 mW for spine wires, per-bank decodes, output select and
+       held inputs).
+     - Later: the 2 kbit power row, and one recorded run with every bank's
+       periphery on transistors against the run with loads only.
+   * - RL5
+     - The trapezoidal method and no reset cycles bring the pattern runs
+       from 79 to 90 down to about 60 CPU-minutes and the access runs from
+       about 62 to 32, about 155 in all, so they cannot reach 120. A pattern
+       over two whole 2 kbit banks would be one serial run of 35 to 69 min,
+       which a 2-core CI cannot take.
+     - Serious
+     - Before the later work, at most 130 CPU-minutes, with the rows that a
+       bench does not address simulated as loads. The 2 kbit adds only
+       short runs to CI (a few cycles over banks 0 and 7 with reduced
+       arrays), its full patterns are recorded runs, and everything together
+       stays within 180 CPU-minutes.
+     - Now: the levers built for CR3, with the before-and-after figures in
+       Design failures and the clean-clone wall time and CPU-minutes in the
+       README. Later: the short 2 kbit runs, each timed single-threaded at
+       tt before anything is built on it, and the README's clean-clone
+       figures once type 5 and the 2 kbit are added.
+   * - RL6
+     - From the measured 2.43 ns at ss, -20 C, the farthest 2 kbit bank adds
+       control wire (0.10 to 0.15 ns), a series bank driver (0.1 ns), a
+       heavier output stage (0.05 ns) and a two-level 8:1 mux (0.15 to 0.25
+       ns), so its read access comes to 2.75 to 3.0 ns against 3.0 ns.
+     - Moderate
+     - The bank term sits inside the existing AND-OR with no driver in
+       series, the output select has one level, and the 2 kbit read budget
+       starts from the measured figure.
+     - Later: read access of the farthest bank with a schematic spine, run
+       before anything else is built on the 2 kbit.
+   * - RL7
+     - Eight of today's banks leak 8 x 2.64 uA = 21.1 uA at ff, which is
+       10.3 nA a bit before the sequencer is counted, against 10 nA.
+     - Moderate
+     - The 2 kbit is built from the bank after the standby fix, and sleep
+       switches off the periphery of every bank.
+     - Later: the 2 kbit leakage row at ff over 2048 bits in the standby
+       state, with every bank simulated.
+   * - RL8
+     - A type 5 cell in straight diffusion strips has one width a strip, so
+       a 0.40 um driver and a 0.30 um access cannot share a strip without a
+       notch.
+     - Moderate
+     - The design records its choice (a jog, separate strips strapped in
+       Metal1, or other sizes). Other sizes get their own schematic
+       (hc_bitcell5) and core netlist, and rnm and writedelay run on the new
+       cell.
+     - Later: LVS of hc_core5 against its own schematic core
+       (``signoff/hc_core5.toml``), and the cell rows on the new cell.
+   * - RL9
+     - The plan had type 5 a third larger than type 4 with a slightly slower
+       write, but the thin-cell reference paper gives 48% larger at 32 nm
+       (4.730 against 3.186 um2) and a write 27 to 33% slower. The core's
+       split after one step (740 mV of 1080 mV) is near saturation, so a 20%
+       change in bitline capacitance moves it only about 10%.
+     - Moderate
+     - The paper's figures are quoted as they stand, and the cores are
+       compared on the time to a 90 mV split and the initial slope.
+     - Later: the type 5 table from one CI run of hc_core and hc_core5.
+   * - RL10
+     - A 2 kbit pattern over banks 0 and 7 never exercises the wiring of
+       banks 1 to 6. A swapped control or dout net, or a5 and a6 exchanged,
+       passes every 2 kbit row, and the Icarus bench checks only the RTL.
+     - Moderate
+     - A script writes the 2 kbit top netlist from the same bank count as
+       the RTL, and a recorded run writes and reads one word in every bank,
+       with each array reduced to its addressed row and column.
+     - Later: that recorded run, one word written and read back in each of
+       the eight banks.

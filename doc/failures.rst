@@ -22,7 +22,9 @@ Output latches metastable in standby
 ------------------------------------
 
 What failed: the first leakage run (``signoff sim`` of the leakage bench on the
-schematic) read 188 nA per bit at sf, far above every other corner.
+schematic) read 188 nA per bit at sf, far above every other corner (the bench
+then divided the vdd pin's current by 512 bits; over the 256 bits that the
+array holds it is 376 nA).
 
 Cause: nothing sets hc_outlatch before the first read, and its two NAND gates
 are symmetric, so the operating point put both latch nodes at about 0.55 V.
@@ -237,3 +239,60 @@ Fix: step 0 is now taken one step before wl_en's rise, which every command
 makes through a step decode alone, and each edge is given the last step edge
 at most three quarters of a step before it. The same run folders then passed,
 with every control of both views at its step.
+
+Five-cycle access run raised the split
+--------------------------------------
+
+What failed: an access run cut from six cycles to five, by dropping the read
+of another word between the write of the far word and its measured read,
+gave a bitline split of 568.0 mV at ss, -20 C against 501.3 mV from the
+six-cycle run, with read access within 0.1% (``signoff sim`` of the access
+bench at ss, extracted core, gear in both).
+
+Cause: the measured read then starts right after a write to its own column,
+whose slice was driven to the rails a cycle earlier. We did not trace which
+node carries the difference over the precharge steps; the run no longer
+measures a read that follows a read, which is what the bench is for.
+
+Fix: the read of another word (now word 14, in a row that the loads core
+keeps whole) stays between them, so the access run keeps six cycles. It saves
+its time by starting the sequencer by .ic instead.
+
+Trapezoidal method moved the split
+----------------------------------
+
+What failed: the trapezoidal method, which ran the access bench 22% faster,
+gave a split of 627.9 mV at ss, -20 C against 603.6 mV with gear for the same
+read (the first read of the far word), with read access within 0.1%.
+
+Cause: at ss the split is taken while the bitline still falls by about
+0.5 mV/ps, so a small shift in where the two methods put the sense_en edge
+and the bitline moves the figure by several percent.
+
+The same method put the power bench at 0.9298 mW against 0.9177 mW with gear
+(tt, same deck), almost all of it in the charge into the clock pins (0.0637
+against 0.0561 mW). The bench counts only the current that flows into those
+pins, and the small ringing that the trapezoidal method leaves on a current
+after each edge is counted on its positive half only.
+
+Fix: the access and power benches stay on gear. The pattern bench, whose
+figure is the bits read back, uses the trapezoidal method.
+
+Longer time steps moved the co-simulated steps
+----------------------------------------------
+
+What failed: with the pattern bench's largest time step raised from 50 to 200
+ps, the step check (``benches/check_steps.py``) found two commands of the
+pattern run at ff with a control one step early, in the first full run with
+the loads core. Every bit still read back right.
+
+Cause: in co-simulation the sequencer's RTL sees clk8 only when the analog
+solver takes a time point after the sine crosses its threshold. With time
+points up to 200 ps apart in quiet stretches, the step-1 edge of one read
+reached the RTL 0.15 ns late, so wl_en rose 0.15 ns after precharge_b's step
+and the check counted the command's steps from the wrong edge.
+
+Fix: the pattern bench keeps the 50 ps step, which bounds that lag as
+before. The access and power benches, whose sequencer is the routed netlist
+with clk8 through a kit buffer, keep the 200 ps step: there the solver places
+its points at every edge, and the step check passed for every access run.

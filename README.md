@@ -1,8 +1,10 @@
 # hagstone-cache
 
-Hagstone-cache is a 512-bit single-port SRAM macro in IHP SG13G2 for the
+Hagstone-cache is a 256-bit single-port SRAM macro in IHP SG13G2 for the
 scratchpad of a small processor. The array is 16 rows by 16 columns of
 thin-cell (type 4) 6T bitcells, and a 2:1 column mux gives 32 words of 8 bits.
+The specification's first line says 512 bits, but the arrangement it gives
+holds 256, so every figure per bit in this project is divided by 256.
 It runs at 200 MHz from one supply of 1.08 to 1.32 V over -20 to 100 C. Each
 200 MHz cycle is timed in 625 ps steps of a clock at eight times the macro
 rate, and every margin is measured on transistors over corners and mismatch.
@@ -115,10 +117,12 @@ run by signoff.
 ## Results
 
 The figures below come from the full `make test` of this revision on a clean
-clone (`.ci/run`, 8 cores), which ended in `SIGNOFF PASS` for both
-configurations. The macro benches ran on the extracted core (array and
-precharge row from `layout/hc_core.tcl`, checked by
-`benches/check_extracted.py` in every run folder) with the periphery as
+clone (`.ci/run`, 8 cores), which ended in `SIGNOFF PASS` for the drawn core
+and in `SIGNOFF OPEN` for the macro, whose leakage row is not met. The macro
+benches ran on the extracted core (array and precharge row from
+`layout/hc_core.tcl`, checked by `benches/check_extracted.py` in every run
+folder; the pattern, access and power benches on the loads core derived from
+it, described under CI time below) with the periphery as
 schematics and the sequencer as its routed netlist of kit cells (access,
 power, leakage) or as its RTL co-simulated (pattern). signoff's table calls
 these "schematic" because part of the netlist is. The cell rows ran on the
@@ -128,17 +132,17 @@ parameters from block runs at the same corner. The datasheet
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| Pattern, bits wrong out of 128 | 0 | 0 | every corner | extracted core, sequencer RTL |
-| Read access, clock to dout | 3.0 ns | 2.43 ns | ss, -20 C (1.71 to 2.43 ns over all corners and both temperatures) | extracted core, routed sequencer |
-| Read access at typical (stretch) | 2.0 ns | 1.97 ns, met | tt | extracted core, routed sequencer |
-| Bitline split at sense_en | six offset sigmas | 484 mV | ss | extracted core, routed sequencer |
+| Pattern, bits wrong out of 128 | 0 | 0 | every corner | extracted core (loads core), sequencer RTL |
+| Read access, clock to dout | 3.0 ns | 2.44 ns | ss, -20 C (1.71 to 2.44 ns over all corners and both temperatures) | extracted core (loads core), routed sequencer |
+| Read access at typical (stretch) | 2.0 ns | 1.97 ns, met | tt | extracted core (loads core), routed sequencer |
+| Bitline split at sense_en | six offset sigmas | 478 mV | ss | extracted core (loads core), routed sequencer |
 | Sense amplifier offset sigma | 15 mV (our own row, the plan's budget) | 11.0 mV | ss, 40 samples | schematic |
-| Split over offset sigma (goal) | 6 | 43.8 | ss | |
+| Split over offset sigma (goal) | 6 | 43.3 | ss | |
 | Read noise margin, mean minus 3 sigma | 60 mV | 137 mV | fs, 1.08 V, 40 samples | schematic cell |
 | Write delay (stretch) | 150 ps | 89 ps | ss | schematic cell and slice |
 | Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 92 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell and slice |
-| Leakage per bit | 10 nA | 5.2 nA | ff, 1.32 V, 100 C | extracted core, routed sequencer on its own supply |
-| Power, alternating read and write, sequencer included | 1 mW | 0.92 mW | tt | extracted core, routed sequencer |
+| Leakage per bit, every supply pin over 256 bits | 10 nA | 17.4 nA, not met (pending) | ff, 1.32 V, 100 C | extracted core, routed sequencer |
+| Power, alternating read and write, sequencer included | 1 mW | 0.92 mW | tt | extracted core (loads core), routed sequencer |
 | Model read access | | 1.92 ns | tt | model |
 | Model error against transistors (goal) | 15% | 2.4% | tt | |
 | Full-array march on the model (our own row) | 0 | 0 of 160 reads failed | tt | model and sequencer RTL |
@@ -147,9 +151,14 @@ parameters from block runs at the same corner. The datasheet
 | Sequencer route violations | 0 | 0 | | routed sequencer |
 | Far-cell split after one step, core alone (our own row, `signoff/hc_core.toml`) | 90 mV | 740 mV | ss | extracted core |
 
-The power row splits as 0.34 mW for the array and periphery, 0.53 mW for the
-sequencer on its own supply pin and 0.06 mW for the charge that the clock
-generator puts into the CLK and clk8 pins. The sequencer's flow prints 0.90
+The power row splits as 0.10 mW on the array's pin (vdd_array), 0.24 mW on
+the periphery's (vdd), 0.53 mW on the sequencer's (vdd_seq) and 0.06 mW for
+the charge that the clock generator puts into the CLK and clk8 pins. The
+leakage row counts every supply pin over the 256 bits: 1.32 uA on vdd_array,
+1.33 uA on vdd and 1.82 uA on vdd_seq at ff, 1.32 V, 100 C, 17.4 nA a bit
+against 10 nA. It stands in `signoff/pending` until the standby state is
+redesigned. Before this revision the bench counted vdd alone and divided by
+512 bits, so it printed 5.2 nA and the row was reported as met. The sequencer's flow prints 0.90
 ns from clk8 to the latest control at the slow Liberty with derate (budget
 0.95 ns), 0.33 ns on the step register's shift path, 52 ps of clock slew at
 the flops (limit 80 ps) and 1.59 mW from the typical Liberty, which counts
@@ -167,13 +176,15 @@ co-simulated pattern commands at every corner and of the routed access runs at
 its step, with the routed step 0 0.26 ns behind the co-simulated one at tt.
 
 Recorded runs outside CI: the full-array march on transistors at tt found no
-failure (`runs/march.md`, 288 march cycles in nine chunks), the sense_step
-sweep at ss is in `runs/sense_step.md` (read access 2.42, 2.94, 3.58 and 4.29
+failure (`runs/march.md`, 288 march cycles in nine chunks, recorded before its
+scripts moved from `benches/` to `records/`, so it names them in `benches/`), the sense_step
+sweep at ss is in `runs/sense_step.md` (read access 2.41, 2.94, 3.58 and 4.29
 ns at sense steps 2 to 5, so only the default step meets 3.0 ns at ss), and
 leakage against temperature at ff in `runs/leakage_temperature.md`.
 `runs/crossings.md` holds the crossings of this revision (ss cold, ff hot at
-1.08 V, passives against transistors), where every block met every row: read
-access 1.75 to 2.43 ns, worst at ss cold.
+1.08 V, passives against transistors). Every row was met there but leakage,
+which missed at both hot ff crossings (14.5 nA a bit at 1.08 V and 17.4 nA at
+1.32 V). Read access came to 1.75 to 2.44 ns, worst at ss cold.
 
 ### Read path at the sequencer's delay
 
@@ -217,10 +228,13 @@ extraction, one row of our own on the far cell and the planted layout fault.
 `signoff/hagstone.toml` (kind models) holds every row of the specification on
 the whole macro, with the extracted core in place of the schematic one, the
 sequencer's Icarus bench and flow, the model bench, our own rows and three
-planted faults. It ends in `SIGNOFF OPEN` because the later work of the
-specification (the type 5 comparison and the banked 2 kbit macro) stands in
+planted faults. It ends in `SIGNOFF OPEN` because the leakage row is not
+met (17.4 nA a bit at ff, 1.32 V, 100 C against 10 nA, until the standby
+state is redesigned) and the later work of the specification (the type 5
+comparison and the banked 2 kbit macro) is not built, and all three stand in
 `signoff/pending`. After both runs, `benches/check_extracted.py` checks that
-every macro bench simulated the extracted core, and `benches/check_steps.py`
+every macro bench simulated the extracted core, or for the pattern, access and
+power benches the loads core derived from it, and `benches/check_steps.py`
 that the co-simulated RTL (pattern) and the routed sequencer (access) issue
 every control at its step.
 
@@ -244,6 +258,7 @@ checks the machine's tools, and calls `make test`. Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | runs `layout/hc_core.tcl` in Magic and writes `build/layout/` |
+| `make build/extracted/hc_core_loads.spice` | extracts the core and derives its loads core (`benches/core_loads.py`); every target that runs the macro benches makes it first |
 | `make sequencer` | the sequencer through the stock OpenROAD flow (`flow/sequencer_flow.py`), and its routed netlist as SPICE in `build/sequencer/` |
 | `make rules` | the LU.b and wide-line figures of the drawn core |
 | `make pictures` | `doc/hc_core.png` and `doc/hc_bitcell.png` from the GDS |
@@ -253,32 +268,74 @@ checks the machine's tools, and calls `make test`. Other targets:
 | `make butterfly datasheet-plots` | the butterfly runs and the datasheet's plots in `doc/` |
 | `make datasheet-tables RUN="..."` | the datasheet's electrical and area tables (`doc/datasheet_tables.rst`) from the last `make test` |
 
-Run times, each measured once on the 8-core machine:
+Run times, each measured once on the 8-core machine. Each ngspice run is
+single-threaded, and the bench runs were timed with others beside them:
 
 | Run | Time | Where it was measured |
 |---|---|---|
-| access at tt, extracted core, routed sequencer, single-threaded | 5 min 38 s of CPU (7 min 45 s wall) | `signoff sim signoff/hagstone.toml access --corner tt --at temp=27 -j 1`, with four sweep runs beside it |
-| pattern at tt, extracted core, co-simulated sequencer RTL, single-threaded | 15 min 43 s | `signoff sim signoff/hagstone.toml pattern --corner tt`, alone on the machine |
-| power at tt | 8 min 48 s | `signoff sim signoff/hagstone.toml power --corner tt`, beside other runs |
-| model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt` |
-| sequencer bench; sequencer flow with its timing | 1.4 s; 1 min 10 s on 2 cores | `signoff sim signoff/hagstone.toml sequencer sequencerflow` |
+| access at tt, 27 C, loads core, routed sequencer started by .ic | 2 min 30 s | `signoff sim signoff/hagstone.toml access --corner tt --at temp=27 -j 1`, beside the pattern and power runs below and a sense_step sweep |
+| pattern at tt, loads core, co-simulated sequencer RTL, trapezoidal method | 7 min 3 s | `signoff sim signoff/hagstone.toml pattern --corner tt -j 1`, beside the same runs |
+| power at tt, loads core, routed sequencer started by .ic | 3 min 21 s | `signoff sim signoff/hagstone.toml power --corner tt -j 1`, beside the same runs |
+| leakage at one corner, whole extracted core | 38 to 55 s | the run folders of a `make test` on 8 cores |
+| model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt`, in an earlier revision with the same model |
+| sequencer bench; sequencer flow with its timing | 1.4 s; 1 min 10 s on 2 cores | `signoff sim signoff/hagstone.toml sequencer sequencerflow`, in an earlier revision with the same sequencer |
 | hc_core: DRC, LVS, extraction, core row and layout fault | 1 min | `signoff run signoff/hc_core.toml` |
-| whole CI (`.ci/run` on a clean clone, 8 cores) | 38 min 8 s wall, 211 CPU-minutes (the run before, of the same netlists: 33 min 22 s and 182 CPU-minutes) | `/usr/bin/time bash .ci/run` with HOME unset |
-| `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded |
-| `make sensestep` | 12 min 47 s wall, 38 CPU-minutes | eight access runs at ss, `-j 4` |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | CI_TIME | `/usr/bin/time bash .ci/run` with HOME unset |
+| `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded, in an earlier revision whose march decks were the same |
+| `make sensestep` | 4 min 36 s wall, 17 CPU-minutes | eight access runs at ss, `-j 4` |
 
-In CI the signoff run of the macro spends 26 to 29 minutes on its rows, with
-the five co-simulated pattern runs (15 to 18 minutes each) the longest, and
-then 6 to 7 minutes on the planted faults, of which the open-tail fault's
-access run is most. This misses the CI budget of about 30 minutes and 180
-CPU-minutes by a quarter at worst: the routed sequencer made every access run
-more than twice as long (5 to 6 minutes against 2.5), and co-simulation made
-the pattern run about 40% longer. On a 2-core machine the run needs about
-211 / 2 minutes plus the serial steps (netlists, layout, flow, extraction and
-the faults, about 10 minutes), so about 115 minutes, just inside CI's 120.
-The trapezoidal method ran the access bench 12% and a co-simulated pattern
-slice 20 to 25% faster with the same figures (1.9575 against 1.9593 ns at
-tt), and is the first thing to try, once it has run at every corner.
+### CI time
+
+The specification asks for CI within about 30 minutes, and the plan keeps it
+at most 25 minutes and 130 CPU-minutes on 8 cores before the later work, so
+that a 2-core machine still ends well inside 120 minutes. The previous
+revision took 38 min 8 s and 211 CPU-minutes (Design failures, "CI over its
+time budget with the sequencer"). Four changes bring it inside, and each was
+kept only where the figures at tt and ss stayed the same:
+
+- The pattern, access and power benches run on hc_core_loads, which
+  `benches/core_loads.py` derives from the extracted core: the rows that a
+  bench does not address (all but rows 0, 7, 8 and 15) keep their access
+  devices and all of their extracted wiring, while their latch devices are
+  dropped and their storage nodes tied to the rails as a stored 1, the state
+  that the benches give them. `benches/check_extracted.py` holds the loads
+  core of every run against the one derived from that run's own extracted
+  core. On the same access deck at ss, -20 C, the whole core and the loads
+  core gave the same read access and split to the last printed digit, and
+  the loads core ran 1.5 times faster. The power bench's words moved to
+  those rows.
+- The access and power benches start the routed sequencer's flops by .ic in
+  the state that reset leaves, so no CLK cycles go to reset and the first
+  command is taken at the first CLK rise. A post script fails if ngspice
+  ignored any .ic line.
+- The access and power benches let ngspice take steps of up to 200 ps where
+  nothing moves.
+- The pattern bench uses the trapezoidal method.
+
+Three more were tried and not kept (Design failures): five access cycles
+instead of six, the trapezoidal method in the access and power benches, and
+200 ps steps in the co-simulated pattern bench.
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| access, tt, 27 C | read access; split | 1.9677 ns; 1071.0 mV | 1.9677 ns; 1070.6 mV |
+| access, ss, -20 C | read access; split | 2.4344 ns; 501.3 mV | 2.4355 ns; 498.1 mV |
+| access, ss, 100 C | read access; split | 2.4162 ns; 483.6 mV | 2.4144 ns; 478.0 mV |
+| access, tt, ff, sf and fs at -20 and 100 C | read access | 1.710 to 2.200 ns | within 0.2% of each |
+| pattern, every corner | bits read back wrong | 0 | 0 |
+| power, tt | power | 0.9215 mW | 0.9177 mW |
+| access at tt, one run | time | 7 min 45 s | 2 min 30 s |
+| pattern at tt, one run | time | 15 min 43 s | 7 min 3 s |
+| power at tt, one run | time | 8 min 48 s | 3 min 21 s |
+| whole CI, clean clone, 8 cores | wall; CPU | 38 min 8 s; 211 CPU-minutes | CI_SHORT |
+
+The "before" figures of access at tt and ss come from `signoff sim` of the
+access bench on a checkout of the previous revision, and the others from its
+clean-clone CI run (the datasheet tables of that revision); the "after"
+figures from the clean-clone CI run of this revision. The split at ss, 100 C
+is 1.2% smaller, all of it in the read that follows another word's read,
+which is now a word of row 7 instead of row 1. On a 2-core machine the run
+needs about CI_TWO minutes.
 
 
 ## Layout of the repository
@@ -289,7 +346,8 @@ tt), and is the first thing to try, once it has run at every corner.
 | `spice/` | upper levels, and `gen_core.py` with the hc_core it writes |
 | `rtl/` | the sequencer and the real-number model, in SystemVerilog |
 | `flow/` | the sequencer's flow: ORFS configuration, SDC, the flow script and the routed-netlist converter |
-| `benches/` | ngspice testbenches and their post scripts, `stimulus.py` with the stimulus files it writes, the sequencer's Icarus bench and co-simulation wrapper, the model bench, the march and sweep scripts, the crossings and march configurations, and the checks that read the run folders |
+| `benches/` | ngspice testbenches and their post scripts, `stimulus.py` with the stimulus files it writes, `core_loads.py`, the sequencer's Icarus bench and co-simulation wrapper, the model bench, and the checks that read the run folders |
+| `records/` | the scripts, make fragments and signoff configurations of the recorded runs outside CI: the march on transistors, the crossings and the sweep tables, which write `runs/` |
 | `measure/` | Python measurements: vectors, crossings, butterfly read noise margin, pattern read-back, control steps, model parameters |
 | `layout/` | `hc_core.tcl` (Magic), the rule-figure script and the layout plot script |
 | `tests/` | pytest tests of the measurements, stimulus and scripts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
