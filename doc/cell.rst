@@ -13,14 +13,14 @@ cell is the final one.
 Sizes
 -----
 
-============  ========  ==============================================
-Device        W/L (um)  Why
-============  ========  ==============================================
-MNL, MNR      0.40/0.13 driver, 1.33 times the access for read stability
-MAL, MAR      0.30/0.13 access, the narrowest Activ that takes a contact
-MPL, MPR      0.30/0.13 pull-up, at the access width an LV PMOS carries
-                        about half the current of the NMOS, so writes win
-============  ========  ==============================================
+============  =========  ==============================================
+Device        W/L (um)   Why
+============  =========  ==============================================
+MNL, MNR      0.40/0.13  driver, 1.33 times the access for read stability
+MAL, MAR      0.30/0.13  access, the narrowest Activ that takes a contact
+MPL, MPR      0.30/0.13  pull-up, at the access width an LV PMOS carries
+                         about half the current of the NMOS, so writes win
+============  =========  ==============================================
 
 Candidates
 ----------

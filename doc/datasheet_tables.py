@@ -18,9 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # What each bench simulates, for the table's source column
 SOURCES = {
-    "pattern": "extracted core, schematic periphery, sequencer RTL co-simulated",
-    "access": "extracted core, schematic periphery, routed sequencer",
-    "power": "extracted core, schematic periphery, routed sequencer",
+    "pattern": "extracted core with unaddressed rows as loads, schematic periphery, sequencer RTL co-simulated",
+    "access": "extracted core with unaddressed rows as loads, schematic periphery, routed sequencer",
+    "power": "extracted core with unaddressed rows as loads, schematic periphery, routed sequencer",
     "leakage": "extracted core, schematic periphery, routed sequencer",
     "rnm": "schematic cell",
     "writedelay": "schematic cell and bit slice",
@@ -85,6 +85,11 @@ def number(value):
     return f"{value:.4g}"
 
 
+def missed(row, value):
+    """Whether a value lies outside its row's limit."""
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
 def electrical(rows, values):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 12 16 10 32", "",
              "   * - Row", "     - Limit", "     - Where", "     - Value", "     - Source"]
@@ -106,8 +111,9 @@ def electrical(rows, values):
                                       else "mean plus 3 sigma")
             title = f"{row['about']}{kind}" if index == 0 else ""
             limit = f"{limit_text(row)} {row.get('unit', '')}".strip() if index == 0 else ""
+            verdict = ", not met" if missed(row, value) else ""
             lines += [f"   * - {title}", f"     - {limit}", f"     - {where}",
-                      f"     - {number(value)} {unit}", f"     - {SOURCES.get(bench, bench)}"]
+                      f"     - {number(value)} {unit}{verdict}", f"     - {SOURCES.get(bench, bench)}"]
     return lines, missing
 
 

@@ -307,9 +307,10 @@ defined) and read once more. Eight faults held, and all are fixed.
        a one-corner row (sa_offset_budget), and the whole run is kept under
        about 180 CPU-minutes.
      - Now: the README records the single-threaded times and the CI run's
-       wall time and CPU minutes. The last run missed the budget (38 min and
-       211 CPU-minutes on 8 cores, about 115 minutes on 2), and the miss is
-       written down in Design failures.
+       wall time and CPU minutes. The run of the first routed-sequencer
+       revision missed the budget (38 min and 211 CPU-minutes on 8 cores),
+       and with the levers of CR3 the clean-clone run took 17 min 9 s and 95
+       CPU-minutes (Design failures).
    * - RV6
      - The model put sense_en one step late (27% error at tt).
      - Moderate

@@ -110,7 +110,7 @@ Fix: the stimulus and the leakage bench name the nets of the extracted core
 (xcell_R_C_q, xcell_R_C_qb).
 
 Drawn core: short Activ past a gate, a via past its strap, isolated taps
------------------------------------------------------------------------
+------------------------------------------------------------------------
 
 What failed: the first drawings of hc_core failed Magic's DRC on Act.c and
 M3.c1, and LVS found the pull-ups missing and a pnp device.
@@ -296,3 +296,21 @@ Fix: the pattern bench keeps the 50 ps step, which bounds that lag as
 before. The access and power benches, whose sequencer is the routed netlist
 with clk8 through a kit buffer, keep the 200 ps step: there the solver places
 its points at every edge, and the step check passed for every access run.
+
+CI brought inside its budget
+----------------------------
+
+What failed: the entry "CI over its time budget with the sequencer" above,
+38 min 8 s and 211 CPU-minutes against the plan's 25 minutes and 130
+CPU-minutes before the later work.
+
+Cause: as written there, and the access runs also spent their first two CLK
+cycles on reset, and every macro bench simulated all 256 cells when the
+pattern addresses four rows and the access bench three.
+
+Fix: the pattern, access and power benches run on the loads core
+(hc_core_loads, rows 0, 7, 8 and 15 whole), the access and power benches start
+the routed sequencer by .ic and take steps of up to 200 ps, and the pattern
+bench uses the trapezoidal method. The clean-clone CI run then took 17 min 9 s
+and 95 CPU-minutes on 8 cores, with every figure at tt and ss as before
+(README, "CI time", with each pair of figures).

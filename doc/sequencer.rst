@@ -24,14 +24,14 @@ k + 1              precharge on
 7      4.375       sense_en off
 =====  ==========  ==========================================  ====================================
 
-=========  ============  ===========  ==============
-sense_step sense_en on   wl_en off    precharge on
-=========  ============  ===========  ==============
-00         step 2        step 2       step 3
-01         step 3        step 3       step 4
-10         step 4        step 4       step 5
-11         step 5        step 5       step 6
-=========  ============  ===========  ==============
+==========  ============  ===========  ==============
+sense_step  sense_en on   wl_en off    precharge on
+==========  ============  ===========  ==============
+00          step 2        step 2       step 3
+01          step 3        step 3       step 4
+10          step 4        step 4       step 5
+11          step 5        step 5       step 6
+==========  ============  ===========  ==============
 
 write_en comes on at step 1 with the wordline, not at step 0. A write term
 that included step 0 would depend on we_q, which changes on the same CLK edge

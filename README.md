@@ -280,7 +280,7 @@ single-threaded, and the bench runs were timed with others beside them:
 | model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt`, in an earlier revision with the same model |
 | sequencer bench; sequencer flow with its timing | 1.4 s; 1 min 10 s on 2 cores | `signoff sim signoff/hagstone.toml sequencer sequencerflow`, in an earlier revision with the same sequencer |
 | hc_core: DRC, LVS, extraction, core row and layout fault | 1 min | `signoff run signoff/hc_core.toml` |
-| whole CI (`.ci/run` on a clean clone, 8 cores) | CI_TIME | `/usr/bin/time bash .ci/run` with HOME unset |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | 17 min 9 s wall, 95 CPU-minutes (user and system) | `/usr/bin/time bash .ci/run` with HOME unset |
 | `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded, in an earlier revision whose march decks were the same |
 | `make sensestep` | 4 min 36 s wall, 17 CPU-minutes | eight access runs at ss, `-j 4` |
 
@@ -300,9 +300,9 @@ kept only where the figures at tt and ss stayed the same:
   dropped and their storage nodes tied to the rails as a stored 1, the state
   that the benches give them. `benches/check_extracted.py` holds the loads
   core of every run against the one derived from that run's own extracted
-  core. On the same access deck at ss, -20 C, the whole core and the loads
-  core gave the same read access and split to the last printed digit, and
-  the loads core ran 1.5 times faster. The power bench's words moved to
+  core. On the same access deck at ss, -20 C (an earlier five-cycle version
+  of it), the whole core and the loads core gave the same read access and
+  split to the last printed digit, and the loads core ran 1.5 times faster. The power bench's words moved to
   those rows.
 - The access and power benches start the routed sequencer's flops by .ic in
   the state that reset leaves, so no CLK cycles go to reset and the first
@@ -327,15 +327,17 @@ instead of six, the trapezoidal method in the access and power benches, and
 | access at tt, one run | time | 7 min 45 s | 2 min 30 s |
 | pattern at tt, one run | time | 15 min 43 s | 7 min 3 s |
 | power at tt, one run | time | 8 min 48 s | 3 min 21 s |
-| whole CI, clean clone, 8 cores | wall; CPU | 38 min 8 s; 211 CPU-minutes | CI_SHORT |
+| whole CI, clean clone, 8 cores | wall; CPU | 38 min 8 s; 211 CPU-minutes | 17 min 9 s; 95 CPU-minutes |
 
 The "before" figures of access at tt and ss come from `signoff sim` of the
 access bench on a checkout of the previous revision, and the others from its
 clean-clone CI run (the datasheet tables of that revision); the "after"
 figures from the clean-clone CI run of this revision. The split at ss, 100 C
-is 1.2% smaller, all of it in the read that follows another word's read,
-which is now a word of row 7 instead of row 1. On a 2-core machine the run
-needs about CI_TWO minutes.
+is 1.2% smaller. The read between the far word's write and its measured read
+is now of a word in row 7 instead of row 1, and we did not trace the
+difference further. On a 2-core machine the run needs about 55 minutes: 95
+CPU-minutes over two cores, and the serial steps (netlists, layout, the flow
+and the extraction) on top.
 
 
 ## Layout of the repository
