@@ -68,30 +68,30 @@ def uses_loads(deck):
     return values[0] == "1"
 
 
-def loads_text(netlist):
-    """The netlist text that holds hc_core_loads: the cells file itself or a file it includes."""
-    text = netlist.read_text()
-    if re.search(r"^\.subckt hc_core_loads ", text, re.IGNORECASE | re.MULTILINE):
-        return text
+def loads_body(netlist, text):
+    """The body of hc_core_loads, from the cells file itself or from a file it includes."""
+    sources = [text]
     for line in text.splitlines():
         match = INCLUDE.match(line.strip())
         if match:
             included = Path(match.group(1))
-            if not included.is_absolute():
-                included = netlist.parent / included
-            body = included.read_text()
-            if re.search(r"^\.subckt hc_core_loads ", body, re.IGNORECASE | re.MULTILINE):
-                return body
+            sources.append((included if included.is_absolute() else netlist.parent / included).read_text())
+    for source in sources:
+        try:
+            return core_loads.subcircuit(source, "hc_core_loads")[1]
+        except core_loads.LoadsError:
+            continue
     raise CheckError(f"{netlist}: no .subckt hc_core_loads, though the run set core_loads")
 
 
 def check_loads(netlist):
     """hc_core_loads of a run against the one derived from the run's own hc_core."""
+    text = netlist.read_text()
     try:
-        expected = core_loads.derive(netlist.read_text())
-        _, body = core_loads.subcircuit(loads_text(netlist), "hc_core_loads")
+        expected = core_loads.derive(text)
     except core_loads.LoadsError as error:
         raise CheckError(f"{netlist}: {error}") from None
+    body = loads_body(netlist, text)
     simulated = [line.split() for line in body if line.strip() and not line.startswith("*")]
     derived = [line.split() for line in expected[1:-1]]
     if simulated != derived:
