@@ -26,6 +26,10 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
+# The included fragments bring targets of their own, so `make` alone must
+# still mean all
+.DEFAULT_GOAL := all
+
 include layout/layout.mk
 include flow/flow.mk
 include records/sweeps.mk
@@ -58,10 +62,14 @@ $(SEQUENCER_RTL): rtl/hc_sequencer.sv
 	@mkdir -p build/sequencer
 	iverilog -g2012 -o $@ $<
 
-# The typical pattern run, timed; ngspice runs on one thread
-pattern: netlists layout $(CORE_LOADS) $(VENV)/ready
+# The typical pattern run, timed; ngspice runs on one thread. The last line
+# is the bench's own figure, read back from its run folder.
+PATTERN_RUN := build/signoff/hagstone.sim.pattern/spec/pattern/tt
+pattern: netlists layout $(CORE_LOADS) $(SEQUENCER_NETLIST) $(VENV)/ready
 	@mkdir -p build
 	/usr/bin/time -f "pattern at tt: %e s" signoff sim $(CONFIG) pattern --corner tt
+	@grep -h '^bit_errors = ' $(PATTERN_RUN)/post.log | sed 's/^/pattern at tt: /' | grep . \
+	    || { echo "pattern at tt: no bit_errors in $(PATTERN_RUN)/post.log"; exit 1; }
 
 unit: $(SEQUENCER_NETLIST) $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
