@@ -32,9 +32,21 @@ set_input_delay -clock clk -min 0.0 $sync_inputs
 # used, so its paths are cut rather than held at one value.
 set_false_path -from [get_ports {sense_step[*]}]
 
-# rst_n clears the CLK flops asynchronously. Its release is resolved by the
-# two-flop synchroniser, and no command is taken until both have set.
-set_false_path -from [get_ports rst_n]
+# clear_n and running come from hc_sleepctl on the kept supply, each from a
+# flop clocked by CLK without a tree. clear_n clears the CLK flops
+# asynchronously and is released just after a CLK rise while running is
+# still low, so every flop loads 0 at that rise whichever way the release
+# falls; its recovery and removal are not timed. running rises one CLK
+# period later and lets the command flops load. Its setup is timed from the
+# kept flop's clock-to-Q at slow. Its hold is not: it rises in a cycle
+# whose ce must be low (commands start at the third CLK rise after reset
+# or wake), and it falls together with clear_n, so taking it one rise
+# early changes nothing. Into the controls it only ever changes while the
+# command flops are cleared, so that path is not timed either.
+set_false_path -from [get_ports clear_n]
+set_input_delay -clock clk -max 0.42 [get_ports running]
+set_false_path -hold -from [get_ports running]
+set_false_path -from [get_ports running] -to [get_ports {precharge_b wl_en write_en sense_en}]
 
 # loads
 # hc_ctlbuf input, first stage 4.0/2.0 um at 0.13 um (ngspice, tt): 12.0 fF

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the routed hc_sequencer netlist as a SPICE subcircuit of kit cells."""
+"""Writes a routed block of the flow (hc_sequencer, hc_sleepctl) as a SPICE subcircuit of kit cells."""
 
 import argparse
 import os
@@ -7,11 +7,15 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ("clk clk8 clk_d rst_n ce we addr0 addr1 addr2 addr3 addr4 "
-         "din0 din1 din2 din3 din4 din5 din6 din7 sense_step0 sense_step1 "
-         "addr_q0 addr_q1 addr_q2 addr_q3 addr_q4 "
-         "din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 "
-         "precharge_b wl_en write_en sense_en vdd vss").split()
+# subcircuit ports of each block, in the order that hc_sram places them
+PORTS = {
+    "hc_sequencer": ("clk clk8 clk_d clear_n running ce we addr0 addr1 addr2 addr3 addr4 "
+                     "din0 din1 din2 din3 din4 din5 din6 din7 sense_step0 sense_step1 "
+                     "addr_q0 addr_q1 addr_q2 addr_q3 addr_q4 "
+                     "din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 "
+                     "precharge_b wl_en write_en sense_en vdd vss").split(),
+    "hc_sleepctl": "clk rst_n sleep ce asleep awake clear_n running vdd vss".split(),
+}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 KIT_SPICE = STDCELL / "spice/sg13g2_stdcell.spice"
@@ -203,19 +207,22 @@ def convert(verilog, spef=None, kit_spice=KIT_SPICE, liberty=KIT_LIBERTY, top="h
     module, ports, instances = parse_verilog(Path(verilog).read_text())
     if module != top:
         raise NetlistError(f"module is {module}, not {top}")
+    if top not in PORTS:
+        raise NetlistError(f"no port order for {top}")
+    top_ports = PORTS[top]
     subckts = read_kit_subckts(kit_spice)
     directions = read_directions(liberty)
 
     nodes = {}
     for bit in ports:
         nodes[bit] = port_node(bit)
-    expected = [p for p in PORTS if p not in SUPPLIES.values()]
+    expected = [p for p in top_ports if p not in SUPPLIES.values()]
     if sorted(nodes.values()) != sorted(expected):
         missing = sorted(set(expected) - set(nodes.values()))
         extra = sorted(set(nodes.values()) - set(expected))
         raise NetlistError(f"ports differ from the subcircuit's: missing {missing}, extra {extra}")
 
-    used = set(PORTS)
+    used = set(top_ports)
 
     def node_of(net):
         if net not in nodes:
@@ -286,7 +293,7 @@ def convert(verilog, spef=None, kit_spice=KIT_SPICE, liberty=KIT_LIBERTY, top="h
              "* from the flow's SPEF (OpenRCX extract_parasitics with the platform's",
              "* rcx_patterns.rules, nominal corner), coupling counted to ground.", ""]
     header = f".subckt {top}"
-    for port in PORTS:
+    for port in top_ports:
         if len(header) + len(port) > 90:
             lines.append(header)
             header = "+"
@@ -307,9 +314,10 @@ def main():
     parser.add_argument("--spef")
     parser.add_argument("--kit-spice", default=KIT_SPICE)
     parser.add_argument("--liberty", default=KIT_LIBERTY)
+    parser.add_argument("--top", default="hc_sequencer", choices=sorted(PORTS))
     args = parser.parse_args()
     try:
-        text, cells, wires = convert(args.verilog, args.spef, args.kit_spice, args.liberty)
+        text, cells, wires = convert(args.verilog, args.spef, args.kit_spice, args.liberty, args.top)
     except (NetlistError, OSError) as error:
         print(f"routed_spice: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs hc_sequencer through the kit's stock OpenROAD flow and prints its timing."""
+"""Runs hc_sequencer and hc_sleepctl through the kit's stock OpenROAD flow and prints their timing."""
 
 import os
 import re
@@ -14,9 +14,22 @@ sys.path.insert(0, str(ROOT / "flow"))
 sys.dont_write_bytecode = True
 import routed_spice  # noqa: E402
 
-DESIGN = "hc_sequencer"
 PLATFORM = "ihp-sg13g2"
 CONTROLS = ["precharge_b", "wl_en", "write_en", "sense_en"]
+
+
+class Design:
+    def __init__(self, name, config, registers):
+        self.name = name
+        self.config = config
+        self.registers = registers
+
+
+# The sequencer: step register 4, command flops 7, address and data 13. The
+# kept-supply block: sleep register and reset synchroniser.
+SEQUENCER = Design("hc_sequencer", "config.mk", 24)
+SLEEPCTL = Design("hc_sleepctl", "sleepctl.mk", 3)
+DESIGNS = (SEQUENCER, SLEEPCTL)
 
 TRACKS_TCL = """\
 # Metal1 to Metal5 on the cells' own grid
@@ -70,7 +83,7 @@ check_placement -verbose
 LOAD_TCL = """\
 read_liberty {liberty}
 read_verilog {results}/6_final.v
-link_design hc_sequencer
+link_design {design}
 set ::clock_tree_built 1
 read_sdc {sdc}
 read_spef {results}/6_final.spef
@@ -86,22 +99,24 @@ report_check_types -max_delay -recovery -min_delay -removal -min_pulse_width -mi
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_check_types -min_pulse_width -min_period -digits 4
+{extra}
+foreach pin [all_registers -clock_pins] {{
+    puts "HC clock_slew [get_full_name $pin] [get_property $pin slew_max]"
+}}
+exit
+"""
 
+# The sequencer's controls, and clk8 flop to flop: the step register's shift path
+SEQUENCER_TCL = """\
 foreach port {{{controls}}} {{
     report_checks -to [get_ports $port] -path_delay max -format full -digits 4 > {out}/control_$port.rpt
 }}
 
-# clk8 flop to flop: the step register's shift path
 set data_pins {{}}
 foreach pin [all_registers -data_pins -clock clk8] {{
     if {{[get_property $pin lib_pin_name] eq "D"}} {{ lappend data_pins $pin }}
 }}
 report_checks -from [all_registers -clock_pins -clock clk8] -to $data_pins -path_delay max -group_path_count 1000 -endpoint_path_count 1 -format full -digits 4 > {out}/flop_to_flop.rpt
-
-foreach pin [all_registers -clock_pins] {{
-    puts "HC clock_slew [get_full_name $pin] [get_property $pin slew_max]"
-}}
-exit
 """
 
 # Clocks toggle twice a period. CLK's delayed copy does the same, the
@@ -110,7 +125,7 @@ exit
 POWER_TCL = LOAD_TCL + """\
 set_power_activity -input_ports {{ce we addr[*] din[*]}} -activity 0.5 -clock clk
 set_power_activity -input_ports {{clk_d}} -activity 2.0 -clock clk
-set_power_activity -input_ports {{rst_n sense_step[*]}} -activity 0.0
+set_power_activity -input_ports {{clear_n running sense_step[*]}} -activity 0.0
 report_power -digits 6
 exit
 """
@@ -122,29 +137,28 @@ class FlowError(Exception):
     pass
 
 
-# step register 4, reset synchroniser 2, command flops 7, address and data 13
-REGISTERS = 26
-
 def work_folder():
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"]).resolve()
     return ROOT / "build" / "flow"
 
 
-def prepare(work):
-    design = work / "design"
-    for name in ("logs", "objects", "reports", "results", "design", "timing"):
-        shutil.rmtree(work / name, ignore_errors=True)
-    design.mkdir(parents=True)
-    shutil.copy(ROOT / "flow" / "config.mk", design)
-    shutil.copy(ROOT / "flow" / "hc_sequencer.sdc", design)
-    shutil.copy(ROOT / "rtl" / "hc_sequencer.sv", design)
-    (design / "tracks.tcl").write_text(TRACKS_TCL)
-    (design / "fastroute.tcl").write_text(FASTROUTE_TCL)
-    (design / "pdn.tcl").write_text(PDN_TCL)
-    (design / "stage.tcl").write_text(STAGE_TCL)
-    (design / "post_cts.tcl").write_text(POST_CTS_TCL)
-    return design
+def prepare(work, design):
+    folder = work / "design" / design.name
+    shutil.rmtree(folder, ignore_errors=True)
+    for name in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / name / PLATFORM / design.name, ignore_errors=True)
+    shutil.rmtree(work / "timing" / design.name, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / "flow" / design.config, folder)
+    shutil.copy(ROOT / "flow" / f"{design.name}.sdc", folder)
+    shutil.copy(ROOT / "rtl" / f"{design.name}.sv", folder)
+    (folder / "tracks.tcl").write_text(TRACKS_TCL)
+    (folder / "fastroute.tcl").write_text(FASTROUTE_TCL)
+    (folder / "pdn.tcl").write_text(PDN_TCL)
+    (folder / "stage.tcl").write_text(STAGE_TCL)
+    (folder / "post_cts.tcl").write_text(POST_CTS_TCL)
+    return folder
 
 
 def flow_env():
@@ -157,16 +171,16 @@ def flow_env():
     return env
 
 
-def run_flow(work, design):
+def run_flow(work, folder, design):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the ORFS Makefile")
     cores = os.environ.get("NUM_CORES", "2")
     command = ["make", "-f", f"{flow_home}/Makefile",
-               f"DESIGN_CONFIG={design / 'config.mk'}",
+               f"DESIGN_CONFIG={folder / design.config}",
                f"WORK_HOME={work}", "FLOW_VARIANT=base",
                f"NUM_CORES={cores}", "finish"]
-    log = work / "flow.log"
+    log = work / f"flow_{design.name}.log"
     start = time.monotonic()
     with open(log, "w") as out:
         result = subprocess.run(command, cwd=work, env=flow_env(),
@@ -206,25 +220,29 @@ def launch_and_arrival(block, what):
     return edge, network, arrival
 
 
-def time_corner(corner, liberty, results, sdc, timing):
-    out = timing / corner
+def time_corner(design, corner, liberty, results, sdc, timing):
+    out = timing / design.name / corner
     out.mkdir(parents=True)
     script = out / "timing.tcl"
+    extra = SEQUENCER_TCL.format(out=out, controls=" ".join(CONTROLS)) if design is SEQUENCER else ""
     script.write_text(TIMING_TCL.format(liberty=liberty, results=results, sdc=sdc, out=out,
-                                        controls=" ".join(CONTROLS)))
+                                        design=design.name, extra=extra))
     text = run_sta(script, out / "timing.log")
+    what = f"{design.name} {corner}"
     figures = {
-        "setup": float(search(rf"^worst slack max {NUMBER}", text, f"{corner} setup slack").group(1)),
-        "hold": float(search(rf"^worst slack min {NUMBER}", text, f"{corner} hold slack").group(1)),
+        "setup": float(search(rf"^worst slack max {NUMBER}", text, f"{what} setup slack").group(1)),
+        "hold": float(search(rf"^worst slack min {NUMBER}", text, f"{what} hold slack").group(1)),
     }
     widths = re.findall(rf"\s{NUMBER} \((?:MET|VIOLATED)\)$", text, re.M)
     if not widths:
-        raise FlowError(f"no pulse width check in {corner}")
+        raise FlowError(f"no pulse width check in {what}")
     figures["pulse_width"] = min(float(w) for w in widths)
     slews = re.findall(rf"^HC clock_slew \S+ {NUMBER}$", text, re.M)
-    if len(slews) != REGISTERS:
-        raise FlowError(f"{len(slews)} register clock pins at {corner}, expected {REGISTERS}")
+    if len(slews) != design.registers:
+        raise FlowError(f"{len(slews)} register clock pins in {what}, expected {design.registers}")
     figures["clock_slew"] = max(float(s) for s in slews)
+    if design is not SEQUENCER:
+        return figures
 
     controls = []
     for port in CONTROLS:
@@ -243,9 +261,9 @@ def time_corner(corner, liberty, results, sdc, timing):
     return figures
 
 
-def route_violations(work):
-    report = work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
-    log = work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
+def route_violations(work, design):
+    report = work / "reports" / PLATFORM / design.name / "base" / "5_route_drc.rpt"
+    log = work / "logs" / PLATFORM / design.name / "base" / "5_2_route.log"
     if not report.is_file() or not log.is_file():
         raise FlowError("the detailed-route DRC report or log is missing")
     markers = len(re.findall(r"^\s*violation type", report.read_text(), re.M | re.I))
@@ -259,14 +277,37 @@ def route_violations(work):
 
 
 def power(results, sdc, timing, stdcell):
-    out = timing / "typical"
+    out = timing / SEQUENCER.name / "typical"
     out.mkdir(parents=True)
     script = out / "power.tcl"
     liberty = stdcell / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    script.write_text(POWER_TCL.format(liberty=liberty, results=results, sdc=sdc))
+    script.write_text(POWER_TCL.format(liberty=liberty, results=results, sdc=sdc, design=SEQUENCER.name))
     text = run_sta(script, out / "power.log")
     total = search(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}", text, "total power")
     return float(total.group(4)) * 1e3
+
+
+def build(work, design, stdcell):
+    """Routes one design, times it at both corners and writes its SPICE netlist."""
+    folder = prepare(work, design)
+    run_flow(work, folder, design)
+    results = work / "results" / PLATFORM / design.name / "base"
+    for name in ("6_final.v", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"the flow left no {name} for {design.name}")
+    sdc = folder / f"{design.name}.sdc"
+    timing = work / "timing"
+    corners = {
+        "slow": time_corner(design, "slow", stdcell / "sg13g2_stdcell_slow_1p08V_125C.lib", results, sdc, timing),
+        "fast": time_corner(design, "fast", stdcell / "sg13g2_stdcell_fast_1p32V_m40C.lib", results, sdc, timing),
+    }
+    netlist = work / f"{design.name}_routed.sp"
+    text, cells, wires = routed_spice.convert(
+        results / "6_final.v", results / "6_final.spef", top=design.name,
+        source=f"the flow's 6_final.v and 6_final.spef of {design.name}")
+    netlist.write_text(text)
+    print(f"sequencerflow: {cells} cells and {wires} wire capacitors in {netlist}")
+    return results, sdc, corners
 
 
 def main():
@@ -274,32 +315,22 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
     try:
-        design = prepare(work)
-        run_flow(work, design)
-        results = work / "results" / PLATFORM / DESIGN / "base"
-        for name in ("6_final.v", "6_final.spef"):
-            if not (results / name).is_file():
-                raise FlowError(f"the flow left no {name}")
-        timing = work / "timing"
-        sdc = design / "hc_sequencer.sdc"
-        slow = time_corner("slow", stdcell / "sg13g2_stdcell_slow_1p08V_125C.lib", results, sdc, timing)
-        fast = time_corner("fast", stdcell / "sg13g2_stdcell_fast_1p32V_m40C.lib", results, sdc, timing)
+        built = {design.name: build(work, design, stdcell) for design in DESIGNS}
+        results, sdc, sequencer = built[SEQUENCER.name]
+        _, _, sleepctl = built[SLEEPCTL.name]
+        corners = [*sequencer.values(), *sleepctl.values()]
         figures = {
-            "setup_slack_ns": min(slow["setup"], fast["setup"]),
-            "hold_slack_ns": min(slow["hold"], fast["hold"]),
-            "pulse_width_slack_ns": min(slow["pulse_width"], fast["pulse_width"]),
-            "route_violations": route_violations(work),
-            "control_delay_ns": slow["control_delay"],
-            "clock_slew_ns": slow["clock_slew"],
-            "flop_to_flop_ns": slow["flop_to_flop"],
-            "power_mw": power(results, sdc, timing, stdcell),
+            "setup_slack_ns": min(c["setup"] for c in corners),
+            "hold_slack_ns": min(c["hold"] for c in corners),
+            "pulse_width_slack_ns": min(c["pulse_width"] for c in corners),
+            "route_violations": sum(route_violations(work, design) for design in DESIGNS),
+            "control_delay_ns": sequencer["slow"]["control_delay"],
+            "clock_slew_ns": max(c["clock_slew"] for c in (sequencer["slow"], sleepctl["slow"])),
+            "flop_to_flop_ns": sequencer["slow"]["flop_to_flop"],
+            "sleepctl_setup_slack_ns": min(c["setup"] for c in sleepctl.values()),
+            "sleepctl_hold_slack_ns": min(c["hold"] for c in sleepctl.values()),
+            "power_mw": power(results, sdc, work / "timing", stdcell),
         }
-        netlist = work / "hc_sequencer_routed.sp"
-        text, cells, wires = routed_spice.convert(
-            results / "6_final.v", results / "6_final.spef",
-            source="the flow's 6_final.v and 6_final.spef of hc_sequencer")
-        netlist.write_text(text)
-        print(f"sequencerflow: {cells} cells and {wires} wire capacitors in {netlist}")
     except (FlowError, routed_spice.NetlistError, OSError, subprocess.TimeoutExpired) as error:
         print(f"sequencerflow: {error}", file=sys.stderr)
         return 1

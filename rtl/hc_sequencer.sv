@@ -5,9 +5,9 @@
 // four steps and low for four it walks the eight Johnson codes locked to CLK,
 // with no feedback and no reset. Every control is an AND-OR of two-input step
 // decodes with command flops that the CLK-clocked input registers load at step
-// 0, one flop for each command and sense_step choice. rst_n is synchronised to
-// CLK by two flops, and commands are taken from the third CLK rise after its
-// release, so the controls stay idle for at least one whole CLK period.
+// 0, one flop for each command and sense_step choice. The block sits on a
+// switched supply, and hc_sleepctl on the kept supply clears it (clear_n) and
+// lets commands in (running) from the third CLK rise after reset or wake.
 
 `timescale 1ns / 1ps
 
@@ -15,7 +15,8 @@ module hc_sequencer (
     input  logic       clk,
     input  logic       clk8,
     input  logic       clk_d,
-    input  logic       rst_n,
+    input  logic       clear_n,
+    input  logic       running,
     input  logic       ce,
     input  logic       we,
     input  logic [4:0] addr,
@@ -37,27 +38,18 @@ module hc_sequencer (
     always_ff @(posedge clk8)
         s <= {s[3:1], clk_d};
 
-    // reset synchroniser on CLK
-    // The clk8 domain has no reset, because a release there would have to reach
-    // its flops within one 625 ps step.
-    logic reset_seen, running;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {running, reset_seen} <= 2'b00;
-        else        {running, reset_seen} <= {reset_seen, 1'b1};
-
     // input registers
     // The command flops load what the controls need for the whole cycle, so
     // only an AND-OR with the step decodes lies between a flop and an output.
-    // They are cleared straight from rst_n. A release close to a CLK rise can
-    // leave them unsettled for that cycle only, while running is still low.
+    // clear_n is released just after a CLK rise while running is still low,
+    // so the flops load 0 at that rise whether they see the release or not.
     // to_step_4 marks a write or a read sensed at step 4, which share their
     // wordline and precharge steps.
     logic command, write, to_step_4;
     logic [3:0] read_at;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n) begin
             command       <= 1'b0;
             write         <= 1'b0;
             to_step_4     <= 1'b0;
@@ -93,17 +85,33 @@ module hc_sequencer (
     assign steps_4_6 = s[3] & s[4];
     assign steps_5_6 = ~s[1] & s[3];
 
+    // command flops as the controls see them
+    // After sleep these flops power up at random and are cleared once the rail
+    // is up, so running, from the kept supply, holds every control off until
+    // then. It gates the flops that have steps to spare before their control
+    // moves. The command flop raises precharge_b at step 0 itself, so running
+    // gates its step decode instead, which settles a step earlier.
+    (* keep *) logic write_on;
+    (* keep *) logic to_step_4_on;
+    (* keep *) logic [3:0] read_at_on;
+    (* keep *) logic steps_0_2_on;
+
+    assign write_on     = write & running;
+    assign to_step_4_on = to_step_4 & running;
+    assign read_at_on   = read_at & {4{running}};
+    assign steps_0_2_on = steps_0_2 & running;
+
     // controls: sense_en at step 2 + sense_step, wl_en off with it, precharge a step later
     // Steps 0 to 2 are precharge-off in every command, so that term needs no
     // command type. write_en starts at step 1 with the wordline, because a
     // term at step 0 would race the write flop falling after a write and
     // could pulse write_en at the start of the next read.
-    assign precharge_b = command & steps_0_2 | read_at[1] & steps_0_3
-                       | to_step_4 & steps_0_4 | read_at[3] & steps_0_5;
-    assign wl_en       = read_at[0] & steps_1_1 | read_at[1] & steps_1_2
-                       | to_step_4 & steps_1_3 | read_at[3] & steps_1_4;
-    assign write_en    = write & steps_1_4;
-    assign sense_en    = read_at[0] & steps_2_6 | read_at[1] & steps_3_6
-                       | read_at[2] & steps_4_6 | read_at[3] & steps_5_6;
+    assign precharge_b = command & steps_0_2_on | read_at_on[1] & steps_0_3
+                       | to_step_4_on & steps_0_4 | read_at_on[3] & steps_0_5;
+    assign wl_en       = read_at_on[0] & steps_1_1 | read_at_on[1] & steps_1_2
+                       | to_step_4_on & steps_1_3 | read_at_on[3] & steps_1_4;
+    assign write_en    = write_on & steps_1_4;
+    assign sense_en    = read_at_on[0] & steps_2_6 | read_at_on[1] & steps_3_6
+                       | read_at_on[2] & steps_4_6 | read_at_on[3] & steps_5_6;
 
 endmodule

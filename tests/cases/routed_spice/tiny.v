@@ -2,7 +2,8 @@
 module hc_sequencer (clk,
     clk8,
     clk_d,
-    rst_n,
+    clear_n,
+    running,
     ce,
     we,
     addr,
@@ -17,7 +18,8 @@ module hc_sequencer (clk,
  input clk;
  input clk8;
  input clk_d;
- input rst_n;
+ input clear_n;
+ input running;
  input ce;
  input we;
  input [4:0] addr;
@@ -37,7 +39,7 @@ module hc_sequencer (clk,
     .X(net1));
  sg13g2_dfrbpq_1 \s[1]$_DFF_PN0_  (.CLK(clk8),
     .D(net1),
-    .RESET_B(rst_n),
+    .RESET_B(clear_n),
     .Q(\s[1]$_q ));
  sg13g2_and2_1 _1_ (.A(\s[1]$_q ),
     .B(ce),
