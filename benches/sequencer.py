@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl/hc_sequencer.sv", ROOT / "benches/sequencer_tb.sv"]
+SOURCES = [ROOT / "rtl/hc_sleepctl.sv", ROOT / "rtl/hc_sequencer.sv", ROOT / "benches/sequencer_tb.sv"]
 FIGURES = ("sequencer.failures", "sequencer.unknown_outputs")
 TIMEOUT = 300
 

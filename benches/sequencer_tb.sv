@@ -1,4 +1,4 @@
-// Self-checking testbench of hc_sequencer against a model of its step table
+// Self-checking testbench of hc_sequencer and hc_sleepctl against a model of the step table
 
 `timescale 1ns / 1ps
 
@@ -13,7 +13,7 @@ module sequencer_tb;
 
     // cases and their sizes
     localparam int POWER_UP = 0, COMMANDS = 1, ZERO_HOLD = 2, START_STATES = 3,
-                   RELEASES = 4, MID_RESETS = 5, CASES = 6;
+                   RELEASES = 4, MID_RESETS = 5, SLEEPS = 6, CASES = 7;
     localparam int TEST_CYCLES = 7;
     localparam int RESET_CHECKS = 3;
     localparam int DELAYS = 3;
@@ -22,8 +22,14 @@ module sequencer_tb;
     localparam int STATES = 16;
     localparam int RELEASE_POINTS = 32;
     localparam int MID_RESET_TESTS = 2;
+    localparam int SLEEP_TESTS = 10;
+    localparam int SLEEP_CYCLES = 15;
+    localparam int SLEEP_STATES = 3;
+    localparam int WAKE_CHECKS = 2;
+    localparam int STOPPED_PERIODS = 40;
     localparam int TOTAL_CYCLES = TEST_CYCLES + DELAYS * 4 * STREAM_CYCLES + HOLD_CYCLES
-                                + 3 * STATES * 8 + (2 * RELEASE_POINTS + MID_RESET_TESTS) * TEST_CYCLES;
+                                + 3 * STATES * 8 + (2 * RELEASE_POINTS + MID_RESET_TESTS) * TEST_CYCLES
+                                + SLEEP_TESTS * SLEEP_CYCLES + STOPPED_PERIODS;
 
 
     function automatic int planned(input int which);
@@ -34,6 +40,7 @@ module sequencer_tb;
             START_STATES: return 3 * STATES * 8 * 8 * OUTPUTS;
             RELEASES:     return 2 * RELEASE_POINTS * (TEST_CYCLES * 8 * OUTPUTS + RESET_CHECKS);
             MID_RESETS:   return MID_RESET_TESTS * (TEST_CYCLES * 8 * OUTPUTS + RESET_CHECKS);
+            SLEEPS:       return SLEEP_TESTS * (SLEEP_CYCLES * (8 * OUTPUTS + SLEEP_STATES) + WAKE_CHECKS);
             default:      return 0;
         endcase
     endfunction
@@ -46,6 +53,7 @@ module sequencer_tb;
             START_STATES: return "step register start states";
             RELEASES:     return "reset release points";
             MID_RESETS:   return "reset during a command";
+            SLEEPS:       return "sleep and wake";
             default:      return "unknown case";
         endcase
     endfunction
@@ -66,19 +74,25 @@ module sequencer_tb;
         return FIRST_EDGE_PS + index * STEP_PS;
     endfunction
 
-    // device
-    logic clk = 1'b0, clk8 = 1'b0, clk_d = 1'b0, rst_n;
+    // device: the sleep control on the kept supply and the sequencer on the switched one
+    logic clk = 1'b0, clk8 = 1'b0, clk_d = 1'b0, rst_n, sleep = 1'b0;
     logic ce, we;
     logic [4:0] addr;
     logic [7:0] din;
     logic [1:0] sense_step = 2'd0;
     realtime clk_delay = 0.22;
+    wire asleep, awake, clear_n, running;
     wire [4:0] addr_q;
     wire [7:0] din_q;
     wire precharge_b, wl_en, write_en, sense_en;
 
+    hc_sleepctl sleepctl (
+        .clk(clk), .rst_n(rst_n), .sleep(sleep), .ce(ce),
+        .asleep(asleep), .awake(awake), .clear_n(clear_n), .running(running)
+    );
+
     hc_sequencer dut (
-        .clk(clk), .clk8(clk8), .clk_d(clk_d), .rst_n(rst_n),
+        .clk(clk), .clk8(clk8), .clk_d(clk_d), .clear_n(clear_n), .running(running),
         .ce(ce), .we(we), .addr(addr), .din(din), .sense_step(sense_step),
         .addr_q(addr_q), .din_q(din_q),
         .precharge_b(precharge_b), .wl_en(wl_en), .write_en(write_en), .sense_en(sense_en)
@@ -88,8 +102,11 @@ module sequencer_tb;
     always @(clk) clk_d <= #(clk_delay) clk;
 
     // clocks, and the inputs as they were at each CLK rise
+    // Both clocks are held low through the periods from stop_from to stop_until,
+    // while the edge count goes on, so edge times stay where they were.
     int edge_index = -1, step = 7, period = -1;
-    logic edge_ce, edge_we;
+    int stop_from = -1, stop_until = -1;
+    logic edge_ce, edge_we, edge_sleep;
     logic [4:0] edge_addr;
     logic [7:0] edge_din;
     string drive_label = "", period_label = "";
@@ -102,12 +119,14 @@ module sequencer_tb;
             step = edge_index % 8;
             period = edge_index / 8;
             if (step == 0) begin
-                {edge_ce, edge_we, edge_addr, edge_din} = {ce, we, addr, din};
+                {edge_ce, edge_we, edge_sleep, edge_addr, edge_din} = {ce, we, sleep, addr, din};
                 period_label = drive_label;
                 period_case = drive_case;
             end
-            clk8 = 1'b1;
-            if (step == 0) clk = 1'b1;
+            if (period < stop_from || period >= stop_until) begin
+                clk8 = 1'b1;
+                if (step == 0) clk = 1'b1;
+            end
             if (step == 4) clk = 1'b0;
             #0.312 clk8 = 1'b0;
             #0.313;
@@ -136,8 +155,44 @@ module sequencer_tb;
 
     always @(posedge precharge_b) precharge_rise_ps = now_ps();
 
+    // first rises of the synchroniser in a sleep test
+    int clear_rise_ps = -1, running_rise_ps = -1;
+
+    always @(posedge clear_n) if (clear_rise_ps < 0) clear_rise_ps = now_ps();
+    always @(posedge running) if (running_rise_ps < 0) running_rise_ps = now_ps();
+
+    // switched supply off
+    // Every flop of the sequencer is unknown from the fall of running after
+    // asleep rises until clear_n rises, and keeps that value until it next
+    // loads. Waiting for running keeps the bench from making a glitch of its own.
+    bit unpowered = 1'b0;
+
+    always @(posedge asleep) begin
+        wait (running !== 1'b1);
+        unpowered = 1'b1;
+        force dut.s = 'x;
+        force dut.command = 1'bx;
+        force dut.write = 1'bx;
+        force dut.to_step_4 = 1'bx;
+        force dut.read_at = 'x;
+        force dut.addr_q = 'x;
+        force dut.din_q = 'x;
+    end
+
+    always @(posedge clear_n)
+        if (unpowered) begin
+            release dut.s;
+            release dut.command;
+            release dut.write;
+            release dut.to_step_4;
+            release dut.read_at;
+            release dut.addr_q;
+            release dut.din_q;
+            unpowered = 1'b0;
+        end
+
     // model state
-    logic m_seen = 1'b0, m_running = 1'b0, m_active = 1'b0, m_write = 1'b0;
+    logic m_seen = 1'b0, m_running = 1'b0, m_active = 1'b0, m_write = 1'b0, m_asleep = 1'b0;
     logic [4:0] m_addr = '0;
     logic [7:0] m_din = '0;
     int m_first = -1, release_ps = -1;
@@ -158,12 +213,15 @@ module sequencer_tb;
         return since / PERIOD_PS + 3;
     endfunction
 
+    // A forced flop ignores the clear
     always @(negedge rst_n) begin
         rst_fall_ps = now_ps();
         rst_fell = 1'b1;
-        {m_seen, m_running, m_active} = 3'b000;
-        m_addr = '0;
-        m_din = '0;
+        {m_seen, m_running, m_active, m_asleep} = 4'b0000;
+        if (!unpowered) begin
+            m_addr = '0;
+            m_din = '0;
+        end
         m_first = -1;
         release_ps = -1;
     end
@@ -190,22 +248,37 @@ module sequencer_tb;
         expected[5] = m_din;
     endtask
 
-    // The device itself tells which outcome a release exactly on a CLK rise took
+    // The device itself tells which outcome a release exactly on a CLK rise took.
+    // addr_q and din_q load only at a rise that finds clear_n already high.
     task automatic model_edge();
-        bit released;
+        bit released, was_asleep;
         if (step == 0) begin
-            released = release_ps >= 0
+            was_asleep = m_asleep;
+            m_asleep = rst_n === 1'b1 && edge_sleep && (m_asleep || !edge_ce);
+            released = !was_asleep && release_ps >= 0
                        && (release_ps < edge_ps(edge_index)
-                           || release_ps == edge_ps(edge_index) && dut.reset_seen === 1'b1);
+                           || release_ps == edge_ps(edge_index) && clear_n === 1'b1);
             if (released) begin
                 m_active = m_running & edge_ce;
                 m_write = edge_we;
                 m_running = m_seen;
+                if (m_seen) begin
+                    m_addr = edge_addr;
+                    m_din = edge_din;
+                end
                 m_seen = 1'b1;
-                m_addr = edge_addr;
-                m_din = edge_din;
             end else begin
                 m_active = 1'b0;
+            end
+
+            // sleep clears the synchroniser at once, and a wake releases it just after the rise
+            if (m_asleep && !was_asleep) begin
+                {m_seen, m_running, m_active} = 3'b000;
+                release_ps = -1;
+                m_addr = 'x;
+                m_din = 'x;
+            end else if (was_asleep && !m_asleep) begin
+                release_ps = edge_ps(edge_index) + 1;
             end
         end
         model_outputs();
@@ -225,9 +298,13 @@ module sequencer_tb;
         end
     endtask
 
-    task automatic check(input bit ok, input string text);
-        checks_run[drive_case]++;
+    task automatic check_in(input int which, input bit ok, input string text);
+        checks_run[which]++;
         if (!ok) fail(text);
+    endtask
+
+    task automatic check(input bit ok, input string text);
+        check_in(drive_case, ok, text);
     endtask
 
     function automatic string shown(input int which, input logic [7:0] value);
@@ -249,6 +326,7 @@ module sequencer_tb;
 
     task automatic check_step();
         int allowed;
+        bit forced;
         string where;
         model_outputs();
         actual[0] = {7'b0, precharge_b};
@@ -258,17 +336,21 @@ module sequencer_tb;
         actual[4] = {3'b0, addr_q};
         actual[5] = din_q;
         where = $sformatf("%s, step %0d", period_label, step);
+
+        // The model expects unknown only where the bench forces the flops, and
+        // the changes that the force makes are not counted.
         for (int i = 0; i < OUTPUTS; i++) begin
             allowed = (previous[i] !== nominal[i]) + (rst_fell && nominal[i] !== expected[i]);
+            forced = $isunknown(expected[i]);
             checks_run[period_case]++;
-            if ($isunknown(actual[i])) unknown_outputs++;
+            if ($isunknown(actual[i]) && !forced) unknown_outputs++;
             if (actual[i] !== expected[i])
                 fail($sformatf("%s: %s is %s, expected %s", where, output_name(i),
                                shown(i, actual[i]), shown(i, expected[i])));
-            else if (changes[i] > allowed)
+            else if (!forced && changes[i] > allowed)
                 fail($sformatf("%s: %s changed %0d times in the step, %0d expected", where, output_name(i),
                                changes[i], allowed));
-            else if (stray_ps[i] != 0)
+            else if (!forced && stray_ps[i] != 0)
                 fail($sformatf("%s: %s changed at %0d ps, away from the clk8 edge", where, output_name(i),
                                stray_ps[i]));
             previous[i] = expected[i];
@@ -276,6 +358,16 @@ module sequencer_tb;
             stray_ps[i] = 0;
         end
         rst_fell = 1'b0;
+
+        // sleep control, once a period
+        if (period_case == SLEEPS && step == 0) begin
+            check_in(SLEEPS, asleep === m_asleep && awake === !m_asleep,
+                     $sformatf("%s: asleep is %b and awake %b, expected asleep %b", where, asleep, awake, m_asleep));
+            check_in(SLEEPS, clear_n === m_seen,
+                     $sformatf("%s: clear_n is %b, expected %b", where, clear_n, m_seen));
+            check_in(SLEEPS, running === m_running,
+                     $sformatf("%s: running is %b, expected %b", where, running, m_running));
+        end
 
         if (watch_first && rst_n && step == 0 && first_seen < 0 && precharge_b === 1'b1) begin
             first_seen = period;
@@ -297,7 +389,8 @@ module sequencer_tb;
 
     function automatic string describe(input logic c, w, input logic [4:0] a, input logic [7:0] d);
         string kind;
-        if ($isunknown({c, w, a, d})) return "inputs unknown";
+        // Icarus 13 can find a known concatenation unknown with $isunknown here, so the reduction is used
+        if (^{c, w, a, d} === 1'bx) return "inputs unknown";
         if (c && w) kind = "write";
         else if (c) kind = "read";
         else if (w) kind = "idle, we high";
@@ -334,6 +427,7 @@ module sequencer_tb;
         string allowed;
         label = name;
         drive_case = which;
+        sleep = 1'b0;
         cycle_number = 0;
         start = period + 1;
         release_at = FIRST_EDGE_PS + (start + 2) * PERIOD_PS + release_step * STEP_PS + offset_ps;
@@ -386,6 +480,7 @@ module sequencer_tb;
         byte op;
         label = $sformatf("commands at sense_step %0d, clk_d %.2f ns", setting, delay_of(delay_index));
         drive_case = COMMANDS;
+        sleep = 1'b0;
         cycle_number = 0;
         for (int c = 0; c < STREAM_CYCLES; c++) begin
             op = stream_ops[c];
@@ -403,6 +498,7 @@ module sequencer_tb;
     task automatic zero_hold();
         label = "inputs changed 60 ps after CLK";
         drive_case = ZERO_HOLD;
+        sleep = 1'b0;
         cycle_number = 0;
         for (int c = 0; c < HOLD_CYCLES; c++) begin
             cycle(c % 4 != 0, c % 2 == 1, c % 2 ? 5'b01001 : 5'b10110, c % 2 ? 8'b10010110 : 8'b01101001);
@@ -419,6 +515,7 @@ module sequencer_tb;
 
     task automatic start_states();
         drive_case = START_STATES;
+        sleep = 1'b0;
         for (int code = 0; code < STATES; code++)
             for (int at_step = 0; at_step < 8; at_step++) begin
                 label = $sformatf("step register set to %b in step %0d", 4'(code), at_step);
@@ -432,6 +529,102 @@ module sequencer_tb;
                 cycle(1'b0, 1'b1, address_at(code + 1), data_at(at_step + 1));
                 cycle(1'b1, (code + at_step) % 2 == 1, address_at(code + 2), data_at(at_step + 2));
             end
+    endtask
+
+    // how a sleep test enters sleep
+    localparam int ENTER_READ = 0, ENTER_WRITE = 1, ENTER_IDLE = 2, ENTER_STREAM_READ = 3,
+                   ENTER_STREAM_WRITE = 4;
+
+    function automatic string entry_name(input int entry, input int setting);
+        case (entry)
+            ENTER_READ:        return $sformatf("sleep after a read at sense_step %0d", setting);
+            ENTER_WRITE:       return "sleep after a write";
+            ENTER_IDLE:        return "sleep after an idle cycle";
+            ENTER_STREAM_READ: return "sleep raised with ce high, stream ending in a read";
+            default:           return "sleep raised with ce high, stream ending in a write";
+        endcase
+    endfunction
+
+    function automatic int step_ps(input int at_period, input int at_step, input int offset_ps);
+        return edge_ps(8 * at_period + at_step) + offset_ps;
+    endfunction
+
+    task automatic wait_until(input int at_ps);
+        #((at_ps - now_ps()) / 1000.0);
+    endtask
+
+    // One sleep over fifteen cycles. Cycle 3 holds the entry's command, cycle 4
+    // is the idle cycle that sleeps, and cycles 5 and 6 bring commands while
+    // asleep, the clocks stopping between them if asked. Cycle 7 is the wake,
+    // or the cycle in which rst_n rises, so the commands of cycles 7 to 9 must
+    // be ignored and those of cycles 10 to 13 taken.
+    task automatic sleep_test(input string name, input int entry, input int setting, input int delay_index,
+                              input int wake_step, input bit write_first, input bit stop_clocks,
+                              input bit reset_in_sleep);
+        int start, skip;
+        string ops;
+        byte op;
+        label = name;
+        drive_case = SLEEPS;
+        cycle_number = 0;
+        start = period + 1;
+        skip = stop_clocks ? STOPPED_PERIODS : 0;
+        clear_rise_ps = -1;
+        running_rise_ps = -1;
+        if (stop_clocks) begin
+            stop_from = start + 6;
+            stop_until = start + 6 + STOPPED_PERIODS;
+        end
+
+        case (entry)
+            ENTER_READ, ENTER_STREAM_READ:   ops = "IWWR";
+            ENTER_WRITE, ENTER_STREAM_WRITE: ops = "IRRW";
+            default:                         ops = "IWRI";
+        endcase
+        ops = {ops, "IWR", write_first ? "RWRWRWR" : "WRWRWRW", "I"};
+
+        fork
+            // sleep and rst_n
+            // A command entry raises sleep in step 3 of its own cycle, while it runs.
+            begin
+                if (entry == ENTER_STREAM_READ || entry == ENTER_STREAM_WRITE)
+                    wait_until(step_ps(start, 0, $rtoi(HOLD * 1000.0)));
+                else if (entry == ENTER_IDLE)
+                    wait_until(step_ps(start + 3, 0, $rtoi(HOLD * 1000.0)));
+                else
+                    wait_until(step_ps(start + 3, 3, 300));
+                sleep = 1'b1;
+                if (reset_in_sleep) begin
+                    wait_until(step_ps(start + 5, 2, 300));
+                    rst_n = 1'b0;
+                    wait_until(step_ps(start + 6, 5, 300));
+                    sleep = 1'b0;
+                    wait_until(step_ps(start + 7, wake_step, 300));
+                    rst_n = 1'b1;
+                end else begin
+                    wait_until(step_ps(start + 6 + skip, wake_step, 300));
+                    sleep = 1'b0;
+                end
+            end
+
+            for (int c = 0; c < SLEEP_CYCLES; c++) begin
+                if (c == 1) begin
+                    sense_step = 2'(setting);
+                    clk_delay = delay_of(delay_index);
+                end
+                op = ops[c];
+                cycle(op != "I", op == "W", address_at(start + c), data_at(start + c));
+            end
+        join
+
+        stop_from = -1;
+        stop_until = -1;
+        check(clear_rise_ps == edge_ps(8 * (start + 8 + skip)),
+              $sformatf("%s: clear_n rose at %0d ps, expected at the first CLK rise after the wake, %0d ps",
+                        name, clear_rise_ps, edge_ps(8 * (start + 8 + skip))));
+        check(running_rise_ps == edge_ps(8 * (start + 9 + skip)),
+              $sformatf("%s: running rose at %0d ps, expected at the second CLK rise after the wake, %0d ps",
+                        name, running_rise_ps, edge_ps(8 * (start + 9 + skip))));
     endtask
 
     task automatic report();
@@ -500,6 +693,18 @@ module sequencer_tb;
 
         reset_test(MID_RESETS, "reset during a write's wordline", 2, 5, 300, 1'b0, 1'b1, 1, 2, 1'b0);
         reset_test(MID_RESETS, "reset while a read senses", 4, 1, 100, 1'b1, 1'b0, 2, 0, 1'b0);
+
+        // sleep after each kind of cycle, with the wake in each step
+        for (int wake = 0; wake < 8; wake++) begin
+            int entry;
+            entry = wake < 4 ? ENTER_READ : wake - 3;
+            sleep_test($sformatf("%s, wake in step %0d", entry_name(entry, wake % 4), wake),
+                       entry, wake % 4, wake % 3, wake, wake % 2, 1'b0, 1'b0);
+        end
+        sleep_test($sformatf("%s, clocks stopped for %0d periods, wake in step 3", entry_name(ENTER_WRITE, 2),
+                             STOPPED_PERIODS), ENTER_WRITE, 2, 1, 3, 1'b0, 1'b1, 1'b0);
+        sleep_test($sformatf("%s, rst_n low in sleep and released in step 6", entry_name(ENTER_READ, 3)),
+                   ENTER_READ, 3, 2, 6, 1'b1, 1'b0, 1'b1);
 
         // past the last step's sample
         #(5.0 - HOLD - 0.005);
