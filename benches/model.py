@@ -22,10 +22,12 @@ from measure.wrdata import read_vectors, require
 DELAY_CELL = "sg13g2_dlygate4sd2_1"
 
 SEQUENCER = ROOT / "build/sequencer/hc_sequencer_routed.sp"
+SLEEPCTL = ROOT / "build/sequencer/hc_sleepctl_routed.sp"
 BENCHES = ROOT / "benches"
 MACRO = ROOT / "spice/hc_sram.sp"
 MACRO_SPICE = [ROOT / "spice/hc_rowdec.sp"]
-RTL = [ROOT / "rtl/hc_sequencer.sv", ROOT / "rtl/hc_sram_model.sv", BENCHES / "model_tb.sv"]
+RTL = [ROOT / "rtl/hc_sleepctl.sv", ROOT / "rtl/hc_sequencer.sv", ROOT / "rtl/hc_sram_model.sv",
+       BENCHES / "model_tb.sv"]
 
 STEP = 625e-12
 PERIOD = 8 * STEP
@@ -179,7 +181,7 @@ def control_run(run, includes, vdd):
     """t_control from clk8's sense step edge to sense_en at its buffer output, and CLK to clk_d."""
     levels = {0: "0", 1: "vdd"}
     stop = FIRST_EDGE + MEASURED_CYCLE * PERIOD + (5 + DEFAULT_SENSE_STEP) * STEP
-    path = deck(run, "model_control.sp", includes + [SEQUENCER] + MACRO_SPICE, {
+    path = deck(run, "model_control.sp", includes + [SLEEPCTL, SEQUENCER] + MACRO_SPICE, {
         "DELAY_CELL": DELAY_CELL, "SENSE_STEP0": levels[DEFAULT_SENSE_STEP & 1],
         "SENSE_STEP1": levels[DEFAULT_SENSE_STEP >> 1], "FIRST": f"{FIRST_EDGE * 1e9:.3f}n",
         "STOP": f"{stop * 1e9:.3f}n"})
@@ -239,9 +241,10 @@ def main():
     placed = re.findall(r"^xdelay_clk clk_d clk \S+ \S+ (\S+)", MACRO.read_text(), re.M)
     if placed != [DELAY_CELL]:
         raise MeasureError(f"hc_sram places {placed or 'no'} delay cell on CLK, the bench {DELAY_CELL}")
-    if not SEQUENCER.is_file():
-        raise MeasureError(f"no routed sequencer netlist {SEQUENCER.relative_to(ROOT)} (make sequencer), "
-                           "so t_control cannot be measured")
+    for netlist in (SLEEPCTL, SEQUENCER):
+        if not netlist.is_file():
+            raise MeasureError(f"no routed netlist {netlist.relative_to(ROOT)} (make sequencer), "
+                               "so t_control cannot be measured")
 
     # block runs
     started = time.monotonic()

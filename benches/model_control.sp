@@ -1,4 +1,4 @@
-* model_control: the routed sequencer driving the control buffers, clk8 step edge to sense_en at its buffer output
+* model_control: the routed sequencer and its sleep control driving the control buffers, clk8 step edge to sense_en at its buffer output
 .param edge=80p
 .param step=625p
 .param period={8*step}
@@ -19,6 +19,7 @@ xdelay clk_d clk vdd 0 @DELAY_CELL@
 * reset released in the middle of step 3, then reads of word 31 in every cycle
 vrst_n_source rst_n_source 0 pwl(0 0 {first+3.5*step} 0 {first+3.5*step+edge} {vdd})
 xbuf_rst_n rst_n rst_n_source vdd 0 sg13g2_buf_2
+xbuf_sleep sleep 0 vdd 0 sg13g2_buf_2
 xbuf_ce ce vdd vdd 0 sg13g2_buf_2
 xbuf_we we 0 vdd 0 sg13g2_buf_2
 xbuf_addr0 addr0 vdd vdd 0 sg13g2_buf_2
@@ -37,8 +38,9 @@ xbuf_din7 din7 0 vdd 0 sg13g2_buf_2
 xbuf_sense_step0 sense_step0 @SENSE_STEP0@ vdd 0 sg13g2_buf_2
 xbuf_sense_step1 sense_step1 @SENSE_STEP1@ vdd 0 sg13g2_buf_2
 
-* the sequencer
-xsequencer clk clk8 clk_d rst_n ce we addr0 addr1 addr2 addr3 addr4
+* the sequencer and its sleep control
+xsleepctl clk rst_n sleep ce asleep awake clear_n running vdd 0 hc_sleepctl
+xsequencer clk clk8 clk_d clear_n running ce we addr0 addr1 addr2 addr3 addr4
 + din0 din1 din2 din3 din4 din5 din6 din7 sense_step0 sense_step1
 + addr_q0 addr_q1 addr_q2 addr_q3 addr_q4 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + precharge_b wl_en write_en sense_en vdd 0 hc_sequencer

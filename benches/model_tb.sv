@@ -12,7 +12,7 @@ module model_tb;
     localparam real INPUT_DELAY = 0.1;  // inputs change after CLK (zero hold)
     localparam int  MAX_COMMANDS = 512;
 
-    logic       clk = 1'b0, clk8 = 1'b0, clk_d, rst_n = 1'b0;
+    logic       clk = 1'b0, clk8 = 1'b0, clk_d, rst_n = 1'b0, sleep = 1'b0;
     logic       ce = 1'b0, we = 1'b0;
     logic [4:0] addr = '0;
     logic [7:0] din = '0;
@@ -20,6 +20,7 @@ module model_tb;
     logic [4:0] addr_q;
     logic [7:0] din_q, dout;
     logic       precharge_b, wl_en, write_en, sense_en;
+    logic       asleep, awake, clear_n, running;
 
     // clocks from one generator, rising together at step 0
     // CLK reaches the sequencer through the kit delay cell, whose delay at the
@@ -38,8 +39,12 @@ module model_tb;
 
     assign #(`HC_CLK_D_NS) clk_d = clk;
 
+    hc_sleepctl sleepctl (
+        .clk, .rst_n, .sleep, .ce, .asleep, .awake, .clear_n, .running
+    );
+
     hc_sequencer sequencer (
-        .clk, .clk8, .clk_d, .rst_n, .ce, .we, .addr, .din, .sense_step,
+        .clk, .clk8, .clk_d, .clear_n, .running, .ce, .we, .addr, .din, .sense_step,
         .addr_q, .din_q, .precharge_b, .wl_en, .write_en, .sense_en
     );
 
