@@ -13,10 +13,10 @@ PYTHON := $(VENV)/bin/python
 PYTHON_PACKAGES := numpy pytest klayout matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch \
+CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch hc_header \
          hc_wldrv hc_predec hc_colsel hc_ctlbuf
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(foreach bench,pattern access power leakage,benches/$(bench)_stimulus.sp)
+STIMULI := $(foreach bench,pattern access power leakage wake,benches/$(bench)_stimulus.sp)
 GENERATED := spice/hc_core.sp $(STIMULI)
 SEQUENCER_RTL := build/sequencer/hc_sequencer.vvp
 
@@ -105,7 +105,8 @@ RUN ?= the last make test
 datasheet-tables: $(VENV)/ready
 	$(PYTHON) doc/datasheet_tables.py --run "$(RUN)" --spec build/signoff/hagstone/spec \
 	    --core build/signoff/hc_core/report.json --cells build/cells --out doc/datasheet_tables.rst \
-	    --flow-report build/flow/logs/ihp-sg13g2/hc_sequencer/base/6_report.json
+	    --flow-report build/flow/logs/ihp-sg13g2/hc_sequencer/base/6_report.json \
+	    --sleepctl-report build/flow/logs/ihp-sg13g2/hc_sleepctl/base/6_report.json
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/hc_core.gds --top hc_core --cell hc_bitcell --out doc

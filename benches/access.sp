@@ -4,6 +4,7 @@
 .include spice/hc_io.sp
 .include spice/hc_sram.sp
 .include build/sequencer/hc_sequencer_routed.sp
+.include build/sequencer/hc_sleepctl_routed.sp
 .include benches/access_stimulus.sp
 .include benches/macro_drive.sp
 
@@ -13,11 +14,13 @@
 save time v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7)
 + v(xsram.precharge_b) v(xsram.wl_en) v(xsram.write_en) v(xsram.sense_en)
++ v(xsram.vvdd) v(xsram.vvdd_seq) v(xsram.wl_eni) v(xsram.wl15) v(xsram.bl15) v(xsram.blb15)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(xsram.sense_eni) v(xsram.xio.dl7) v(xsram.xio.dlb7)
 + v(xsram.precharge_b) v(xsram.wl_en) v(xsram.write_en) v(xsram.sense_en)
++ v(xsram.vvdd) v(xsram.vvdd_seq) v(xsram.wl_eni) v(xsram.wl15) v(xsram.bl15) v(xsram.blb15)
 .endc
 .end

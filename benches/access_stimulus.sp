@@ -243,6 +243,9 @@ vclk8_meter clk8_drive clk8 0
 * reset not asserted, the sequencer's flops start by .ic
 vrst_n_source rst_n_source 0 {vdd}
 
+* awake throughout
+vsleep_source sleep_source 0 0
+
 * synchronous inputs, zero hold after CLK
 vce_source ce_source 0 pwl(
 + 0 {1*vdd}
@@ -396,8 +399,9 @@ vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}
 .ic v(xsram.xio.xlatch7.hold)=0 v(xsram.xio.xlatch7.hold_b)={vdd}
 
 * sequencer out of reset, no command, step register at step 0
-.ic v(xsram.xseq.xreset_seen__DFF_PN0_.net5)={1*vdd} v(xsram.xseq.xreset_seen__DFF_PN0_.net2)={0*vdd}
-.ic v(xsram.xseq.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xseq.xrunning__DFF_PN0_.net2)={0*vdd}
+.ic v(xsram.xsleepctl.xasleep__DFF_PN0_.net5)={0*vdd} v(xsram.xsleepctl.xasleep__DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xsleepctl.xclear_n__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xclear_n__DFF_PN0_.net2)={0*vdd}
+.ic v(xsram.xsleepctl.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xrunning__DFF_PN0_.net2)={0*vdd}
 .ic v(xsram.xseq.xcommand__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xcommand__DFF_PN0_.net2)={1*vdd}
 .ic v(xsram.xseq.xwrite__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xwrite__DFF_PN0_.net2)={1*vdd}
 .ic v(xsram.xseq.xto_step_4__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xto_step_4__DFF_PN0_.net2)={1*vdd}

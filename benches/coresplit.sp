@@ -52,7 +52,7 @@ xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .include build/cells/hc_senseamp.spice
 xmux bl14 blb14 bl15 blb15 sel0 sel0_b sel1 sel1_b dl dlb vdd 0 hc_colmux
 xwrite 0 0 dl dlb vdd 0 hc_writedrv
-xsense dl dlb 0 0 sa_q sa_qb vdd 0 hc_senseamp
+xsense dl dlb 0 0 sa_q sa_qb vdd 0 vdd hc_senseamp
 xcdl dl 0 cparasitic c=1.5f
 xcdlb dlb 0 cparasitic c=1.5f
 vsel0 sel0 0 0

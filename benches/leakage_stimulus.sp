@@ -1,29 +1,333 @@
 * leakage stimulus: written by benches/stimulus.py, do not edit
 
 .param sense_step=2
+.param stop_time=6.600000e-08
 .param core_loads=0
 
-* standby inputs
-vclk_source clk_source 0 0
-vclk8_source clk8_source 0 0
-vrst_n_source rst_n_source 0 0
-vce_source ce_source 0 0
-vwe_source we_source 0 0
-va0_source a0_source 0 0
-va1_source a1_source 0 0
-va2_source a2_source 0 0
-va3_source a3_source 0 0
-va4_source a4_source 0 0
-vdin0_source din0_source 0 0
-vdin1_source din1_source 0 0
-vdin2_source din2_source 0 0
-vdin3_source din3_source 0 0
-vdin4_source din4_source 0 0
-vdin5_source din5_source 0 0
-vdin6_source din6_source 0 0
-vdin7_source din7_source 0 0
+* clocks: stopped, one idle cycle that takes sleep, stopped through sleep, then running
+vclk_source clk_source 0 pwl(
++ 0 {0*vdd}
++ {4.960000e-09} {0*vdd}
++ {4.960000e-09+8.000e-11} {1*vdd}
++ {7.460000e-09} {1*vdd}
++ {7.460000e-09+8.000e-11} {0*vdd}
++ {3.996000e-08} {0*vdd}
++ {3.996000e-08+8.000e-11} {1*vdd}
++ {4.246000e-08} {1*vdd}
++ {4.246000e-08+8.000e-11} {0*vdd}
++ {4.496000e-08} {0*vdd}
++ {4.496000e-08+8.000e-11} {1*vdd}
++ {4.746000e-08} {1*vdd}
++ {4.746000e-08+8.000e-11} {0*vdd}
++ {4.996000e-08} {0*vdd}
++ {4.996000e-08+8.000e-11} {1*vdd}
++ {5.246000e-08} {1*vdd}
++ {5.246000e-08+8.000e-11} {0*vdd}
++ {5.496000e-08} {0*vdd}
++ {5.496000e-08+8.000e-11} {1*vdd}
++ {5.746000e-08} {1*vdd}
++ {5.746000e-08+8.000e-11} {0*vdd}
++ {5.996000e-08} {0*vdd}
++ {5.996000e-08+8.000e-11} {1*vdd}
++ {6.246000e-08} {1*vdd}
++ {6.246000e-08+8.000e-11} {0*vdd}
++ {6.496000e-08} {0*vdd}
++ {6.496000e-08+8.000e-11} {1*vdd}
++ {6.746000e-08} {1*vdd}
++ {6.746000e-08+8.000e-11} {0*vdd})
+vclk8_source clk8_source 0 pwl(
++ 0 {0*vdd}
++ {3.710000e-09} {0*vdd}
++ {3.710000e-09+8.000e-11} {1*vdd}
++ {4.022500e-09} {1*vdd}
++ {4.022500e-09+8.000e-11} {0*vdd}
++ {4.335000e-09} {0*vdd}
++ {4.335000e-09+8.000e-11} {1*vdd}
++ {4.647500e-09} {1*vdd}
++ {4.647500e-09+8.000e-11} {0*vdd}
++ {4.960000e-09} {0*vdd}
++ {4.960000e-09+8.000e-11} {1*vdd}
++ {5.272500e-09} {1*vdd}
++ {5.272500e-09+8.000e-11} {0*vdd}
++ {5.585000e-09} {0*vdd}
++ {5.585000e-09+8.000e-11} {1*vdd}
++ {5.897500e-09} {1*vdd}
++ {5.897500e-09+8.000e-11} {0*vdd}
++ {6.210000e-09} {0*vdd}
++ {6.210000e-09+8.000e-11} {1*vdd}
++ {6.522500e-09} {1*vdd}
++ {6.522500e-09+8.000e-11} {0*vdd}
++ {6.835000e-09} {0*vdd}
++ {6.835000e-09+8.000e-11} {1*vdd}
++ {7.147500e-09} {1*vdd}
++ {7.147500e-09+8.000e-11} {0*vdd}
++ {7.460000e-09} {0*vdd}
++ {7.460000e-09+8.000e-11} {1*vdd}
++ {7.772500e-09} {1*vdd}
++ {7.772500e-09+8.000e-11} {0*vdd}
++ {8.085000e-09} {0*vdd}
++ {8.085000e-09+8.000e-11} {1*vdd}
++ {8.397500e-09} {1*vdd}
++ {8.397500e-09+8.000e-11} {0*vdd}
++ {8.710000e-09} {0*vdd}
++ {8.710000e-09+8.000e-11} {1*vdd}
++ {9.022500e-09} {1*vdd}
++ {9.022500e-09+8.000e-11} {0*vdd}
++ {9.335000e-09} {0*vdd}
++ {9.335000e-09+8.000e-11} {1*vdd}
++ {9.647500e-09} {1*vdd}
++ {9.647500e-09+8.000e-11} {0*vdd}
++ {3.746000e-08} {0*vdd}
++ {3.746000e-08+8.000e-11} {1*vdd}
++ {3.777250e-08} {1*vdd}
++ {3.777250e-08+8.000e-11} {0*vdd}
++ {3.808500e-08} {0*vdd}
++ {3.808500e-08+8.000e-11} {1*vdd}
++ {3.839750e-08} {1*vdd}
++ {3.839750e-08+8.000e-11} {0*vdd}
++ {3.871000e-08} {0*vdd}
++ {3.871000e-08+8.000e-11} {1*vdd}
++ {3.902250e-08} {1*vdd}
++ {3.902250e-08+8.000e-11} {0*vdd}
++ {3.933500e-08} {0*vdd}
++ {3.933500e-08+8.000e-11} {1*vdd}
++ {3.964750e-08} {1*vdd}
++ {3.964750e-08+8.000e-11} {0*vdd}
++ {3.996000e-08} {0*vdd}
++ {3.996000e-08+8.000e-11} {1*vdd}
++ {4.027250e-08} {1*vdd}
++ {4.027250e-08+8.000e-11} {0*vdd}
++ {4.058500e-08} {0*vdd}
++ {4.058500e-08+8.000e-11} {1*vdd}
++ {4.089750e-08} {1*vdd}
++ {4.089750e-08+8.000e-11} {0*vdd}
++ {4.121000e-08} {0*vdd}
++ {4.121000e-08+8.000e-11} {1*vdd}
++ {4.152250e-08} {1*vdd}
++ {4.152250e-08+8.000e-11} {0*vdd}
++ {4.183500e-08} {0*vdd}
++ {4.183500e-08+8.000e-11} {1*vdd}
++ {4.214750e-08} {1*vdd}
++ {4.214750e-08+8.000e-11} {0*vdd}
++ {4.246000e-08} {0*vdd}
++ {4.246000e-08+8.000e-11} {1*vdd}
++ {4.277250e-08} {1*vdd}
++ {4.277250e-08+8.000e-11} {0*vdd}
++ {4.308500e-08} {0*vdd}
++ {4.308500e-08+8.000e-11} {1*vdd}
++ {4.339750e-08} {1*vdd}
++ {4.339750e-08+8.000e-11} {0*vdd}
++ {4.371000e-08} {0*vdd}
++ {4.371000e-08+8.000e-11} {1*vdd}
++ {4.402250e-08} {1*vdd}
++ {4.402250e-08+8.000e-11} {0*vdd}
++ {4.433500e-08} {0*vdd}
++ {4.433500e-08+8.000e-11} {1*vdd}
++ {4.464750e-08} {1*vdd}
++ {4.464750e-08+8.000e-11} {0*vdd}
++ {4.496000e-08} {0*vdd}
++ {4.496000e-08+8.000e-11} {1*vdd}
++ {4.527250e-08} {1*vdd}
++ {4.527250e-08+8.000e-11} {0*vdd}
++ {4.558500e-08} {0*vdd}
++ {4.558500e-08+8.000e-11} {1*vdd}
++ {4.589750e-08} {1*vdd}
++ {4.589750e-08+8.000e-11} {0*vdd}
++ {4.621000e-08} {0*vdd}
++ {4.621000e-08+8.000e-11} {1*vdd}
++ {4.652250e-08} {1*vdd}
++ {4.652250e-08+8.000e-11} {0*vdd}
++ {4.683500e-08} {0*vdd}
++ {4.683500e-08+8.000e-11} {1*vdd}
++ {4.714750e-08} {1*vdd}
++ {4.714750e-08+8.000e-11} {0*vdd}
++ {4.746000e-08} {0*vdd}
++ {4.746000e-08+8.000e-11} {1*vdd}
++ {4.777250e-08} {1*vdd}
++ {4.777250e-08+8.000e-11} {0*vdd}
++ {4.808500e-08} {0*vdd}
++ {4.808500e-08+8.000e-11} {1*vdd}
++ {4.839750e-08} {1*vdd}
++ {4.839750e-08+8.000e-11} {0*vdd}
++ {4.871000e-08} {0*vdd}
++ {4.871000e-08+8.000e-11} {1*vdd}
++ {4.902250e-08} {1*vdd}
++ {4.902250e-08+8.000e-11} {0*vdd}
++ {4.933500e-08} {0*vdd}
++ {4.933500e-08+8.000e-11} {1*vdd}
++ {4.964750e-08} {1*vdd}
++ {4.964750e-08+8.000e-11} {0*vdd}
++ {4.996000e-08} {0*vdd}
++ {4.996000e-08+8.000e-11} {1*vdd}
++ {5.027250e-08} {1*vdd}
++ {5.027250e-08+8.000e-11} {0*vdd}
++ {5.058500e-08} {0*vdd}
++ {5.058500e-08+8.000e-11} {1*vdd}
++ {5.089750e-08} {1*vdd}
++ {5.089750e-08+8.000e-11} {0*vdd}
++ {5.121000e-08} {0*vdd}
++ {5.121000e-08+8.000e-11} {1*vdd}
++ {5.152250e-08} {1*vdd}
++ {5.152250e-08+8.000e-11} {0*vdd}
++ {5.183500e-08} {0*vdd}
++ {5.183500e-08+8.000e-11} {1*vdd}
++ {5.214750e-08} {1*vdd}
++ {5.214750e-08+8.000e-11} {0*vdd}
++ {5.246000e-08} {0*vdd}
++ {5.246000e-08+8.000e-11} {1*vdd}
++ {5.277250e-08} {1*vdd}
++ {5.277250e-08+8.000e-11} {0*vdd}
++ {5.308500e-08} {0*vdd}
++ {5.308500e-08+8.000e-11} {1*vdd}
++ {5.339750e-08} {1*vdd}
++ {5.339750e-08+8.000e-11} {0*vdd}
++ {5.371000e-08} {0*vdd}
++ {5.371000e-08+8.000e-11} {1*vdd}
++ {5.402250e-08} {1*vdd}
++ {5.402250e-08+8.000e-11} {0*vdd}
++ {5.433500e-08} {0*vdd}
++ {5.433500e-08+8.000e-11} {1*vdd}
++ {5.464750e-08} {1*vdd}
++ {5.464750e-08+8.000e-11} {0*vdd}
++ {5.496000e-08} {0*vdd}
++ {5.496000e-08+8.000e-11} {1*vdd}
++ {5.527250e-08} {1*vdd}
++ {5.527250e-08+8.000e-11} {0*vdd}
++ {5.558500e-08} {0*vdd}
++ {5.558500e-08+8.000e-11} {1*vdd}
++ {5.589750e-08} {1*vdd}
++ {5.589750e-08+8.000e-11} {0*vdd}
++ {5.621000e-08} {0*vdd}
++ {5.621000e-08+8.000e-11} {1*vdd}
++ {5.652250e-08} {1*vdd}
++ {5.652250e-08+8.000e-11} {0*vdd}
++ {5.683500e-08} {0*vdd}
++ {5.683500e-08+8.000e-11} {1*vdd}
++ {5.714750e-08} {1*vdd}
++ {5.714750e-08+8.000e-11} {0*vdd}
++ {5.746000e-08} {0*vdd}
++ {5.746000e-08+8.000e-11} {1*vdd}
++ {5.777250e-08} {1*vdd}
++ {5.777250e-08+8.000e-11} {0*vdd}
++ {5.808500e-08} {0*vdd}
++ {5.808500e-08+8.000e-11} {1*vdd}
++ {5.839750e-08} {1*vdd}
++ {5.839750e-08+8.000e-11} {0*vdd}
++ {5.871000e-08} {0*vdd}
++ {5.871000e-08+8.000e-11} {1*vdd}
++ {5.902250e-08} {1*vdd}
++ {5.902250e-08+8.000e-11} {0*vdd}
++ {5.933500e-08} {0*vdd}
++ {5.933500e-08+8.000e-11} {1*vdd}
++ {5.964750e-08} {1*vdd}
++ {5.964750e-08+8.000e-11} {0*vdd}
++ {5.996000e-08} {0*vdd}
++ {5.996000e-08+8.000e-11} {1*vdd}
++ {6.027250e-08} {1*vdd}
++ {6.027250e-08+8.000e-11} {0*vdd}
++ {6.058500e-08} {0*vdd}
++ {6.058500e-08+8.000e-11} {1*vdd}
++ {6.089750e-08} {1*vdd}
++ {6.089750e-08+8.000e-11} {0*vdd}
++ {6.121000e-08} {0*vdd}
++ {6.121000e-08+8.000e-11} {1*vdd}
++ {6.152250e-08} {1*vdd}
++ {6.152250e-08+8.000e-11} {0*vdd}
++ {6.183500e-08} {0*vdd}
++ {6.183500e-08+8.000e-11} {1*vdd}
++ {6.214750e-08} {1*vdd}
++ {6.214750e-08+8.000e-11} {0*vdd}
++ {6.246000e-08} {0*vdd}
++ {6.246000e-08+8.000e-11} {1*vdd}
++ {6.277250e-08} {1*vdd}
++ {6.277250e-08+8.000e-11} {0*vdd}
++ {6.308500e-08} {0*vdd}
++ {6.308500e-08+8.000e-11} {1*vdd}
++ {6.339750e-08} {1*vdd}
++ {6.339750e-08+8.000e-11} {0*vdd}
++ {6.371000e-08} {0*vdd}
++ {6.371000e-08+8.000e-11} {1*vdd}
++ {6.402250e-08} {1*vdd}
++ {6.402250e-08+8.000e-11} {0*vdd}
++ {6.433500e-08} {0*vdd}
++ {6.433500e-08+8.000e-11} {1*vdd}
++ {6.464750e-08} {1*vdd}
++ {6.464750e-08+8.000e-11} {0*vdd}
++ {6.496000e-08} {0*vdd}
++ {6.496000e-08+8.000e-11} {1*vdd}
++ {6.527250e-08} {1*vdd}
++ {6.527250e-08+8.000e-11} {0*vdd}
++ {6.558500e-08} {0*vdd}
++ {6.558500e-08+8.000e-11} {1*vdd}
++ {6.589750e-08} {1*vdd}
++ {6.589750e-08+8.000e-11} {0*vdd})
 xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8
 vclk8_meter clk8_drive clk8 0
+
+* reset not asserted, the sequencer's flops start by .ic
+vrst_n_source rst_n_source 0 {vdd}
+
+* sleep, taken at the idle cycle's CLK rise and dropped before the wake
+vsleep_source sleep_source 0 pwl(
++ 0 {1*vdd}
++ {3.596000e-08} {1*vdd}
++ {3.596000e-08+8.000e-11} {0*vdd})
+
+* two reads from the third CLK rise after the wake, zero hold after CLK
+vce_source ce_source 0 pwl(
++ 0 {0*vdd}
++ {5.006000e-08} {0*vdd}
++ {5.006000e-08+8.000e-11} {1*vdd}
++ {6.006000e-08} {1*vdd}
++ {6.006000e-08+8.000e-11} {0*vdd})
+vwe_source we_source 0 pwl(
++ 0 {0*vdd})
+va0_source a0_source 0 pwl(
++ 0 {0*vdd}
++ {5.006000e-08} {0*vdd}
++ {5.006000e-08+8.000e-11} {1*vdd})
+va1_source a1_source 0 pwl(
++ 0 {0*vdd}
++ {5.006000e-08} {0*vdd}
++ {5.006000e-08+8.000e-11} {1*vdd}
++ {5.506000e-08} {1*vdd}
++ {5.506000e-08+8.000e-11} {0*vdd})
+va2_source a2_source 0 pwl(
++ 0 {0*vdd}
++ {5.006000e-08} {0*vdd}
++ {5.006000e-08+8.000e-11} {1*vdd}
++ {5.506000e-08} {1*vdd}
++ {5.506000e-08+8.000e-11} {0*vdd})
+va3_source a3_source 0 pwl(
++ 0 {0*vdd}
++ {5.006000e-08} {0*vdd}
++ {5.006000e-08+8.000e-11} {1*vdd}
++ {5.506000e-08} {1*vdd}
++ {5.506000e-08+8.000e-11} {0*vdd})
+va4_source a4_source 0 pwl(
++ 0 {0*vdd}
++ {5.006000e-08} {0*vdd}
++ {5.006000e-08+8.000e-11} {1*vdd}
++ {5.506000e-08} {1*vdd}
++ {5.506000e-08+8.000e-11} {0*vdd})
+vdin0_source din0_source 0 pwl(
++ 0 {0*vdd})
+vdin1_source din1_source 0 pwl(
++ 0 {0*vdd})
+vdin2_source din2_source 0 pwl(
++ 0 {0*vdd})
+vdin3_source din3_source 0 pwl(
++ 0 {0*vdd})
+vdin4_source din4_source 0 pwl(
++ 0 {0*vdd})
+vdin5_source din5_source 0 pwl(
++ 0 {0*vdd})
+vdin6_source din6_source 0 pwl(
++ 0 {0*vdd})
+vdin7_source din7_source 0 pwl(
++ 0 {0*vdd})
+
+* static sense_step pins
 vsense_step0_source sense_step0_source 0 {vdd*(sense_step-2-2*floor((sense_step-2)/2))}
 vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}
 
@@ -292,3 +596,32 @@ vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}
 .ic v(xsram.xio.xlatch5.hold)=0 v(xsram.xio.xlatch5.hold_b)={vdd}
 .ic v(xsram.xio.xlatch6.hold)=0 v(xsram.xio.xlatch6.hold_b)={vdd}
 .ic v(xsram.xio.xlatch7.hold)=0 v(xsram.xio.xlatch7.hold_b)={vdd}
+
+* sequencer out of reset and awake, no command, step register at step 0
+.ic v(xsram.xsleepctl.xasleep__DFF_PN0_.net5)={0*vdd} v(xsram.xsleepctl.xasleep__DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xsleepctl.xclear_n__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xclear_n__DFF_PN0_.net2)={0*vdd}
+.ic v(xsram.xsleepctl.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xrunning__DFF_PN0_.net2)={0*vdd}
+.ic v(xsram.xseq.xcommand__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xcommand__DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xwrite__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xwrite__DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xto_step_4__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xto_step_4__DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xread_at_0___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xread_at_0___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xread_at_1___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xread_at_1___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xread_at_2___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xread_at_2___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xread_at_3___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xread_at_3___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xaddr_q_0___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xaddr_q_0___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xaddr_q_1___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xaddr_q_1___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xaddr_q_2___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xaddr_q_2___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xaddr_q_3___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xaddr_q_3___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xaddr_q_4___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xaddr_q_4___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_0___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_0___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_1___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_1___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_2___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_2___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_3___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_3___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_4___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_4___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_5___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_5___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_6___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_6___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xdin_q_7___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xdin_q_7___DFF_PN0_.net2)={1*vdd}
+.ic v(xsram.xseq.xs_1___DFF_P_.net5)={0*vdd} v(xsram.xseq.xs_1___DFF_P_.net2)={1*vdd}
+.ic v(xsram.xseq.xs_2___DFF_P_.net5)={0*vdd} v(xsram.xseq.xs_2___DFF_P_.net2)={1*vdd}
+.ic v(xsram.xseq.xs_3___DFF_P_.net5)={0*vdd} v(xsram.xseq.xs_3___DFF_P_.net2)={1*vdd}
+.ic v(xsram.xseq.xs_4___DFF_P_.net5)={0*vdd} v(xsram.xseq.xs_4___DFF_P_.net2)={1*vdd}

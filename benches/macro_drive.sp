@@ -32,10 +32,11 @@ xbuf_din6 din6 din6_source vddb 0 sg13g2_buf_2
 xbuf_din7 din7 din7_source vddb 0 sg13g2_buf_2
 xbuf_sense_step0 sense_step0 sense_step0_source vddb 0 sg13g2_buf_2
 xbuf_sense_step1 sense_step1 sense_step1_source vddb 0 sg13g2_buf_2
+xbuf_sleep sleep sleep_source vddb 0 sg13g2_buf_2
 
 * the macro
 xsram clk clk8 rst_n ce we a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7
-+ sense_step0 sense_step1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd_array vdd vdd_seq 0 hc_sram
++ sense_step0 sense_step1 sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd_array vdd vdd_seq 0 hc_sram
 
 * 10 fF on each output: a processor input and its wire
 xcdout0 dout0 0 cparasitic c=10f

@@ -7,10 +7,10 @@ vdd_bench vdd 0 {vdd}
 
 * wl_en and precharge_b through their control buffers, with the macro's wire loads
 xbuf_wl_en_source wl_en wl_en_source vdd 0 sg13g2_buf_4
-xbuf_wl_en wl_en wl_eni vdd 0 hc_ctlbuf
+xbuf_wl_en wl_en wl_eni vdd 0 0 hc_ctlbuf
 xcwlen wl_eni 0 cparasitic c=3f
 xbuf_precharge_source precharge_b precharge_b_source vdd 0 sg13g2_buf_4
-xbuf_precharge precharge_b precharge_bi vdd 0 hc_ctlbuf
+xbuf_precharge precharge_b precharge_bi vdd 0 0 hc_ctlbuf
 xcprecharge precharge_bi 0 cparasitic c=9f
 
 * precharge off at 0.1 ns, wl_en up at 0.15 ns
@@ -39,7 +39,7 @@ xbuf_a0 a0 vdd vdd 0 sg13g2_buf_2
 xcolsel a0 sel0 sel0_b sel1 sel1_b vdd 0 hc_colsel
 xmux bl14 blb14 bl15 blb15 sel0 sel0_b sel1 sel1_b dl dlb vdd 0 hc_colmux
 xwrite 0 0 dl dlb vdd 0 hc_writedrv
-xsense dl dlb 0 0 sa_q sa_qb vdd 0 hc_senseamp
+xsense dl dlb 0 0 sa_q sa_qb vdd 0 vdd hc_senseamp
 xcdl dl 0 cparasitic c=1.5f
 xcdlb dlb 0 cparasitic c=1.5f
 

@@ -46,10 +46,10 @@ xsequencer clk clk8 clk_d clear_n running ce we addr0 addr1 addr2 addr3 addr4
 + precharge_b wl_en write_en sense_en vdd 0 hc_sequencer
 
 * control buffers and wire loads, as in hc_sram
-xbuf_precharge precharge_b precharge_bi vdd 0 hc_ctlbuf
-xbuf_wl_en wl_en wl_eni vdd 0 hc_ctlbuf
-xbuf_write_en write_en write_eni vdd 0 hc_ctlbuf
-xbuf_sense_en sense_en sense_eni vdd 0 hc_ctlbuf
+xbuf_precharge precharge_b precharge_bi vdd 0 0 hc_ctlbuf
+xbuf_wl_en wl_en wl_eni vdd 0 0 hc_ctlbuf
+xbuf_write_en write_en write_eni vdd 0 0 hc_ctlbuf
+xbuf_sense_en sense_en sense_eni vdd 0 0 hc_ctlbuf
 xcprecharge precharge_bi 0 cparasitic c=9f
 xcsense sense_eni 0 cparasitic c=9f
 xcwrite write_eni 0 cparasitic c=9f
@@ -77,36 +77,36 @@ xprecharge13 vdd vdd precharge_bi vdd hc_precharge
 xprecharge14 vdd vdd precharge_bi vdd hc_precharge
 xprecharge15 vdd vdd precharge_bi vdd hc_precharge
 xwrite0 din_q0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense0 vdd 0 sense_eni write_eni q0 qb0 vdd 0 hc_senseamp
-xlatch0 q0 qb0 sense_eni dout0 vdd 0 hc_outlatch
+xsense0 vdd 0 sense_eni write_eni q0 qb0 vdd 0 vdd hc_senseamp
+xlatch0 q0 qb0 sense_eni dout0 vdd 0 vdd hc_outlatch
 xcdout0 dout0 0 cparasitic c=10f
 xwrite1 din_q1 write_eni vdd 0 vdd 0 hc_writedrv
-xsense1 vdd 0 sense_eni write_eni q1 qb1 vdd 0 hc_senseamp
-xlatch1 q1 qb1 sense_eni dout1 vdd 0 hc_outlatch
+xsense1 vdd 0 sense_eni write_eni q1 qb1 vdd 0 vdd hc_senseamp
+xlatch1 q1 qb1 sense_eni dout1 vdd 0 vdd hc_outlatch
 xcdout1 dout1 0 cparasitic c=10f
 xwrite2 din_q2 write_eni vdd 0 vdd 0 hc_writedrv
-xsense2 vdd 0 sense_eni write_eni q2 qb2 vdd 0 hc_senseamp
-xlatch2 q2 qb2 sense_eni dout2 vdd 0 hc_outlatch
+xsense2 vdd 0 sense_eni write_eni q2 qb2 vdd 0 vdd hc_senseamp
+xlatch2 q2 qb2 sense_eni dout2 vdd 0 vdd hc_outlatch
 xcdout2 dout2 0 cparasitic c=10f
 xwrite3 din_q3 write_eni vdd 0 vdd 0 hc_writedrv
-xsense3 vdd 0 sense_eni write_eni q3 qb3 vdd 0 hc_senseamp
-xlatch3 q3 qb3 sense_eni dout3 vdd 0 hc_outlatch
+xsense3 vdd 0 sense_eni write_eni q3 qb3 vdd 0 vdd hc_senseamp
+xlatch3 q3 qb3 sense_eni dout3 vdd 0 vdd hc_outlatch
 xcdout3 dout3 0 cparasitic c=10f
 xwrite4 din_q4 write_eni vdd 0 vdd 0 hc_writedrv
-xsense4 vdd 0 sense_eni write_eni q4 qb4 vdd 0 hc_senseamp
-xlatch4 q4 qb4 sense_eni dout4 vdd 0 hc_outlatch
+xsense4 vdd 0 sense_eni write_eni q4 qb4 vdd 0 vdd hc_senseamp
+xlatch4 q4 qb4 sense_eni dout4 vdd 0 vdd hc_outlatch
 xcdout4 dout4 0 cparasitic c=10f
 xwrite5 din_q5 write_eni vdd 0 vdd 0 hc_writedrv
-xsense5 vdd 0 sense_eni write_eni q5 qb5 vdd 0 hc_senseamp
-xlatch5 q5 qb5 sense_eni dout5 vdd 0 hc_outlatch
+xsense5 vdd 0 sense_eni write_eni q5 qb5 vdd 0 vdd hc_senseamp
+xlatch5 q5 qb5 sense_eni dout5 vdd 0 vdd hc_outlatch
 xcdout5 dout5 0 cparasitic c=10f
 xwrite6 din_q6 write_eni vdd 0 vdd 0 hc_writedrv
-xsense6 vdd 0 sense_eni write_eni q6 qb6 vdd 0 hc_senseamp
-xlatch6 q6 qb6 sense_eni dout6 vdd 0 hc_outlatch
+xsense6 vdd 0 sense_eni write_eni q6 qb6 vdd 0 vdd hc_senseamp
+xlatch6 q6 qb6 sense_eni dout6 vdd 0 vdd hc_outlatch
 xcdout6 dout6 0 cparasitic c=10f
 xwrite7 din_q7 write_eni vdd 0 vdd 0 hc_writedrv
-xsense7 vdd 0 sense_eni write_eni q7 qb7 vdd 0 hc_senseamp
-xlatch7 q7 qb7 sense_eni dout7 vdd 0 hc_outlatch
+xsense7 vdd 0 sense_eni write_eni q7 qb7 vdd 0 vdd hc_senseamp
+xlatch7 q7 qb7 sense_eni dout7 vdd 0 vdd hc_outlatch
 xcdout7 dout7 0 cparasitic c=10f
 
 .control

@@ -7,7 +7,7 @@ vdd_bench vdd 0 {vdd}
 
 * sense_en through its control buffer, with the macro's wire load, up at 0.3 ns
 xbuf_sense_source sense_en sense_en_source vdd 0 sg13g2_buf_4
-xbuf_sense_en sense_en sense_eni vdd 0 hc_ctlbuf
+xbuf_sense_en sense_en sense_eni vdd 0 0 hc_ctlbuf
 xcsense sense_eni 0 cparasitic c=9f
 vsense_en sense_en_source 0 pwl(0 0 0.3n 0 {0.3n+edge} {vdd})
 
@@ -29,8 +29,8 @@ xmux0 bl0 blb0 bl1 blb1 sel0 sel0_b sel1 sel1_b dl0 dlb0 vdd 0 hc_colmux
 xcdl0 dl0 0 cparasitic c=1.5f
 xcdlb0 dlb0 0 cparasitic c=1.5f
 xwrite0 0 0 dl0 dlb0 vdd 0 hc_writedrv
-xsense0 dl0 dlb0 sense_eni 0 q0 qb0 vdd 0 hc_senseamp
-xlatch0 q0 qb0 sense_eni dout0 vdd 0 hc_outlatch
+xsense0 dl0 dlb0 sense_eni 0 q0 qb0 vdd 0 vdd hc_senseamp
+xlatch0 q0 qb0 sense_eni dout0 vdd 0 vdd hc_outlatch
 .ic v(xlatch0.hold)={vdd} v(xlatch0.hold_b)={0}
 xcdout0 dout0 0 cparasitic c=10f
 
@@ -44,8 +44,8 @@ xmux1 bl2 blb2 bl3 blb3 sel0 sel0_b sel1 sel1_b dl1 dlb1 vdd 0 hc_colmux
 xcdl1 dl1 0 cparasitic c=1.5f
 xcdlb1 dlb1 0 cparasitic c=1.5f
 xwrite1 0 0 dl1 dlb1 vdd 0 hc_writedrv
-xsense1 dl1 dlb1 sense_eni 0 q1 qb1 vdd 0 hc_senseamp
-xlatch1 q1 qb1 sense_eni dout1 vdd 0 hc_outlatch
+xsense1 dl1 dlb1 sense_eni 0 q1 qb1 vdd 0 vdd hc_senseamp
+xlatch1 q1 qb1 sense_eni dout1 vdd 0 vdd hc_outlatch
 .ic v(xlatch1.hold)={0} v(xlatch1.hold_b)={vdd}
 xcdout1 dout1 0 cparasitic c=10f
 
@@ -59,8 +59,8 @@ xmux2 bl4 blb4 bl5 blb5 sel0 sel0_b sel1 sel1_b dl2 dlb2 vdd 0 hc_colmux
 xcdl2 dl2 0 cparasitic c=1.5f
 xcdlb2 dlb2 0 cparasitic c=1.5f
 xwrite2 0 0 dl2 dlb2 vdd 0 hc_writedrv
-xsense2 dl2 dlb2 sense_eni 0 q2 qb2 vdd 0 hc_senseamp
-xlatch2 q2 qb2 sense_eni dout2 vdd 0 hc_outlatch
+xsense2 dl2 dlb2 sense_eni 0 q2 qb2 vdd 0 vdd hc_senseamp
+xlatch2 q2 qb2 sense_eni dout2 vdd 0 vdd hc_outlatch
 .ic v(xlatch2.hold)={vdd} v(xlatch2.hold_b)={0}
 xcdout2 dout2 0 cparasitic c=10f
 
@@ -74,8 +74,8 @@ xmux3 bl6 blb6 bl7 blb7 sel0 sel0_b sel1 sel1_b dl3 dlb3 vdd 0 hc_colmux
 xcdl3 dl3 0 cparasitic c=1.5f
 xcdlb3 dlb3 0 cparasitic c=1.5f
 xwrite3 0 0 dl3 dlb3 vdd 0 hc_writedrv
-xsense3 dl3 dlb3 sense_eni 0 q3 qb3 vdd 0 hc_senseamp
-xlatch3 q3 qb3 sense_eni dout3 vdd 0 hc_outlatch
+xsense3 dl3 dlb3 sense_eni 0 q3 qb3 vdd 0 vdd hc_senseamp
+xlatch3 q3 qb3 sense_eni dout3 vdd 0 vdd hc_outlatch
 .ic v(xlatch3.hold)={0} v(xlatch3.hold_b)={vdd}
 xcdout3 dout3 0 cparasitic c=10f
 
@@ -89,8 +89,8 @@ xmux4 bl8 blb8 bl9 blb9 sel0 sel0_b sel1 sel1_b dl4 dlb4 vdd 0 hc_colmux
 xcdl4 dl4 0 cparasitic c=1.5f
 xcdlb4 dlb4 0 cparasitic c=1.5f
 xwrite4 0 0 dl4 dlb4 vdd 0 hc_writedrv
-xsense4 dl4 dlb4 sense_eni 0 q4 qb4 vdd 0 hc_senseamp
-xlatch4 q4 qb4 sense_eni dout4 vdd 0 hc_outlatch
+xsense4 dl4 dlb4 sense_eni 0 q4 qb4 vdd 0 vdd hc_senseamp
+xlatch4 q4 qb4 sense_eni dout4 vdd 0 vdd hc_outlatch
 .ic v(xlatch4.hold)={vdd} v(xlatch4.hold_b)={0}
 xcdout4 dout4 0 cparasitic c=10f
 
@@ -104,8 +104,8 @@ xmux5 bl10 blb10 bl11 blb11 sel0 sel0_b sel1 sel1_b dl5 dlb5 vdd 0 hc_colmux
 xcdl5 dl5 0 cparasitic c=1.5f
 xcdlb5 dlb5 0 cparasitic c=1.5f
 xwrite5 0 0 dl5 dlb5 vdd 0 hc_writedrv
-xsense5 dl5 dlb5 sense_eni 0 q5 qb5 vdd 0 hc_senseamp
-xlatch5 q5 qb5 sense_eni dout5 vdd 0 hc_outlatch
+xsense5 dl5 dlb5 sense_eni 0 q5 qb5 vdd 0 vdd hc_senseamp
+xlatch5 q5 qb5 sense_eni dout5 vdd 0 vdd hc_outlatch
 .ic v(xlatch5.hold)={0} v(xlatch5.hold_b)={vdd}
 xcdout5 dout5 0 cparasitic c=10f
 
@@ -119,8 +119,8 @@ xmux6 bl12 blb12 bl13 blb13 sel0 sel0_b sel1 sel1_b dl6 dlb6 vdd 0 hc_colmux
 xcdl6 dl6 0 cparasitic c=1.5f
 xcdlb6 dlb6 0 cparasitic c=1.5f
 xwrite6 0 0 dl6 dlb6 vdd 0 hc_writedrv
-xsense6 dl6 dlb6 sense_eni 0 q6 qb6 vdd 0 hc_senseamp
-xlatch6 q6 qb6 sense_eni dout6 vdd 0 hc_outlatch
+xsense6 dl6 dlb6 sense_eni 0 q6 qb6 vdd 0 vdd hc_senseamp
+xlatch6 q6 qb6 sense_eni dout6 vdd 0 vdd hc_outlatch
 .ic v(xlatch6.hold)={vdd} v(xlatch6.hold_b)={0}
 xcdout6 dout6 0 cparasitic c=10f
 
@@ -134,8 +134,8 @@ xmux7 bl14 blb14 bl15 blb15 sel0 sel0_b sel1 sel1_b dl7 dlb7 vdd 0 hc_colmux
 xcdl7 dl7 0 cparasitic c=1.5f
 xcdlb7 dlb7 0 cparasitic c=1.5f
 xwrite7 0 0 dl7 dlb7 vdd 0 hc_writedrv
-xsense7 dl7 dlb7 sense_eni 0 q7 qb7 vdd 0 hc_senseamp
-xlatch7 q7 qb7 sense_eni dout7 vdd 0 hc_outlatch
+xsense7 dl7 dlb7 sense_eni 0 q7 qb7 vdd 0 vdd hc_senseamp
+xlatch7 q7 qb7 sense_eni dout7 vdd 0 vdd hc_outlatch
 .ic v(xlatch7.hold)={0} v(xlatch7.hold_b)={vdd}
 xcdout7 dout7 0 cparasitic c=10f
 

@@ -4,6 +4,7 @@
 .include spice/hc_io.sp
 .include spice/hc_sram.sp
 .include benches/sequencer_cosim.sp
+.include build/sequencer/hc_sleepctl_routed.sp
 .model hc_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/hc_sequencer.vvp"] delay=1p
 .include benches/pattern_stimulus.sp
 .include benches/macro_drive.sp

@@ -223,6 +223,9 @@ vrst_n_source rst_n_source 0 pwl(
 + {1.600000e-10} {0*vdd}
 + {1.600000e-10+8.000e-11} {1*vdd})
 
+* awake throughout
+vsleep_source sleep_source 0 0
+
 * synchronous inputs, zero hold after CLK
 vce_source ce_source 0 pwl(
 + 0 {0*vdd}

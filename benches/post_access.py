@@ -81,6 +81,11 @@ def main(run, vdd):
         emit("read_access_ns", worst(accesses, "max") * 1e9)
     emit("split_mv", worst(splits, "min") * 1e3, ".1f")
 
+    # what each header takes from its switched rail, from the first command on
+    window = t >= starts[0]
+    for rail, name in (("periphery", "v(xsram.vvdd)"), ("sequencer", "v(xsram.vvdd_seq)")):
+        emit(f"{rail}_droop_mv", (vdd - require(vectors, name)[window].min()) * 1e3, ".1f")
+
 
 if __name__ == "__main__":
     run_post("access", main)

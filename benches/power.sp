@@ -4,6 +4,7 @@
 .include spice/hc_io.sp
 .include spice/hc_sram.sp
 .include build/sequencer/hc_sequencer_routed.sp
+.include build/sequencer/hc_sleepctl_routed.sp
 .include benches/power_stimulus.sp
 .include benches/macro_drive.sp
 

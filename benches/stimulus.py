@@ -13,8 +13,8 @@ is applied one fast flop delay after the CLK rise before it and held until
 the same delay after its own, so the macro sees zero hold after CLK.
 
 python3 benches/stimulus.py writes the stimulus files
-benches/pattern_stimulus.sp, access_stimulus.sp, power_stimulus.sp and
-leakage_stimulus.sp.
+benches/pattern_stimulus.sp, access_stimulus.sp, power_stimulus.sp,
+leakage_stimulus.sp and wake_stimulus.sp.
 """
 
 from dataclasses import dataclass
@@ -187,27 +187,33 @@ def reset():
     return pwl("vrst_n_source", "rst_n_source", [(f"{RESET_RELEASE - EDGE / 2:.6e}", 1)], 0)
 
 
-# Routed flops of the sequencer and the state that reset and the synchroniser
-# leave them in. The names are those that the flow gives the flops.
-SEQUENCER_FLOPS = {"reset_seen__DFF_PN0_": 1, "running__DFF_PN0_": 1,
-                   "command__DFF_PN0_": 0, "write__DFF_PN0_": 0, "to_step_4__DFF_PN0_": 0}
+# Routed flops of the sequencer and of hc_sleepctl, and the state that reset
+# and the synchroniser leave them in, awake. The names are those that the flow
+# gives the flops.
+SLEEPCTL_FLOPS = {"asleep__DFF_PN0_": 0, "clear_n__DFF_PN0_": 1, "running__DFF_PN0_": 1}
+SEQUENCER_FLOPS = {"command__DFF_PN0_": 0, "write__DFF_PN0_": 0, "to_step_4__DFF_PN0_": 0}
 SEQUENCER_FLOPS.update({f"read_at_{k}___DFF_PN0_": 0 for k in range(4)})
 SEQUENCER_FLOPS.update({f"addr_q_{bit}___DFF_PN0_": 0 for bit in range(5)})
 SEQUENCER_FLOPS.update({f"din_q_{bit}___DFF_PN0_": 0 for bit in range(BITS)})
 SEQUENCER_FLOPS.update({f"s_{k}___DFF_P_": 0 for k in range(1, 5)})
 
 
-def sequencer_conditions():
-    """.ic lines that start the routed sequencer out of reset, with CLK low.
+def flop_conditions(instance, flops):
+    """.ic lines that set the slaves of a routed block's flops, with CLK low.
 
     In the kit's dfrbpq flops the slave holds Q on net5 and its inverse on
     net2. With the clock low the master follows D, so only the slave is set.
     """
     lines = []
-    for flop, value in SEQUENCER_FLOPS.items():
-        slave = f"xsram.xseq.x{flop}"
+    for flop, value in flops.items():
+        slave = f"xsram.{instance}.x{flop}"
         lines.append(f".ic v({slave}.net5)={{{value}*vdd}} v({slave}.net2)={{{1 - value}*vdd}}")
     return lines
+
+
+def sequencer_conditions():
+    """The routed sequencer and hc_sleepctl out of reset and awake."""
+    return flop_conditions("xsleepctl", SLEEPCTL_FLOPS) + flop_conditions("xseq", SEQUENCER_FLOPS)
 
 
 def sense_pins():
@@ -274,6 +280,9 @@ def stimulus(title, cycles, contents, clk8_pin=True, core_loads=False):
         lines.append("* reset, released in the first CLK period")
         lines.append(reset())
     lines.append("")
+    lines.append("* awake throughout")
+    lines.append("vsleep_source sleep_source 0 0")
+    lines.append("")
     lines.append("* synchronous inputs, zero hold after CLK")
     for name, edges in input_edges(cycles).items():
         lines.append(pwl(f"v{name}_source", f"{name}_source", edges, 0))
@@ -295,25 +304,140 @@ def checkerboard():
     return {(row, column): (row + column + 1) % 2 for row in range(ROWS) for column in range(2 * BITS)}
 
 
+# Standby and sleep, in the leakage bench. The macro starts awake with its
+# clocks stopped, for the standby current without sleep. Sleep is then taken
+# at the CLK rise of an idle cycle, the clocks stop, and the current is taken
+# again once the switched rails are down. Sleep falls, the clocks restart,
+# and the third and fourth CLK rises after the wake read two stored words.
+AWAKE_END = 3e-9            # standby without sleep, measured before this
+SLEEP_RISE = 5e-9           # CLK rise that takes sleep, with ce low
+CLOCKS_STOP = 10e-9         # clocks held low from here through sleep
+ASLEEP_END = 35e-9          # standby in sleep, measured before this
+SLEEP_FALL = 36e-9
+WAKE = 40e-9                # first CLK rise after sleep falls
+STANDBY_WINDOW = 1e-9
+WAKE_READS = (ACCESS_FAR, 1)   # 0xFF on row 15 and 0x00 on row 0 of the checkerboard
+
+
+def wake_reads(wake):
+    """The reads after a wake, at its third and fourth CLK rise."""
+    return [Cycle("read", word, checkerboard_word(word), wake + 3 * PERIOD) for word in WAKE_READS]
+
+
+def checkerboard_word(word):
+    cells = checkerboard()
+    row, phase = word >> 1, word & 1
+    return sum(cells[(row, 2 * bit + phase)] << bit for bit in range(BITS))
+
+
+def clock_edges(periods, step):
+    """Rising and falling edges of a clock of the given period, high for half of
+    it, over each (first rise, stop) span."""
+    edges = []
+    for first, stop in periods:
+        rise = first
+        while rise < stop:
+            edges.append((f"{rise - EDGE / 2:.6e}", 1))
+            edges.append((f"{rise + step / 2 - EDGE / 2:.6e}", 0))
+            rise += step
+    return edges
+
+
+def sleep_clocks(spans, stop):
+    """CLK over each (first rise, end) span, and clk8 from lead steps before it,
+    so that the step register, whose flops have no supply in sleep, is aligned
+    again by the first CLK rise."""
+    clk = clock_edges([(first, min(end, stop)) for first, end, _ in spans], PERIOD)
+    clk8 = clock_edges([(first - lead * STEP, min(end, stop)) for first, end, lead in spans], STEP)
+    return [pwl("vclk_source", "clk_source", clk, 0), pwl("vclk8_source", "clk8_source", clk8, 0)]
+
+
 def standby(title):
-    """Clocks stopped and reset held, so the controls are idle: precharge on,
-    wordlines, write and sense off, a checkerboard stored."""
+    """Standby without sleep, sleep entered from a running macro, and the wake."""
+    reads = wake_reads(WAKE)
+    stop = stop_time(reads)
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(".param sense_step=2")
+    lines.append(f".param stop_time={stop:.6e}")
     lines.append(".param core_loads=0")
     lines.append("")
-    lines.append("* standby inputs")
-    names = ["clk", "clk8", "rst_n", "ce", "we"]
-    names += [f"a{bit}" for bit in range(5)] + [f"din{bit}" for bit in range(BITS)]
-    for name in names:
-        lines.append(f"v{name}_source {name}_source 0 0")
+    lines.append("* clocks: stopped, one idle cycle that takes sleep, stopped through sleep, then running")
+    lines.extend(sleep_clocks([(SLEEP_RISE, CLOCKS_STOP, 2), (WAKE, stop, 4)], stop))
     lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
     lines.append("vclk8_meter clk8_drive clk8 0")
+    lines.append("")
+    lines.append("* reset not asserted, the sequencer's flops start by .ic")
+    lines.append("vrst_n_source rst_n_source 0 {vdd}")
+    lines.append("")
+    lines.append("* sleep, taken at the idle cycle's CLK rise and dropped before the wake")
+    lines.append(pwl("vsleep_source", "sleep_source", [(f"{SLEEP_FALL - EDGE / 2:.6e}", 0)], 1))
+    lines.append("")
+    lines.append("* two reads from the third CLK rise after the wake, zero hold after CLK")
+    for name, edges in input_edges(reads).items():
+        lines.append(pwl(f"v{name}_source", f"{name}_source", [e for e in edges if e[0] != "0"], 0))
+    lines.append("")
+    lines.append("* static sense_step pins")
     lines.extend(sense_pins())
     lines.append("")
     lines.append("* checkerboard, q high where row plus column is even")
     lines.extend(cell_conditions(checkerboard()))
     lines.extend(latch_conditions())
+    lines.append("")
+    lines.append("* sequencer out of reset and awake, no command, step register at step 0")
+    lines.extend(sequencer_conditions())
+    return "\n".join(lines) + "\n"
+
+
+# Wake from the worst state, in the wake bench. The switched flops start as a
+# write of the far word in its wordline step, the state that a rail coming up
+# at random could leave, and hc_sleepctl starts asleep. Sleep falls before the
+# first CLK rise, which wakes the macro, and the far word, written 0x00 by
+# that state if it ever acted, is read at the third CLK rise.
+WAKE_FIRST = FIRST_CLOCK
+WAKE_SLEEP_FALL = 0.1e-9
+WORST_SEQUENCER = dict(SEQUENCER_FLOPS)
+WORST_SEQUENCER.update({"command__DFF_PN0_": 1, "write__DFF_PN0_": 1, "to_step_4__DFF_PN0_": 1,
+                        "s_1___DFF_P_": 1})
+WORST_SEQUENCER.update({f"addr_q_{bit}___DFF_PN0_": (ACCESS_FAR >> bit) & 1 for bit in range(5)})
+ASLEEP = {"asleep__DFF_PN0_": 1, "clear_n__DFF_PN0_": 0, "running__DFF_PN0_": 0}
+
+
+def wake_cycles():
+    return [Cycle("read", ACCESS_FAR, 0xFF, WAKE_FIRST + 3 * PERIOD),
+            Cycle("read", ACCESS_NEAR, 0x00, WAKE_FIRST + 3 * PERIOD)]
+
+
+def wake(title):
+    reads = wake_cycles()
+    stop = stop_time(reads)
+    lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
+    lines.append(".param sense_step=2")
+    lines.append(f".param stop_time={stop:.6e}")
+    lines.append(".param core_loads=1")
+    lines.append("")
+    lines.append("* clocks running from the start, CLK's first rise the wake")
+    lines.extend(sleep_clocks([(WAKE_FIRST, stop, 0)], stop))
+    lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
+    lines.append("vclk8_meter clk8_drive clk8 0")
+    lines.append("")
+    lines.append("* reset not asserted; asleep, then sleep falls before the first CLK rise")
+    lines.append("vrst_n_source rst_n_source 0 {vdd}")
+    lines.append(pwl("vsleep_source", "sleep_source", [(f"{WAKE_SLEEP_FALL:.6e}", 0)], 1))
+    lines.append("")
+    lines.append("* reads of the far and the near word from the third CLK rise, zero hold after CLK")
+    for name, edges in input_edges(reads).items():
+        lines.append(pwl(f"v{name}_source", f"{name}_source", [e for e in edges if e[0] != "0"], 0))
+    lines.append("")
+    lines.append("* static sense_step pins")
+    lines.extend(sense_pins())
+    lines.append("")
+    lines.append("* initial cell and output latch contents")
+    lines.extend(cell_conditions(access_contents(), LIVE_ROWS))
+    lines.extend(latch_conditions())
+    lines.append("")
+    lines.append("* asleep, the switched rails down and the sequencer's flops in a write's wordline step")
+    lines.append(".ic v(xsram.vvdd)=0 v(xsram.vvdd_seq)=0")
+    lines.extend(flop_conditions("xsleepctl", ASLEEP) + flop_conditions("xseq", WORST_SEQUENCER))
     return "\n".join(lines) + "\n"
 
 
@@ -334,6 +458,7 @@ def main():
     (here / "power_stimulus.sp").write_text(
         stimulus("power stimulus", power_cycles(), {}, core_loads=True))
     (here / "leakage_stimulus.sp").write_text(standby("leakage stimulus"))
+    (here / "wake_stimulus.sp").write_text(wake("wake stimulus"))
 
 
 if __name__ == "__main__":

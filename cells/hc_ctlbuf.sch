@@ -15,10 +15,16 @@ about 130 fF of sense_en
 net in 150 ps at ss} 542 -245 0 0 0.2 0.2 {}
 T {10.00/0.13 in four
 fingers: second stage} 542 75 0 0 0.2 0.2 {}
+T {3.00/0.13: holds y low while the clear
+from the kept supply is asserted, through
+the switched rail's ramp at wake, when
+the second stage pulls y up before its
+input has risen} 762 115 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=a}
 C {devices/opin.sym} 730 -40 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -200 -300 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 240 0 1 {name=p4 lab=vss}
+C {devices/ipin.sym} -200 340 0 0 {name=p5 lab=clear}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1 l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -57,3 +63,15 @@ N 440 -40 730 -40 {}
 N -200 -300 530 -300 {}
 N -200 240 530 240 {}
 C {devices/lab_wire.sym} 180 -40 0 0 {name=l1 sig_type=std_logic lab=mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 100 0 0 {name=MNC l=0.13u w=3.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+N 680 70 680 -40 {}
+N 680 130 680 240 {}
+N 530 240 680 240 {}
+N 680 100 740 100 {}
+N 740 100 740 240 {}
+N 680 240 740 240 {}
+N 640 100 600 100 {}
+N 600 100 600 340 {}
+N -200 340 600 340 {}

@@ -6,6 +6,7 @@ S {}
 E {}
 T {Latch-type sense amplifier. The isolation PMOS pair opens while sense_en or write_en is high, so writes never reach the latch.} -120 -560 0 0 0.3 0.3 {}
 T {isolation control: iso = sense_en | write_en} -20 -320 0 0 0.2 0.2 {}
+T {Every PMOS sits in the n-well on vnw, the kept supply: the isolation and latch PMOS reach dl, q and q_b, which stay high through sleep} -120 -500 0 0 0.2 0.2 {}
 T {1.00/0.13: NOR stack, 2x for two in series} 125 -200 0 0 0.2 0.2 {}
 T {1.00/0.13: NOR stack} 125 -80 0 0 0.2 0.2 {}
 T {0.50/0.13: NOR pull-down} 125 120 0 0 0.2 0.2 {}
@@ -39,6 +40,7 @@ C {devices/opin.sym} 1920 40 0 0 {name=p5 lab=q}
 C {devices/opin.sym} 1920 -40 0 0 {name=p6 lab=q_b}
 C {devices/iopin.sym} -100 -260 0 1 {name=p7 lab=vdd}
 C {devices/iopin.sym} -100 360 0 1 {name=p8 lab=vss}
+C {devices/iopin.sym} -100 -420 0 1 {name=p9 lab=vnw}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MPO1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.17p ps=2.68u pd=1.34u}
@@ -86,7 +88,6 @@ N 20 -30 20 110 {}
 N 20 170 20 360 {}
 N 340 170 340 360 {}
 N 20 -180 110 -180 {}
-N 110 -180 110 -260 {}
 N 20 -60 110 -60 {}
 N 110 -60 110 -180 {}
 N 20 140 110 140 {}
@@ -110,7 +111,6 @@ N 640 -140 620 -140 {}
 N 620 -140 620 140 {}
 N 620 140 640 140 {}
 N 680 -140 770 -140 {}
-N 770 -140 770 -260 {}
 N 680 140 770 140 {}
 N 770 140 770 360 {}
 N 680 -100 1020 -100 {}
@@ -125,7 +125,6 @@ N 1740 -320 1740 -130 {}
 N 1260 -170 1260 -260 {}
 N 1260 -110 1260 110 {}
 N 1260 -140 1150 -140 {}
-N 1150 -140 1150 -260 {}
 N 1150 -100 1150 -140 {}
 N 1260 140 1150 140 {}
 N 1150 140 1150 360 {}
@@ -140,7 +139,6 @@ N 1460 40 1480 40 {}
 N 1540 -170 1540 -260 {}
 N 1540 -110 1540 110 {}
 N 1540 -140 1650 -140 {}
-N 1650 -140 1650 -260 {}
 N 1650 -100 1650 -140 {}
 N 1540 140 1650 140 {}
 N 1650 140 1650 360 {}
@@ -166,3 +164,7 @@ C {devices/lab_wire.sym} 200 60 0 0 {name=l2 sig_type=std_logic lab=nor}
 C {devices/lab_wire.sym} 800 -100 0 0 {name=l3 sig_type=std_logic lab=iso}
 C {devices/lab_wire.sym} 1500 200 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1360 280 0 0 {name=l5 sig_type=std_logic lab=sense_en}
+C {devices/lab_pin.sym} 110 -180 0 1 {name=l6 sig_type=std_logic lab=vnw}
+C {devices/lab_pin.sym} 770 -140 0 1 {name=l7 sig_type=std_logic lab=vnw}
+C {devices/lab_pin.sym} 1150 -140 0 0 {name=l8 sig_type=std_logic lab=vnw}
+C {devices/lab_pin.sym} 1650 -140 0 1 {name=l9 sig_type=std_logic lab=vnw}

@@ -21,7 +21,8 @@ SOURCES = {
     "pattern": "extracted core with unaddressed rows as loads, schematic periphery, sequencer RTL co-simulated",
     "access": "extracted core with unaddressed rows as loads, schematic periphery, routed sequencer",
     "power": "extracted core with unaddressed rows as loads, schematic periphery, routed sequencer",
-    "leakage": "extracted core, schematic periphery, routed sequencer",
+    "leakage": "extracted core, schematic periphery and power switches, routed sequencer and sleep control",
+    "wake": "extracted core with unaddressed rows as loads, schematic periphery and power switches, routed sequencer and sleep control",
     "rnm": "schematic cell",
     "writedelay": "schematic cell and bit slice",
     "saoffset": "schematic sense amplifier and bit slice",
@@ -152,7 +153,7 @@ def devices(netlist_text):
         elif current and keyword.startswith("x"):
             plain = [word for word in words if "=" not in word]
             model = plain[-1]
-            if model.startswith("sg13_lv_"):
+            if model.startswith(("sg13_lv_", "sg13_hv_")):
                 sizes = dict(word.split("=", 1) for word in words if "=" in word)
                 width = float(sizes["w"].rstrip("u"))
                 length = float(sizes["l"].rstrip("u"))
@@ -186,17 +187,46 @@ def periphery_area(cell_folder):
     return sum(LAYOUT_FACTOR * count * device_area(blocks, name) for name, count in counts.items())
 
 
-def area_lines(core_report, flow_report, cell_folder):
+def switches(macro=ROOT / "spice/hc_sram.sp"):
+    """Power switches and MIM decoupling (um2) as hc_sram places them."""
+    headers, decoupling = 0, 0.0
+    for line in Path(macro).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower().startswith("x") and words[-1] == "hc_header":
+            headers += 1
+        if "cap_cmim" in words:
+            size = dict(re.findall(r"\b([wl])=([0-9.]+)u\b", line))
+            if set(size) != {"w", "l"}:
+                raise TableError(f"hc_sram: cannot read the size of {words[0]}")
+            decoupling += float(size["w"]) * float(size["l"])
+    if not headers or not decoupling:
+        raise TableError("hc_sram places no power switch or no decoupling")
+    return headers, decoupling
+
+
+def header_area(cell_folder, headers):
+    blocks = devices("\n".join(Path(path).read_text() for path in sorted(Path(cell_folder).glob("*.spice"))))
+    return LAYOUT_FACTOR * headers * device_area(blocks, "hc_header")
+
+
+def stdcell_area(flow_report):
+    found = re.search(r'"finish__design__instance__area__stdcell":\s*([0-9.]+)', Path(flow_report).read_text())
+    if not found:
+        raise TableError(f"{flow_report}: no standard-cell area")
+    return float(found.group(1))
+
+
+def area_lines(core_report, flow_report, sleepctl_report, cell_folder):
     figures = json.loads(Path(core_report).read_text()).get("figures", {})
     if "hc_core.area_um2" not in figures:
         raise TableError(f"{core_report}: no hc_core.area_um2")
     core_area = float(figures["hc_core.area_um2"])
-    found = re.search(r'"finish__design__instance__area__stdcell":\s*([0-9.]+)', Path(flow_report).read_text())
-    if not found:
-        raise TableError(f"{flow_report}: no standard-cell area")
-    sequencer = float(found.group(1))
+    sequencer = stdcell_area(flow_report)
+    sleepctl = stdcell_area(sleepctl_report)
     periphery = periphery_area(cell_folder)
-    total = core_area + periphery + sequencer
+    count, decoupling = switches()
+    headers = header_area(cell_folder, count)
+    total = core_area + periphery + headers + sequencer + sleepctl
     return [
         ".. list-table::", "   :header-rows: 1", "   :widths: 40 15 45", "",
         "   * - Part", "     - Area (um2)", "     - Source",
@@ -206,9 +236,15 @@ def area_lines(core_report, flow_report, cell_folder):
         "   * - Periphery: decoder, bit slices, column select, control buffers", f"     - {periphery:.0f}",
         f"     - estimated, not drawn: {LAYOUT_FACTOR:g} x the sum over its devices of W x (L + "
         f"{2 * CONTACTED_DIFFUSION_UM:g} um)",
+        f"   * - Power switches: {count} x hc_header, thick-oxide header and discharge device",
+        f"     - {headers:.0f}", "     - estimated as the periphery",
         "   * - Sequencer, standard cells", f"     - {sequencer:.0f}",
         "     - routed by the flow, cell area without fill",
+        "   * - Sleep control, standard cells", f"     - {sleepctl:.0f}",
+        "     - routed by the flow, cell area without fill",
         "   * - Macro", f"     - {total:.0f}", "     - sum of the above, without wiring between the parts",
+        "", f"The switched rails' decoupling, {decoupling:.0f} um2 of MIM between Metal5 and TopMetal1, "
+        "lies above the macro and takes no area of its own.",
     ]
 
 
@@ -218,6 +254,7 @@ def main():
     parser.add_argument("--spec", required=True, help="signoff's spec folder of signoff/hagstone.toml")
     parser.add_argument("--core", required=True, help="signoff's report.json of signoff/hc_core.toml")
     parser.add_argument("--flow-report", required=True)
+    parser.add_argument("--sleepctl-report", required=True)
     parser.add_argument("--cells", required=True, help="folder of the leaf netlists")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
@@ -237,7 +274,7 @@ def main():
     if missing:
         text += ["", "Rows with no value in this run: " + ", ".join(missing) + "."]
     text += ["", "Area", "----", ""]
-    text += area_lines(arguments.core, arguments.flow_report, arguments.cells)
+    text += area_lines(arguments.core, arguments.flow_report, arguments.sleepctl_report, arguments.cells)
     Path(arguments.out).write_text("\n".join(text) + "\n")
     if missing:
         print(f"datasheet_tables: no value for {', '.join(missing)}", file=sys.stderr)

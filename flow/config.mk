@@ -39,10 +39,15 @@ export LAYER_PARASITICS_FILE = $(HERE)stage.tcl
 # Only CLK gets a tree. clk8 reaches just the four step-register flops, so
 # the clock generator's own driver serves them, and a tree of its own would
 # burn a third of the sequencer's power at 1.6 GHz. Liberty allows a fanout
-# of 8, on clock nets too.
+# of 8, on clock nets too, so CLK needs four sg13g2_buf_4 leaves for its 22
+# flops. The hook removes the root buffer that CTS puts in front of them, so
+# the pin drives the leaves itself. A buf_8 tree of two levels drew 0.11 mW
+# at tt on transistors and its insertion delay brought in 0.25 ns hold cells.
+# sg13g2_buf_2 leaves miss the 80 ps clock slew at slow.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk \
                   -distance_between_buffers 60 -sink_clustering_size 8 \
-                  -sink_clustering_max_diameter 30 -buf_list "sg13g2_buf_8 sg13g2_buf_16"
+                  -sink_clustering_max_diameter 30 -dont_use_dummy_load \
+                  -buf_list "sg13g2_buf_4"
 
 # The stock flow repairs timing after the tree before the clocks are
 # propagated, so the hook reads the SDC again and repairs both corners.
@@ -56,6 +61,11 @@ export POST_CTS_TCL = $(HERE)post_cts.tcl
 export DONT_BUFFER_PORTS = 1
 
 # repair
+# Given every delay cell, hold repair placed sg13g2_dlygate4sd3_1 (0.25 ns
+# at fast), although the zero-hold inputs need only 0.06 ns at fast and
+# 0.12 ns at slow against one buffer of insertion delay. The smallest delay cell covers that and draws about 40% less a
+# transition at tt.
+export DONT_USE_CELLS = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 export HOLD_SLACK_MARGIN = 0.0
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100

@@ -19,15 +19,29 @@ CONTROLS = ["precharge_b", "wl_en", "write_en", "sense_en"]
 
 
 class Design:
-    def __init__(self, name, config, registers):
+    def __init__(self, name, config, registers, post_cts=""):
         self.name = name
         self.config = config
         self.registers = registers
+        self.post_cts = post_cts
+
+
+# wl_en's rise at step 1 opens the wordline. At the smallest size of its
+# driver that rise came 0.04 ns later at ss, -20 C, and the bitline split at
+# sense_en fell from 498 to 258 mV, so the driver is given the next size and
+# kept out of the repair.
+WL_EN_DRIVER = """\
+set driver [get_cells -of_objects [get_pins -of_objects [get_nets wl_en] -filter "direction == output"]]
+if {[regsub {_1$} [get_property $driver ref_name] _2 stronger]} {
+    replace_cell $driver $stronger
+}
+set_dont_touch $driver
+"""
 
 
 # The sequencer: step register 4, command flops 7, address and data 13. The
 # kept-supply block: sleep register and reset synchroniser.
-SEQUENCER = Design("hc_sequencer", "config.mk", 24)
+SEQUENCER = Design("hc_sequencer", "config.mk", 24, WL_EN_DRIVER)
 SLEEPCTL = Design("hc_sleepctl", "sleepctl.mk", 3)
 DESIGNS = (SEQUENCER, SLEEPCTL)
 
@@ -68,10 +82,13 @@ set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 """
 
 # The SDC is read again once the tree exists so that clocks are propagated
-# before the repair, which then sees both corners.
+# before the repair, which then sees both corners. The root buffer goes
+# first, so CLK reaches the flops through one buffer.
 POST_CTS_TCL = """\
+remove_buffers [get_cells clkbuf_0_clk]
 set ::clock_tree_built 1
 read_sdc $::env(HC_SDC_FILE)
+{extra}
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement
@@ -157,7 +174,7 @@ def prepare(work, design):
     (folder / "fastroute.tcl").write_text(FASTROUTE_TCL)
     (folder / "pdn.tcl").write_text(PDN_TCL)
     (folder / "stage.tcl").write_text(STAGE_TCL)
-    (folder / "post_cts.tcl").write_text(POST_CTS_TCL)
+    (folder / "post_cts.tcl").write_text(POST_CTS_TCL.format(extra=design.post_cts))
     return folder
 
 

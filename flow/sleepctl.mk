@@ -32,12 +32,14 @@ export LAYER_PARASITICS_FILE = $(HERE)stage.tcl
 
 # Three flops on CLK: one small buffer is all the tree they need, and every
 # cell here leaks through sleep
-export CTS_ARGS = -repair_clock_nets -clk_nets clk -buf_list "sg13g2_buf_1"
+export CTS_ARGS = -repair_clock_nets -clk_nets clk -dont_use_dummy_load -buf_list "sg13g2_buf_1"
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HERE)post_cts.tcl
 export DONT_BUFFER_PORTS = 1
 
 # repair
+# As in the sequencer, hold repair takes only the smallest delay cell
+export DONT_USE_CELLS = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 export HOLD_SLACK_MARGIN = 0.0
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100

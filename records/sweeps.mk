@@ -3,7 +3,7 @@
 
 SWEEPS := build/sweeps
 
-.PHONY: sensestep leakagetemp butterfly datasheet-plots
+.PHONY: sensestep leakagetemp butterfly datasheet-plots standbysplit
 
 # signoff sim exits 1 when a row misses its limit, as read access does by
 # design at the late sense steps, so its status is ignored. The table writer
@@ -25,3 +25,14 @@ butterfly: netlists $(CORE_LOADS) $(VENV)/ready
 
 datasheet-plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py --sweeps $(SWEEPS) --out doc
+
+# Standby current of each block at ff, 1.32 V, 100 C, awake with the clocks
+# stopped and asleep, from the leakage bench's own run
+standbysplit: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
+	@mkdir -p $(SWEEPS) runs
+	signoff sim $(CONFIG) leakage --corner ff --out $(SWEEPS)/standby
+	$(PYTHON) records/standby_split.py $(SWEEPS)/standby/spec/leakage/ff $(SWEEPS)/standby_split > $(SWEEPS)/standby_split.md
+	{ echo "# Standby current of each block"; echo; \
+	  echo "Written by \`make standbysplit\` (records/standby_split.py on the leakage run at ff, 1.32 V, 100 C;"; \
+	  echo "extracted core, schematic periphery and power switches, routed sequencer and sleep control)."; \
+	  echo; cat $(SWEEPS)/standby_split.md; } > runs/standby_split.md

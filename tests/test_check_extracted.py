@@ -51,7 +51,7 @@ def loads_folders(root, loads_lines=None):
 
 def test_flat_core_with_junctions_passes(tmp_path, capsys):
     check_extracted.main(run_folders(tmp_path, flat_core(capacitors=3)))
-    assert "all 8 run folders" in capsys.readouterr().out
+    assert "all 10 run folders" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("core, reason", [
@@ -94,7 +94,7 @@ def test_a_missing_netlist_fails(tmp_path):
 
 def test_loads_derived_from_the_run_core_pass(tmp_path, capsys):
     check_extracted.main(loads_folders(tmp_path))
-    assert "hc_core_loads derived from the run's own hc_core in 8" in capsys.readouterr().out
+    assert "hc_core_loads derived from the run's own hc_core in 10" in capsys.readouterr().out
 
 
 def test_loads_that_differ_from_the_run_core_fail(tmp_path):

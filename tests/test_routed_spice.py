@@ -73,3 +73,63 @@ def test_net_without_capacitance_fails(tmp_path):
     text = TINY.replace(".B(ce)", ".B(we)")
     with pytest.raises(routed_spice.NetlistError, match="net we"):
         convert(tmp_path, text)
+
+
+SLEEPCTL = """// hand-written netlist in the form of the flow's 6_final.v
+module hc_sleepctl (clk,
+    rst_n,
+    sleep,
+    ce,
+    asleep,
+    awake,
+    clear_n,
+    running);
+ input clk;
+ input rst_n;
+ input sleep;
+ input ce;
+ output asleep;
+ output awake;
+ output clear_n;
+ output running;
+
+ sg13g2_inv_1 _1_ (.A(asleep),
+    .Y(awake));
+ sg13g2_dfrbpq_1 asleep$_DFF_PN0_ (.CLK(clk),
+    .D(sleep),
+    .RESET_B(rst_n),
+    .Q(asleep));
+ sg13g2_dfrbpq_1 clear_n$_DFF_PN0_ (.CLK(clk),
+    .D(ce),
+    .RESET_B(rst_n),
+    .Q(clear_n));
+ sg13g2_dfrbpq_1 running$_DFF_PN0_ (.CLK(clk),
+    .D(clear_n),
+    .RESET_B(rst_n),
+    .Q(running));
+endmodule
+"""
+
+
+def test_sleepctl_ports_in_the_order_that_hc_sram_places_them(tmp_path):
+    netlist = tmp_path / "sleepctl.v"
+    netlist.write_text(SLEEPCTL)
+    spice = routed_spice.convert(netlist, top="hc_sleepctl")[0]
+    assert subckt_ports(spice) == ["clk", "rst_n", "sleep", "ce", "asleep", "awake", "clear_n", "running",
+                                   "vdd", "vss"]
+    assert card(spice, "xrunning__DFF_PN0_")[1:] == ["running", "clk", "clear_n", "rst_n", "vdd", "vss",
+                                                     "sg13g2_dfrbpq_1"]
+
+
+def test_a_block_with_no_port_order_fails(tmp_path):
+    netlist = tmp_path / "other.v"
+    netlist.write_text(SLEEPCTL.replace("module hc_sleepctl", "module hc_other"))
+    with pytest.raises(routed_spice.NetlistError, match="no port order for hc_other"):
+        routed_spice.convert(netlist, top="hc_other")
+
+
+def test_the_sequencer_netlist_is_not_taken_for_the_sleep_control(tmp_path):
+    netlist = tmp_path / "sleepctl.v"
+    netlist.write_text(SLEEPCTL)
+    with pytest.raises(routed_spice.NetlistError, match="not hc_sequencer"):
+        routed_spice.convert(netlist)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -108,8 +109,12 @@ def test_a_started_sequencer_takes_its_first_command_at_the_first_clock():
     text = stimulus.stimulus("t", cycles, {})
     assert "vrst_n_source rst_n_source 0 {vdd}" in text
     flops = [line for line in text.splitlines() if line.startswith(".ic v(xsram.xseq.")]
-    assert len(flops) == len(stimulus.SEQUENCER_FLOPS) == 26
-    assert ".ic v(xsram.xseq.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xseq.xrunning__DFF_PN0_.net2)={0*vdd}" in flops
+    assert len(flops) == len(stimulus.SEQUENCER_FLOPS) == 24
+    kept = [line for line in text.splitlines() if line.startswith(".ic v(xsram.xsleepctl.")]
+    assert len(kept) == len(stimulus.SLEEPCTL_FLOPS) == 3
+    assert (".ic v(xsram.xsleepctl.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xrunning__DFF_PN0_.net2)={0*vdd}"
+            in kept)
+    assert ".ic v(xsram.xsleepctl.xasleep__DFF_PN0_.net5)={0*vdd} v(xsram.xsleepctl.xasleep__DFF_PN0_.net2)={1*vdd}" in kept
 
 
 def test_a_level_from_time_zero_starts_the_source_there():
@@ -118,10 +123,75 @@ def test_a_level_from_time_zero_starts_the_source_there():
     assert "{1e-9} {1*vdd}" in source
 
 
-def test_the_flops_started_are_those_of_the_routed_netlist():
-    routed = Path(__file__).resolve().parent.parent / "build/sequencer/hc_sequencer_routed.sp"
+@pytest.mark.parametrize("block, flops", [("hc_sequencer", stimulus.SEQUENCER_FLOPS),
+                                          ("hc_sleepctl", stimulus.SLEEPCTL_FLOPS)])
+def test_the_flops_started_are_those_of_the_routed_netlist(block, flops):
+    routed = Path(__file__).resolve().parent.parent / f"build/sequencer/{block}_routed.sp"
     if not routed.exists():
         pytest.fail(f"{routed} is not built; make sequencer first")
     names = {line.split()[0][1:] for line in routed.read_text().splitlines()
              if line.split() and line.split()[-1].startswith("sg13g2_dfrbpq_")}
-    assert names == set(stimulus.SEQUENCER_FLOPS)
+    assert names == set(flops)
+
+
+def edge_times(source):
+    """(time, level) of every ramp in a PWL source written by stimulus.pwl."""
+    points = []
+    for line in source.splitlines()[1:]:
+        match = re.match(r"\+ \{?([-0-9.e]+)(\+[0-9.e-]+)?\}? \{(\d)\*vdd\}", line)
+        assert match, line
+        points.append((float(match.group(1)), int(match.group(3))))
+    return [(points[i][0], points[i + 1][1]) for i in range(len(points) - 1) if points[i + 1][1] != points[i][1]]
+
+
+def source_of(text, name):
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(name + " "))
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    return "\n".join(lines[start:end])
+
+
+def test_sleep_is_taken_at_an_idle_clock_rise_and_dropped_before_the_wake():
+    text = stimulus.standby("t")
+    clk = edge_times(source_of(text, "vclk_source"))
+    rises = [time + stimulus.EDGE / 2 for time, level in clk if level == 1]
+    assert rises[0] == pytest.approx(stimulus.SLEEP_RISE)
+    # no CLK rise from the end of the idle cycle to the wake
+    assert not [rise for rise in rises if stimulus.SLEEP_RISE < rise < stimulus.WAKE]
+    assert rises[1] == pytest.approx(stimulus.WAKE)
+    sleep = edge_times(source_of(text, "vsleep_source"))
+    assert sleep == [(pytest.approx(stimulus.SLEEP_FALL - stimulus.EDGE / 2), 0)]
+    assert stimulus.ASLEEP_END < stimulus.SLEEP_FALL < stimulus.WAKE
+    # ce stays low until the reads, the first at the third CLK rise after the wake
+    ce = edge_times(source_of(text, "vce_source"))
+    assert ce[0][1] == 1 and ce[0][0] > stimulus.WAKE + 2 * stimulus.PERIOD
+    assert "vsleep_source sleep_source 0 pwl(\n+ 0 {1*vdd}" in text
+
+
+def test_clk8_restarts_four_steps_before_the_wake():
+    clk8 = edge_times(source_of(stimulus.standby("t"), "vclk8_source"))
+    rises = [time + stimulus.EDGE / 2 for time, level in clk8 if level == 1]
+    before = [rise for rise in rises if stimulus.ASLEEP_END < rise <= stimulus.WAKE]
+    assert len(before) == 5
+    assert not [rise for rise in rises if stimulus.CLOCKS_STOP < rise < stimulus.ASLEEP_END]
+
+
+def test_wake_reads_return_the_checkerboard():
+    reads = stimulus.wake_reads(stimulus.WAKE)
+    assert [read.data for read in reads] == [0xFF, 0x00]
+    assert reads[0].start(0) == pytest.approx(stimulus.WAKE + 3 * stimulus.PERIOD)
+    assert reads[1].start(1) == pytest.approx(stimulus.WAKE + 4 * stimulus.PERIOD)
+
+
+def test_wake_starts_asleep_with_a_write_in_its_wordline_step():
+    text = stimulus.wake("t")
+    assert ".ic v(xsram.vvdd)=0 v(xsram.vvdd_seq)=0" in text
+    assert ".ic v(xsram.xsleepctl.xasleep__DFF_PN0_.net5)={1*vdd}" in text
+    for flop in ("write__DFF_PN0_", "command__DFF_PN0_", "s_1___DFF_P_"):
+        assert f".ic v(xsram.xseq.x{flop}.net5)={{1*vdd}}" in text
+    for flop in ("s_2___DFF_P_", "read_at_0___DFF_PN0_"):
+        assert f".ic v(xsram.xseq.x{flop}.net5)={{0*vdd}}" in text
+    sleep = edge_times(source_of(text, "vsleep_source"))
+    assert sleep[0][0] < stimulus.WAKE_FIRST
