@@ -22,11 +22,11 @@ save time v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) 
 + v(xsram.vvdd) v(xsram.vvdd_seq) v(xsram.asleep) v(xsram.clear_n) v(xsram.running)
 + v(xsram.precharge_bi) v(xsram.wl_eni) v(xsram.sense_eni) v(xsram.wl0) v(xsram.wl15)
 + v(xsram.xio.dl7) v(xsram.xio.dlb7) v(xsram.bl15) v(xsram.blb15)
-+ @n.xsram.xheader_periphery.xmph.nsg13_hv_pmos[ids]
++ @n.xsram.xheader_periphery0.xmph.nsg13_hv_pmos[ids] @n.xsram.xheader_periphery1.xmph.nsg13_hv_pmos[ids]
 + @n.xsram.xheader_seq0.xmph.nsg13_hv_pmos[ids] @n.xsram.xheader_seq1.xmph.nsg13_hv_pmos[ids]
 + v(xsram.xcore.xcell_0_0_q) v(xsram.xcore.xcell_0_15_q) v(xsram.xcore.xcell_15_0_q) v(xsram.xcore.xcell_15_15_q)
 run
-let header_periphery = @n.xsram.xheader_periphery.xmph.nsg13_hv_pmos[ids]
+let header_periphery = @n.xsram.xheader_periphery0.xmph.nsg13_hv_pmos[ids] + @n.xsram.xheader_periphery1.xmph.nsg13_hv_pmos[ids]
 let header_sequencer = @n.xsram.xheader_seq0.xmph.nsg13_hv_pmos[ids] + @n.xsram.xheader_seq1.xmph.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames

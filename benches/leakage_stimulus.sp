@@ -1,7 +1,7 @@
 * leakage stimulus: written by benches/stimulus.py, do not edit
 
 .param sense_step=2
-.param stop_time=6.600000e-08
+.param stop_time=7.500000e-08
 .param core_loads=0
 
 * clocks: stopped, one idle cycle that takes sleep, stopped through sleep, then running
@@ -11,14 +11,6 @@ vclk_source clk_source 0 pwl(
 + {4.960000e-09+8.000e-11} {1*vdd}
 + {7.460000e-09} {1*vdd}
 + {7.460000e-09+8.000e-11} {0*vdd}
-+ {3.996000e-08} {0*vdd}
-+ {3.996000e-08+8.000e-11} {1*vdd}
-+ {4.246000e-08} {1*vdd}
-+ {4.246000e-08+8.000e-11} {0*vdd}
-+ {4.496000e-08} {0*vdd}
-+ {4.496000e-08+8.000e-11} {1*vdd}
-+ {4.746000e-08} {1*vdd}
-+ {4.746000e-08+8.000e-11} {0*vdd}
 + {4.996000e-08} {0*vdd}
 + {4.996000e-08+8.000e-11} {1*vdd}
 + {5.246000e-08} {1*vdd}
@@ -34,7 +26,11 @@ vclk_source clk_source 0 pwl(
 + {6.496000e-08} {0*vdd}
 + {6.496000e-08+8.000e-11} {1*vdd}
 + {6.746000e-08} {1*vdd}
-+ {6.746000e-08+8.000e-11} {0*vdd})
++ {6.746000e-08+8.000e-11} {0*vdd}
++ {6.996000e-08} {0*vdd}
++ {6.996000e-08+8.000e-11} {1*vdd}
++ {7.246000e-08} {1*vdd}
++ {7.246000e-08+8.000e-11} {0*vdd})
 vclk8_source clk8_source 0 pwl(
 + 0 {0*vdd}
 + {3.710000e-09} {0*vdd}
@@ -77,70 +73,6 @@ vclk8_source clk8_source 0 pwl(
 + {9.335000e-09+8.000e-11} {1*vdd}
 + {9.647500e-09} {1*vdd}
 + {9.647500e-09+8.000e-11} {0*vdd}
-+ {3.746000e-08} {0*vdd}
-+ {3.746000e-08+8.000e-11} {1*vdd}
-+ {3.777250e-08} {1*vdd}
-+ {3.777250e-08+8.000e-11} {0*vdd}
-+ {3.808500e-08} {0*vdd}
-+ {3.808500e-08+8.000e-11} {1*vdd}
-+ {3.839750e-08} {1*vdd}
-+ {3.839750e-08+8.000e-11} {0*vdd}
-+ {3.871000e-08} {0*vdd}
-+ {3.871000e-08+8.000e-11} {1*vdd}
-+ {3.902250e-08} {1*vdd}
-+ {3.902250e-08+8.000e-11} {0*vdd}
-+ {3.933500e-08} {0*vdd}
-+ {3.933500e-08+8.000e-11} {1*vdd}
-+ {3.964750e-08} {1*vdd}
-+ {3.964750e-08+8.000e-11} {0*vdd}
-+ {3.996000e-08} {0*vdd}
-+ {3.996000e-08+8.000e-11} {1*vdd}
-+ {4.027250e-08} {1*vdd}
-+ {4.027250e-08+8.000e-11} {0*vdd}
-+ {4.058500e-08} {0*vdd}
-+ {4.058500e-08+8.000e-11} {1*vdd}
-+ {4.089750e-08} {1*vdd}
-+ {4.089750e-08+8.000e-11} {0*vdd}
-+ {4.121000e-08} {0*vdd}
-+ {4.121000e-08+8.000e-11} {1*vdd}
-+ {4.152250e-08} {1*vdd}
-+ {4.152250e-08+8.000e-11} {0*vdd}
-+ {4.183500e-08} {0*vdd}
-+ {4.183500e-08+8.000e-11} {1*vdd}
-+ {4.214750e-08} {1*vdd}
-+ {4.214750e-08+8.000e-11} {0*vdd}
-+ {4.246000e-08} {0*vdd}
-+ {4.246000e-08+8.000e-11} {1*vdd}
-+ {4.277250e-08} {1*vdd}
-+ {4.277250e-08+8.000e-11} {0*vdd}
-+ {4.308500e-08} {0*vdd}
-+ {4.308500e-08+8.000e-11} {1*vdd}
-+ {4.339750e-08} {1*vdd}
-+ {4.339750e-08+8.000e-11} {0*vdd}
-+ {4.371000e-08} {0*vdd}
-+ {4.371000e-08+8.000e-11} {1*vdd}
-+ {4.402250e-08} {1*vdd}
-+ {4.402250e-08+8.000e-11} {0*vdd}
-+ {4.433500e-08} {0*vdd}
-+ {4.433500e-08+8.000e-11} {1*vdd}
-+ {4.464750e-08} {1*vdd}
-+ {4.464750e-08+8.000e-11} {0*vdd}
-+ {4.496000e-08} {0*vdd}
-+ {4.496000e-08+8.000e-11} {1*vdd}
-+ {4.527250e-08} {1*vdd}
-+ {4.527250e-08+8.000e-11} {0*vdd}
-+ {4.558500e-08} {0*vdd}
-+ {4.558500e-08+8.000e-11} {1*vdd}
-+ {4.589750e-08} {1*vdd}
-+ {4.589750e-08+8.000e-11} {0*vdd}
-+ {4.621000e-08} {0*vdd}
-+ {4.621000e-08+8.000e-11} {1*vdd}
-+ {4.652250e-08} {1*vdd}
-+ {4.652250e-08+8.000e-11} {0*vdd}
-+ {4.683500e-08} {0*vdd}
-+ {4.683500e-08+8.000e-11} {1*vdd}
-+ {4.714750e-08} {1*vdd}
-+ {4.714750e-08+8.000e-11} {0*vdd}
 + {4.746000e-08} {0*vdd}
 + {4.746000e-08+8.000e-11} {1*vdd}
 + {4.777250e-08} {1*vdd}
@@ -260,7 +192,67 @@ vclk8_source clk8_source 0 pwl(
 + {6.558500e-08} {0*vdd}
 + {6.558500e-08+8.000e-11} {1*vdd}
 + {6.589750e-08} {1*vdd}
-+ {6.589750e-08+8.000e-11} {0*vdd})
++ {6.589750e-08+8.000e-11} {0*vdd}
++ {6.621000e-08} {0*vdd}
++ {6.621000e-08+8.000e-11} {1*vdd}
++ {6.652250e-08} {1*vdd}
++ {6.652250e-08+8.000e-11} {0*vdd}
++ {6.683500e-08} {0*vdd}
++ {6.683500e-08+8.000e-11} {1*vdd}
++ {6.714750e-08} {1*vdd}
++ {6.714750e-08+8.000e-11} {0*vdd}
++ {6.746000e-08} {0*vdd}
++ {6.746000e-08+8.000e-11} {1*vdd}
++ {6.777250e-08} {1*vdd}
++ {6.777250e-08+8.000e-11} {0*vdd}
++ {6.808500e-08} {0*vdd}
++ {6.808500e-08+8.000e-11} {1*vdd}
++ {6.839750e-08} {1*vdd}
++ {6.839750e-08+8.000e-11} {0*vdd}
++ {6.871000e-08} {0*vdd}
++ {6.871000e-08+8.000e-11} {1*vdd}
++ {6.902250e-08} {1*vdd}
++ {6.902250e-08+8.000e-11} {0*vdd}
++ {6.933500e-08} {0*vdd}
++ {6.933500e-08+8.000e-11} {1*vdd}
++ {6.964750e-08} {1*vdd}
++ {6.964750e-08+8.000e-11} {0*vdd}
++ {6.996000e-08} {0*vdd}
++ {6.996000e-08+8.000e-11} {1*vdd}
++ {7.027250e-08} {1*vdd}
++ {7.027250e-08+8.000e-11} {0*vdd}
++ {7.058500e-08} {0*vdd}
++ {7.058500e-08+8.000e-11} {1*vdd}
++ {7.089750e-08} {1*vdd}
++ {7.089750e-08+8.000e-11} {0*vdd}
++ {7.121000e-08} {0*vdd}
++ {7.121000e-08+8.000e-11} {1*vdd}
++ {7.152250e-08} {1*vdd}
++ {7.152250e-08+8.000e-11} {0*vdd}
++ {7.183500e-08} {0*vdd}
++ {7.183500e-08+8.000e-11} {1*vdd}
++ {7.214750e-08} {1*vdd}
++ {7.214750e-08+8.000e-11} {0*vdd}
++ {7.246000e-08} {0*vdd}
++ {7.246000e-08+8.000e-11} {1*vdd}
++ {7.277250e-08} {1*vdd}
++ {7.277250e-08+8.000e-11} {0*vdd}
++ {7.308500e-08} {0*vdd}
++ {7.308500e-08+8.000e-11} {1*vdd}
++ {7.339750e-08} {1*vdd}
++ {7.339750e-08+8.000e-11} {0*vdd}
++ {7.371000e-08} {0*vdd}
++ {7.371000e-08+8.000e-11} {1*vdd}
++ {7.402250e-08} {1*vdd}
++ {7.402250e-08+8.000e-11} {0*vdd}
++ {7.433500e-08} {0*vdd}
++ {7.433500e-08+8.000e-11} {1*vdd}
++ {7.464750e-08} {1*vdd}
++ {7.464750e-08+8.000e-11} {0*vdd}
++ {7.496000e-08} {0*vdd}
++ {7.496000e-08+8.000e-11} {1*vdd}
++ {7.527250e-08} {1*vdd}
++ {7.527250e-08+8.000e-11} {0*vdd})
 xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8
 vclk8_meter clk8_drive clk8 0
 
@@ -270,46 +262,46 @@ vrst_n_source rst_n_source 0 {vdd}
 * sleep, taken at the idle cycle's CLK rise and dropped before the wake
 vsleep_source sleep_source 0 pwl(
 + 0 {1*vdd}
-+ {3.596000e-08} {1*vdd}
-+ {3.596000e-08+8.000e-11} {0*vdd})
++ {4.596000e-08} {1*vdd}
++ {4.596000e-08+8.000e-11} {0*vdd})
 
 * two reads from the third CLK rise after the wake, zero hold after CLK
 vce_source ce_source 0 pwl(
 + 0 {0*vdd}
-+ {5.006000e-08} {0*vdd}
-+ {5.006000e-08+8.000e-11} {1*vdd}
-+ {6.006000e-08} {1*vdd}
-+ {6.006000e-08+8.000e-11} {0*vdd})
++ {6.006000e-08} {0*vdd}
++ {6.006000e-08+8.000e-11} {1*vdd}
++ {7.006000e-08} {1*vdd}
++ {7.006000e-08+8.000e-11} {0*vdd})
 vwe_source we_source 0 pwl(
 + 0 {0*vdd})
 va0_source a0_source 0 pwl(
 + 0 {0*vdd}
-+ {5.006000e-08} {0*vdd}
-+ {5.006000e-08+8.000e-11} {1*vdd})
++ {6.006000e-08} {0*vdd}
++ {6.006000e-08+8.000e-11} {1*vdd})
 va1_source a1_source 0 pwl(
 + 0 {0*vdd}
-+ {5.006000e-08} {0*vdd}
-+ {5.006000e-08+8.000e-11} {1*vdd}
-+ {5.506000e-08} {1*vdd}
-+ {5.506000e-08+8.000e-11} {0*vdd})
++ {6.006000e-08} {0*vdd}
++ {6.006000e-08+8.000e-11} {1*vdd}
++ {6.506000e-08} {1*vdd}
++ {6.506000e-08+8.000e-11} {0*vdd})
 va2_source a2_source 0 pwl(
 + 0 {0*vdd}
-+ {5.006000e-08} {0*vdd}
-+ {5.006000e-08+8.000e-11} {1*vdd}
-+ {5.506000e-08} {1*vdd}
-+ {5.506000e-08+8.000e-11} {0*vdd})
++ {6.006000e-08} {0*vdd}
++ {6.006000e-08+8.000e-11} {1*vdd}
++ {6.506000e-08} {1*vdd}
++ {6.506000e-08+8.000e-11} {0*vdd})
 va3_source a3_source 0 pwl(
 + 0 {0*vdd}
-+ {5.006000e-08} {0*vdd}
-+ {5.006000e-08+8.000e-11} {1*vdd}
-+ {5.506000e-08} {1*vdd}
-+ {5.506000e-08+8.000e-11} {0*vdd})
++ {6.006000e-08} {0*vdd}
++ {6.006000e-08+8.000e-11} {1*vdd}
++ {6.506000e-08} {1*vdd}
++ {6.506000e-08+8.000e-11} {0*vdd})
 va4_source a4_source 0 pwl(
 + 0 {0*vdd}
-+ {5.006000e-08} {0*vdd}
-+ {5.006000e-08+8.000e-11} {1*vdd}
-+ {5.506000e-08} {1*vdd}
-+ {5.506000e-08+8.000e-11} {0*vdd})
++ {6.006000e-08} {0*vdd}
++ {6.006000e-08+8.000e-11} {1*vdd}
++ {6.506000e-08} {1*vdd}
++ {6.506000e-08+8.000e-11} {0*vdd})
 vdin0_source din0_source 0 pwl(
 + 0 {0*vdd})
 vdin1_source din1_source 0 pwl(

@@ -22,7 +22,7 @@ xbuf_a1 a1 vdd vdd 0 sg13g2_buf_2
 xbuf_a2 a2 vdd vdd 0 sg13g2_buf_2
 xbuf_a3 a3 vdd vdd 0 sg13g2_buf_2
 xbuf_a4 a4 vdd vdd 0 sg13g2_buf_2
-xrowdec a1 a2 a3 a4 wl_eni wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 hc_rowdec
+xrowdec a1 a2 a3 a4 wl_eni wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 0 hc_rowdec
 
 * drawn core, xcell_15_15 holding 0 and every other cell 1
 xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

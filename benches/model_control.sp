@@ -39,7 +39,7 @@ xbuf_sense_step0 sense_step0 @SENSE_STEP0@ vdd 0 sg13g2_buf_2
 xbuf_sense_step1 sense_step1 @SENSE_STEP1@ vdd 0 sg13g2_buf_2
 
 * the sequencer and its sleep control
-xsleepctl clk rst_n sleep ce asleep awake clear_n running vdd 0 hc_sleepctl
+xsleepctl clk rst_n sleep ce asleep clear_n running vdd 0 hc_sleepctl
 xsequencer clk clk8 clk_d clear_n running ce we addr0 addr1 addr2 addr3 addr4
 + din0 din1 din2 din3 din4 din5 din6 din7 sense_step0 sense_step1
 + addr_q0 addr_q1 addr_q2 addr_q3 addr_q4 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
@@ -59,7 +59,7 @@ xcwlen wl_eni 0 cparasitic c=3f
 * The data lines are tied to the rails, so that the sense amplifiers resolve at
 * once and never sit metastable, which would cost the solver thousands of steps.
 xcolsel addr_q0 sel0 sel0_b sel1 sel1_b vdd 0 hc_colsel
-xrowdec addr_q1 addr_q2 addr_q3 addr_q4 wl_eni wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 hc_rowdec
+xrowdec addr_q1 addr_q2 addr_q3 addr_q4 wl_eni wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 0 hc_rowdec
 xprecharge0 vdd vdd precharge_bi vdd hc_precharge
 xprecharge1 vdd vdd precharge_bi vdd hc_precharge
 xprecharge2 vdd vdd precharge_bi vdd hc_precharge
@@ -78,35 +78,35 @@ xprecharge14 vdd vdd precharge_bi vdd hc_precharge
 xprecharge15 vdd vdd precharge_bi vdd hc_precharge
 xwrite0 din_q0 write_eni vdd 0 vdd 0 hc_writedrv
 xsense0 vdd 0 sense_eni write_eni q0 qb0 vdd 0 vdd hc_senseamp
-xlatch0 q0 qb0 sense_eni dout0 vdd 0 vdd hc_outlatch
+xlatch0 q0 qb0 sense_eni dout0 vdd 0 hc_outlatch
 xcdout0 dout0 0 cparasitic c=10f
 xwrite1 din_q1 write_eni vdd 0 vdd 0 hc_writedrv
 xsense1 vdd 0 sense_eni write_eni q1 qb1 vdd 0 vdd hc_senseamp
-xlatch1 q1 qb1 sense_eni dout1 vdd 0 vdd hc_outlatch
+xlatch1 q1 qb1 sense_eni dout1 vdd 0 hc_outlatch
 xcdout1 dout1 0 cparasitic c=10f
 xwrite2 din_q2 write_eni vdd 0 vdd 0 hc_writedrv
 xsense2 vdd 0 sense_eni write_eni q2 qb2 vdd 0 vdd hc_senseamp
-xlatch2 q2 qb2 sense_eni dout2 vdd 0 vdd hc_outlatch
+xlatch2 q2 qb2 sense_eni dout2 vdd 0 hc_outlatch
 xcdout2 dout2 0 cparasitic c=10f
 xwrite3 din_q3 write_eni vdd 0 vdd 0 hc_writedrv
 xsense3 vdd 0 sense_eni write_eni q3 qb3 vdd 0 vdd hc_senseamp
-xlatch3 q3 qb3 sense_eni dout3 vdd 0 vdd hc_outlatch
+xlatch3 q3 qb3 sense_eni dout3 vdd 0 hc_outlatch
 xcdout3 dout3 0 cparasitic c=10f
 xwrite4 din_q4 write_eni vdd 0 vdd 0 hc_writedrv
 xsense4 vdd 0 sense_eni write_eni q4 qb4 vdd 0 vdd hc_senseamp
-xlatch4 q4 qb4 sense_eni dout4 vdd 0 vdd hc_outlatch
+xlatch4 q4 qb4 sense_eni dout4 vdd 0 hc_outlatch
 xcdout4 dout4 0 cparasitic c=10f
 xwrite5 din_q5 write_eni vdd 0 vdd 0 hc_writedrv
 xsense5 vdd 0 sense_eni write_eni q5 qb5 vdd 0 vdd hc_senseamp
-xlatch5 q5 qb5 sense_eni dout5 vdd 0 vdd hc_outlatch
+xlatch5 q5 qb5 sense_eni dout5 vdd 0 hc_outlatch
 xcdout5 dout5 0 cparasitic c=10f
 xwrite6 din_q6 write_eni vdd 0 vdd 0 hc_writedrv
 xsense6 vdd 0 sense_eni write_eni q6 qb6 vdd 0 vdd hc_senseamp
-xlatch6 q6 qb6 sense_eni dout6 vdd 0 vdd hc_outlatch
+xlatch6 q6 qb6 sense_eni dout6 vdd 0 hc_outlatch
 xcdout6 dout6 0 cparasitic c=10f
 xwrite7 din_q7 write_eni vdd 0 vdd 0 hc_writedrv
 xsense7 vdd 0 sense_eni write_eni q7 qb7 vdd 0 vdd hc_senseamp
-xlatch7 q7 qb7 sense_eni dout7 vdd 0 vdd hc_outlatch
+xlatch7 q7 qb7 sense_eni dout7 vdd 0 hc_outlatch
 xcdout7 dout7 0 cparasitic c=10f
 
 .control

@@ -30,7 +30,7 @@ xcdl0 dl0 0 cparasitic c=1.5f
 xcdlb0 dlb0 0 cparasitic c=1.5f
 xwrite0 0 0 dl0 dlb0 vdd 0 hc_writedrv
 xsense0 dl0 dlb0 sense_eni 0 q0 qb0 vdd 0 vdd hc_senseamp
-xlatch0 q0 qb0 sense_eni dout0 vdd 0 vdd hc_outlatch
+xlatch0 q0 qb0 sense_eni dout0 vdd 0 hc_outlatch
 .ic v(xlatch0.hold)={vdd} v(xlatch0.hold_b)={0}
 xcdout0 dout0 0 cparasitic c=10f
 
@@ -45,7 +45,7 @@ xcdl1 dl1 0 cparasitic c=1.5f
 xcdlb1 dlb1 0 cparasitic c=1.5f
 xwrite1 0 0 dl1 dlb1 vdd 0 hc_writedrv
 xsense1 dl1 dlb1 sense_eni 0 q1 qb1 vdd 0 vdd hc_senseamp
-xlatch1 q1 qb1 sense_eni dout1 vdd 0 vdd hc_outlatch
+xlatch1 q1 qb1 sense_eni dout1 vdd 0 hc_outlatch
 .ic v(xlatch1.hold)={0} v(xlatch1.hold_b)={vdd}
 xcdout1 dout1 0 cparasitic c=10f
 
@@ -60,7 +60,7 @@ xcdl2 dl2 0 cparasitic c=1.5f
 xcdlb2 dlb2 0 cparasitic c=1.5f
 xwrite2 0 0 dl2 dlb2 vdd 0 hc_writedrv
 xsense2 dl2 dlb2 sense_eni 0 q2 qb2 vdd 0 vdd hc_senseamp
-xlatch2 q2 qb2 sense_eni dout2 vdd 0 vdd hc_outlatch
+xlatch2 q2 qb2 sense_eni dout2 vdd 0 hc_outlatch
 .ic v(xlatch2.hold)={vdd} v(xlatch2.hold_b)={0}
 xcdout2 dout2 0 cparasitic c=10f
 
@@ -75,7 +75,7 @@ xcdl3 dl3 0 cparasitic c=1.5f
 xcdlb3 dlb3 0 cparasitic c=1.5f
 xwrite3 0 0 dl3 dlb3 vdd 0 hc_writedrv
 xsense3 dl3 dlb3 sense_eni 0 q3 qb3 vdd 0 vdd hc_senseamp
-xlatch3 q3 qb3 sense_eni dout3 vdd 0 vdd hc_outlatch
+xlatch3 q3 qb3 sense_eni dout3 vdd 0 hc_outlatch
 .ic v(xlatch3.hold)={0} v(xlatch3.hold_b)={vdd}
 xcdout3 dout3 0 cparasitic c=10f
 
@@ -90,7 +90,7 @@ xcdl4 dl4 0 cparasitic c=1.5f
 xcdlb4 dlb4 0 cparasitic c=1.5f
 xwrite4 0 0 dl4 dlb4 vdd 0 hc_writedrv
 xsense4 dl4 dlb4 sense_eni 0 q4 qb4 vdd 0 vdd hc_senseamp
-xlatch4 q4 qb4 sense_eni dout4 vdd 0 vdd hc_outlatch
+xlatch4 q4 qb4 sense_eni dout4 vdd 0 hc_outlatch
 .ic v(xlatch4.hold)={vdd} v(xlatch4.hold_b)={0}
 xcdout4 dout4 0 cparasitic c=10f
 
@@ -105,7 +105,7 @@ xcdl5 dl5 0 cparasitic c=1.5f
 xcdlb5 dlb5 0 cparasitic c=1.5f
 xwrite5 0 0 dl5 dlb5 vdd 0 hc_writedrv
 xsense5 dl5 dlb5 sense_eni 0 q5 qb5 vdd 0 vdd hc_senseamp
-xlatch5 q5 qb5 sense_eni dout5 vdd 0 vdd hc_outlatch
+xlatch5 q5 qb5 sense_eni dout5 vdd 0 hc_outlatch
 .ic v(xlatch5.hold)={0} v(xlatch5.hold_b)={vdd}
 xcdout5 dout5 0 cparasitic c=10f
 
@@ -120,7 +120,7 @@ xcdl6 dl6 0 cparasitic c=1.5f
 xcdlb6 dlb6 0 cparasitic c=1.5f
 xwrite6 0 0 dl6 dlb6 vdd 0 hc_writedrv
 xsense6 dl6 dlb6 sense_eni 0 q6 qb6 vdd 0 vdd hc_senseamp
-xlatch6 q6 qb6 sense_eni dout6 vdd 0 vdd hc_outlatch
+xlatch6 q6 qb6 sense_eni dout6 vdd 0 hc_outlatch
 .ic v(xlatch6.hold)={vdd} v(xlatch6.hold_b)={0}
 xcdout6 dout6 0 cparasitic c=10f
 
@@ -135,7 +135,7 @@ xcdl7 dl7 0 cparasitic c=1.5f
 xcdlb7 dlb7 0 cparasitic c=1.5f
 xwrite7 0 0 dl7 dlb7 vdd 0 hc_writedrv
 xsense7 dl7 dlb7 sense_eni 0 q7 qb7 vdd 0 vdd hc_senseamp
-xlatch7 q7 qb7 sense_eni dout7 vdd 0 vdd hc_outlatch
+xlatch7 q7 qb7 sense_eni dout7 vdd 0 hc_outlatch
 .ic v(xlatch7.hold)={0} v(xlatch7.hold_b)={vdd}
 xcdout7 dout7 0 cparasitic c=10f
 

@@ -20,7 +20,7 @@ module model_tb;
     logic [4:0] addr_q;
     logic [7:0] din_q, dout;
     logic       precharge_b, wl_en, write_en, sense_en;
-    logic       asleep, awake, clear_n, running;
+    logic       asleep, clear_n, running;
 
     // clocks from one generator, rising together at step 0
     // CLK reaches the sequencer through the kit delay cell, whose delay at the
@@ -40,7 +40,7 @@ module model_tb;
     assign #(`HC_CLK_D_NS) clk_d = clk;
 
     hc_sleepctl sleepctl (
-        .clk, .rst_n, .sleep, .ce, .asleep, .awake, .clear_n, .running
+        .clk, .rst_n, .sleep, .ce, .asleep, .clear_n, .running
     );
 
     hc_sequencer sequencer (

@@ -75,9 +75,6 @@ def main(run, vdd):
     douts = [require(vectors, f"v(dout{bit})") for bit in range(stimulus.BITS)]
     reads = stimulus.wake_reads(stimulus.WAKE)
     wrong = 0
-    # the output latch keeps its last value through sleep, 0 from the start
-    kept = sample_bits(t, douts, vdd, reads[0].start(0))
-    wrong += sum(bit != 0 for bit in kept)
     for index, cycle in enumerate(reads):
         bits = sample_bits(t, douts, vdd, cycle.start(index) + stimulus.SAMPLE)
         wrong += sum(got != want for got, want in zip(bits, stimulus.data_bits(cycle.data)))

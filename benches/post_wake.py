@@ -1,4 +1,4 @@
-"""wake: controls idle until the third CLK rise after a wake from the worst flop state, then two reads."""
+"""wake: controls idle until the third CLK rise after a wake from the worst flop state, then a read."""
 
 import sys
 from pathlib import Path

@@ -24,7 +24,7 @@ xcdlb dlb 0 cparasitic c=20f
 
 * sense amplifier and its output latch
 xsense dl dlb sense_en 0 q q_b vdd 0 vdd hc_senseamp
-xlatch q q_b sense_en dout vdd 0 vdd hc_outlatch
+xlatch q q_b sense_en dout vdd 0 hc_outlatch
 xcdout dout 0 cparasitic c=10f
 
 * sense enable through a kit buffer

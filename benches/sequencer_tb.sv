@@ -81,14 +81,14 @@ module sequencer_tb;
     logic [7:0] din;
     logic [1:0] sense_step = 2'd0;
     realtime clk_delay = 0.22;
-    wire asleep, awake, clear_n, running;
+    wire asleep, clear_n, running;
     wire [4:0] addr_q;
     wire [7:0] din_q;
     wire precharge_b, wl_en, write_en, sense_en;
 
     hc_sleepctl sleepctl (
         .clk(clk), .rst_n(rst_n), .sleep(sleep), .ce(ce),
-        .asleep(asleep), .awake(awake), .clear_n(clear_n), .running(running)
+        .asleep(asleep), .clear_n(clear_n), .running(running)
     );
 
     hc_sequencer dut (
@@ -361,8 +361,8 @@ module sequencer_tb;
 
         // sleep control, once a period
         if (period_case == SLEEPS && step == 0) begin
-            check_in(SLEEPS, asleep === m_asleep && awake === !m_asleep,
-                     $sformatf("%s: asleep is %b and awake %b, expected asleep %b", where, asleep, awake, m_asleep));
+            check_in(SLEEPS, asleep === m_asleep,
+                     $sformatf("%s: asleep is %b, expected %b", where, asleep, m_asleep));
             check_in(SLEEPS, clear_n === m_seen,
                      $sformatf("%s: clear_n is %b, expected %b", where, clear_n, m_seen));
             check_in(SLEEPS, running === m_running,

@@ -312,11 +312,16 @@ def checkerboard():
 AWAKE_END = 3e-9            # standby without sleep, measured before this
 SLEEP_RISE = 5e-9           # CLK rise that takes sleep, with ce low
 CLOCKS_STOP = 10e-9         # clocks held low from here through sleep
-ASLEEP_END = 35e-9          # standby in sleep, measured before this
-SLEEP_FALL = 36e-9
-WAKE = 40e-9                # first CLK rise after sleep falls
+ASLEEP_END = 45e-9          # standby in sleep, measured before this
+SLEEP_FALL = 46e-9
+WAKE = 50e-9                # first CLK rise after sleep falls
 STANDBY_WINDOW = 1e-9
 WAKE_READS = (ACCESS_FAR, 1)   # 0xFF on row 15 and 0x00 on row 0 of the checkerboard
+
+
+def read_back_stop(reads):
+    """End of a run that only reads back: just after the last read's sample."""
+    return reads[-1].start(len(reads) - 1) + SAMPLE + 0.2e-9
 
 
 def wake_reads(wake):
@@ -355,7 +360,7 @@ def sleep_clocks(spans, stop):
 def standby(title):
     """Standby without sleep, sleep entered from a running macro, and the wake."""
     reads = wake_reads(WAKE)
-    stop = stop_time(reads)
+    stop = read_back_stop(reads)
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(".param sense_step=2")
     lines.append(f".param stop_time={stop:.6e}")
@@ -403,13 +408,12 @@ ASLEEP = {"asleep__DFF_PN0_": 1, "clear_n__DFF_PN0_": 0, "running__DFF_PN0_": 0}
 
 
 def wake_cycles():
-    return [Cycle("read", ACCESS_FAR, 0xFF, WAKE_FIRST + 3 * PERIOD),
-            Cycle("read", ACCESS_NEAR, 0x00, WAKE_FIRST + 3 * PERIOD)]
+    return [Cycle("read", ACCESS_FAR, 0xFF, WAKE_FIRST + 3 * PERIOD)]
 
 
 def wake(title):
     reads = wake_cycles()
-    stop = stop_time(reads)
+    stop = read_back_stop(reads)
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(".param sense_step=2")
     lines.append(f".param stop_time={stop:.6e}")
@@ -424,7 +428,7 @@ def wake(title):
     lines.append("vrst_n_source rst_n_source 0 {vdd}")
     lines.append(pwl("vsleep_source", "sleep_source", [(f"{WAKE_SLEEP_FALL:.6e}", 0)], 1))
     lines.append("")
-    lines.append("* reads of the far and the near word from the third CLK rise, zero hold after CLK")
+    lines.append("* a read of the far word at the third CLK rise, zero hold after CLK")
     for name, edges in input_edges(reads).items():
         lines.append(pwl(f"v{name}_source", f"{name}_source", [e for e in edges if e[0] != "0"], 0))
     lines.append("")

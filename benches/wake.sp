@@ -12,6 +12,9 @@
 * rails down and the routed flops' nodes set toward the state that would do
 * harm if the clear let it act: a write of the far word in its wordline step.
 
+* The trapezoidal method gave the same figures as gear at tt and ss (early
+* controls within 0.3 mV, no bit wrong) in three quarters of the time.
+.options method=trap
 .tran 20p {stop_time} 0 200p
 
 .control

@@ -1,7 +1,7 @@
 * wake stimulus: written by benches/stimulus.py, do not edit
 
 .param sense_step=2
-.param stop_time=2.662500e-08
+.param stop_time=2.062500e-08
 .param core_loads=1
 
 * clocks running from the start, CLK's first rise the wake
@@ -22,15 +22,7 @@ vclk_source clk_source 0 pwl(
 + {1.558500e-08} {0*vdd}
 + {1.558500e-08+8.000e-11} {1*vdd}
 + {1.808500e-08} {1*vdd}
-+ {1.808500e-08+8.000e-11} {0*vdd}
-+ {2.058500e-08} {0*vdd}
-+ {2.058500e-08+8.000e-11} {1*vdd}
-+ {2.308500e-08} {1*vdd}
-+ {2.308500e-08+8.000e-11} {0*vdd}
-+ {2.558500e-08} {0*vdd}
-+ {2.558500e-08+8.000e-11} {1*vdd}
-+ {2.808500e-08} {1*vdd}
-+ {2.808500e-08+8.000e-11} {0*vdd})
++ {1.808500e-08+8.000e-11} {0*vdd})
 vclk8_source clk8_source 0 pwl(
 + 0 {0*vdd}
 + {5.850000e-10} {0*vdd}
@@ -160,47 +152,7 @@ vclk8_source clk8_source 0 pwl(
 + {1.996000e-08} {0*vdd}
 + {1.996000e-08+8.000e-11} {1*vdd}
 + {2.027250e-08} {1*vdd}
-+ {2.027250e-08+8.000e-11} {0*vdd}
-+ {2.058500e-08} {0*vdd}
-+ {2.058500e-08+8.000e-11} {1*vdd}
-+ {2.089750e-08} {1*vdd}
-+ {2.089750e-08+8.000e-11} {0*vdd}
-+ {2.121000e-08} {0*vdd}
-+ {2.121000e-08+8.000e-11} {1*vdd}
-+ {2.152250e-08} {1*vdd}
-+ {2.152250e-08+8.000e-11} {0*vdd}
-+ {2.183500e-08} {0*vdd}
-+ {2.183500e-08+8.000e-11} {1*vdd}
-+ {2.214750e-08} {1*vdd}
-+ {2.214750e-08+8.000e-11} {0*vdd}
-+ {2.246000e-08} {0*vdd}
-+ {2.246000e-08+8.000e-11} {1*vdd}
-+ {2.277250e-08} {1*vdd}
-+ {2.277250e-08+8.000e-11} {0*vdd}
-+ {2.308500e-08} {0*vdd}
-+ {2.308500e-08+8.000e-11} {1*vdd}
-+ {2.339750e-08} {1*vdd}
-+ {2.339750e-08+8.000e-11} {0*vdd}
-+ {2.371000e-08} {0*vdd}
-+ {2.371000e-08+8.000e-11} {1*vdd}
-+ {2.402250e-08} {1*vdd}
-+ {2.402250e-08+8.000e-11} {0*vdd}
-+ {2.433500e-08} {0*vdd}
-+ {2.433500e-08+8.000e-11} {1*vdd}
-+ {2.464750e-08} {1*vdd}
-+ {2.464750e-08+8.000e-11} {0*vdd}
-+ {2.496000e-08} {0*vdd}
-+ {2.496000e-08+8.000e-11} {1*vdd}
-+ {2.527250e-08} {1*vdd}
-+ {2.527250e-08+8.000e-11} {0*vdd}
-+ {2.558500e-08} {0*vdd}
-+ {2.558500e-08+8.000e-11} {1*vdd}
-+ {2.589750e-08} {1*vdd}
-+ {2.589750e-08+8.000e-11} {0*vdd}
-+ {2.621000e-08} {0*vdd}
-+ {2.621000e-08+8.000e-11} {1*vdd}
-+ {2.652250e-08} {1*vdd}
-+ {2.652250e-08+8.000e-11} {0*vdd})
++ {2.027250e-08+8.000e-11} {0*vdd})
 xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8
 vclk8_meter clk8_drive clk8 0
 
@@ -211,45 +163,35 @@ vsleep_source sleep_source 0 pwl(
 + {1.000000e-10} {1*vdd}
 + {1.000000e-10+8.000e-11} {0*vdd})
 
-* reads of the far and the near word from the third CLK rise, zero hold after CLK
+* a read of the far word at the third CLK rise, zero hold after CLK
 vce_source ce_source 0 pwl(
 + 0 {0*vdd}
 + {1.068500e-08} {0*vdd}
 + {1.068500e-08+8.000e-11} {1*vdd}
-+ {2.068500e-08} {1*vdd}
-+ {2.068500e-08+8.000e-11} {0*vdd})
++ {1.568500e-08} {1*vdd}
++ {1.568500e-08+8.000e-11} {0*vdd})
 vwe_source we_source 0 pwl(
 + 0 {0*vdd})
 va0_source a0_source 0 pwl(
 + 0 {0*vdd}
 + {1.068500e-08} {0*vdd}
-+ {1.068500e-08+8.000e-11} {1*vdd}
-+ {1.568500e-08} {1*vdd}
-+ {1.568500e-08+8.000e-11} {0*vdd})
++ {1.068500e-08+8.000e-11} {1*vdd})
 va1_source a1_source 0 pwl(
 + 0 {0*vdd}
 + {1.068500e-08} {0*vdd}
-+ {1.068500e-08+8.000e-11} {1*vdd}
-+ {1.568500e-08} {1*vdd}
-+ {1.568500e-08+8.000e-11} {0*vdd})
++ {1.068500e-08+8.000e-11} {1*vdd})
 va2_source a2_source 0 pwl(
 + 0 {0*vdd}
 + {1.068500e-08} {0*vdd}
-+ {1.068500e-08+8.000e-11} {1*vdd}
-+ {1.568500e-08} {1*vdd}
-+ {1.568500e-08+8.000e-11} {0*vdd})
++ {1.068500e-08+8.000e-11} {1*vdd})
 va3_source a3_source 0 pwl(
 + 0 {0*vdd}
 + {1.068500e-08} {0*vdd}
-+ {1.068500e-08+8.000e-11} {1*vdd}
-+ {1.568500e-08} {1*vdd}
-+ {1.568500e-08+8.000e-11} {0*vdd})
++ {1.068500e-08+8.000e-11} {1*vdd})
 va4_source a4_source 0 pwl(
 + 0 {0*vdd}
 + {1.068500e-08} {0*vdd}
-+ {1.068500e-08+8.000e-11} {1*vdd}
-+ {1.568500e-08} {1*vdd}
-+ {1.568500e-08+8.000e-11} {0*vdd})
++ {1.068500e-08+8.000e-11} {1*vdd})
 vdin0_source din0_source 0 pwl(
 + 0 {0*vdd})
 vdin1_source din1_source 0 pwl(

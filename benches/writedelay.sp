@@ -15,7 +15,7 @@ xprecharge bl blb precharge_b vdd hc_precharge
 xmux bl blb vdd vdd sel0 sel0_b sel1 sel1_b dl dlb vdd 0 hc_colmux
 xwrite din write_en dl dlb vdd 0 hc_writedrv
 xsense dl dlb 0 write_en sa_q sa_qb vdd 0 vdd hc_senseamp
-xlatch sa_q sa_qb 0 dout vdd 0 vdd hc_outlatch
+xlatch sa_q sa_qb 0 dout vdd 0 hc_outlatch
 xcdl dl 0 cparasitic c=1.5f
 xcdlb dlb 0 cparasitic c=1.5f
 vsel0 sel0 0 {vdd}

@@ -10,9 +10,9 @@ about 70 ohm at ss, -20 C, for the rail's
 average current, and about 8 nA off at
 ff, 100 C, where a thin-oxide device of
 the same resistance leaks about 0.2 uA} 122 -245 0 0 0.2 0.2 {}
-T {20/0.45 in four fingers, thick oxide:
+T {40/0.45 in eight fingers, thick oxide:
 discharges the rail and its decoupling
-within about 10 ns, and leaks under
+within about 10 ns at ss, and leaks about
 1 nA while awake} 122 155 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=asleep}
 C {devices/iopin.sym} -200 -300 0 1 {name=p2 lab=vdd}
@@ -21,9 +21,9 @@ C {devices/iopin.sym} -200 280 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPH l=0.45u w=400u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=100p ad=100p ps=44u pd=40u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MND l=0.45u w=20.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MND l=0.45u w=40.0u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6p ad=4p ps=17.4u pd=11.6u}
+as=12p ad=10p ps=32u pd=26u}
 N 20 -230 20 -300 {}
 N 20 -200 110 -200 {}
 N 110 -200 110 -300 {}

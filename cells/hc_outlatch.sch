@@ -5,9 +5,6 @@ V {}
 S {}
 E {}
 T {Output latch. Set and reset pull the latch down through one foot device on sense_en, so dout can change only while sense_en is high.} -160 -620 0 0 0.3 0.3 {}
-T {0.30/0.13: clamps, hold q and q_b high while
-asleep, when the sense amplifier has no
-supply, so that the latch keeps dout} -160 -820 0 0 0.2 0.2 {}
 T {0.80/0.13: skewed, trips
 near 0.4 V so the sense
 amplifier's common-mode
@@ -45,7 +42,6 @@ C {devices/ipin.sym} -160 460 0 0 {name=p3 lab=sense_en}
 C {devices/opin.sym} 2720 -60 0 0 {name=p4 lab=dout}
 C {devices/iopin.sym} -160 -360 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -160 400 0 1 {name=p6 lab=vss}
-C {devices/ipin.sym} -160 -560 0 0 {name=p7 lab=awake}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -260 0 0 {name=MPQ l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
@@ -177,24 +173,3 @@ C {devices/lab_wire.sym} 300 0 0 0 {name=l2 sig_type=std_logic lab=set}
 C {devices/lab_wire.sym} 800 60 0 0 {name=l3 sig_type=std_logic lab=reset}
 C {devices/lab_wire.sym} 1740 -140 0 0 {name=l4 sig_type=std_logic lab=hold}
 C {devices/lab_wire.sym} 1740 -60 0 0 {name=l5 sig_type=std_logic lab=hold_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -700 0 0 {name=MPCQ l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -700 0 0 {name=MPCQB l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 260 -730 260 -760 {}
-N 540 -730 540 -760 {}
-N 260 -760 580 -760 {}
-N 260 -700 300 -700 {}
-N 300 -700 300 -760 {}
-N 540 -700 580 -700 {}
-N 580 -700 580 -760 {}
-N 220 -700 200 -700 {}
-N 200 -700 200 -620 {}
-N 200 -620 500 -620 {}
-N 500 -620 500 -700 {}
-C {devices/lab_pin.sym} 420 -760 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 -620 0 0 {name=l11 sig_type=std_logic lab=awake}
-C {devices/lab_pin.sym} 260 -670 0 0 {name=l12 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 540 -670 0 1 {name=l13 sig_type=std_logic lab=q_b}

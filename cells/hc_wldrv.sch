@@ -22,6 +22,10 @@ T {1.20/0.13: NAND3 stack} 700 170 0 0 0.2 0.2 {}
 T {2.40/0.13: 32 access gates
 and 9 fF of Metal3 to 90%
 in 150 ps at ss} 1082 -245 0 0 0.2 0.2 {}
+T {0.50/0.13: holds the wordline low from the
+kept supply while the sequencer is cleared, so
+the wordline neither floats in sleep nor rises
+with the rail at wake} 1325 205 0 0 0.2 0.2 {}
 T {1.00/0.13: wordline off
 well before precharge
 returns} 1082 155 0 0 0.2 0.2 {}
@@ -31,6 +35,7 @@ C {devices/ipin.sym} -200 -60 0 0 {name=p3 lab=wl_en}
 C {devices/opin.sym} 1260 0 0 0 {name=p4 lab=wl}
 C {devices/iopin.sym} -200 -320 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 300 0 1 {name=p6 lab=vss}
+C {devices/ipin.sym} -200 400 0 0 {name=p7 lab=clear}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -220 0 0 {name=MPA l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -102,3 +107,11 @@ N -200 300 1070 300 {}
 C {devices/lab_wire.sym} 580 0 0 0 {name=l1 sig_type=std_logic lab=nx1}
 C {devices/lab_wire.sym} 580 120 0 0 {name=l2 sig_type=std_logic lab=nx2}
 C {devices/lab_wire.sym} 730 -150 0 0 {name=l3 sig_type=std_logic lab=wlb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 180 0 0 {name=MNC l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 1260 150 0 1 {name=l4 sig_type=std_logic lab=wl}
+C {devices/lab_pin.sym} 1260 210 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 1260 180 1300 180 {}
+C {devices/lab_pin.sym} 1300 180 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 180 0 0 {name=l7 sig_type=std_logic lab=clear}

@@ -30,16 +30,20 @@ we                 in      1 for a write, 0 for a read
 a0 to a4           in      word address. a0 selects the column of the 2:1 mux, a4 to a1 the row
 din0 to din7       in      write data
 sense_step0, 1     in      static sense step setting, held for the whole operation
+sleep              in      1 puts the macro to sleep at the next idle cycle, sampled at CLK's rise
 dout0 to dout7     out     read data, changes only while the sense amplifiers are enabled
 vdd_array          supply  bitcells and the precharge row
-vdd                supply  periphery: decoders, wordline drivers, bit slices, control buffers
-vdd_seq            supply  sequencer and the CLK delay cell
+vdd                supply  periphery: decoders, wordline drivers, bit slices and control
+                           buffers through a power switch, and the output latches
+vdd_seq            supply  sequencer and the CLK delay cell through two power switches,
+                           and the sleep control
 vss                supply  ground
 =================  ======  ===========================================================
 
 vdd_array, vdd and vdd_seq are separate pins so that the current of the
 array, the periphery and the sequencer can each be measured on its own. In use
-all three are tied to the same supply.
+all three are tied to the same supply. The power switches sit inside the
+macro, so the pins stay powered in sleep.
 
 Timing
 ------
@@ -110,8 +114,40 @@ window of a CLK rise. A command issued at an earlier CLK rise is ignored
 whole. So a processor must wait three CLK cycles after releasing rst_n
 before its first command. CLK and clk8 must run for at least one CLK period
 before that command, because the step register is aligned by its last four
-samples of CLK. The clocks must not stop while rst_n is high: to stop them,
-pull rst_n low first, which idles every control at once.
+samples of CLK. The clocks must not stop while the macro is awake and rst_n
+is high: to stop them, put the macro to sleep or pull rst_n low first, either
+of which idles every control.
+
+Sleep
+-----
+
+sleep is sampled at CLK's rise with the same setup and hold as ce. The macro
+goes to sleep at the first CLK rise that samples sleep at 1 with ce at 0,
+that is at the start of an idle cycle, so a command in flight always runs
+all its steps, and a sleep raised during a stream of commands waits for the
+first idle cycle. sleep may therefore rise at any time. Once asleep the macro
+ignores ce, we, a and din, and CLK and clk8 may stop and start again freely.
+
+Asleep, the periphery's and the sequencer's rails are switched off by
+thick-oxide headers and held at ground. The array keeps its data on
+vdd_array, the precharge devices keep the bitlines at vdd_array, and dout
+keeps the value of the last read. rst_n low while asleep wakes the macro as
+a reset does.
+
+The first CLK rise that samples sleep at 0 wakes the macro: the switched
+rails come up within about 2.5 ns, and the first command is taken at the
+third CLK rise after the wake, as after a reset. The wake-up time is
+therefore three CLK cycles, 15 ns at 200 MHz. CLK and clk8 must run through
+it, clk8 for at least four of its periods before the first command, because
+the step register has no supply in sleep and is aligned again by its last
+four samples of CLK.
+
+::
+
+    CLK     __/‾‾\__/‾‾\____________________/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+    sleep   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
+    ce      ‾‾\_________________________________________/‾‾‾‾‾‾‾‾‾‾
+    state     cmd  sleep  (clocks may stop)      wake  -    -   cmd
 
 Supply current
 --------------

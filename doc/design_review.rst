@@ -417,15 +417,16 @@ belongs to the later design work and is not built yet.
        devices switch off the periphery and the sequencer while the array
        keeps its supply.
      - Now: the leakage bench (``benches/leakage.sp``, post script
-       ``benches/post_leakage.py``) counts the standby current of every
-       supply pin of the macro, the array pin vdd_array, the periphery's vdd
-       and the sequencer's vdd_seq, over 256 bits, and prints each pin's
-       figure beside leakage_per_bit. At ff, 1.32 V, 100 C it reads 1.32 uA
-       on vdd_array, 1.33 uA on vdd and 1.82 uA on vdd_seq, 17.4 nA a bit,
-       so the row fails and stands in ``signoff/pending`` with its figure. Later: a standby row
-       of our own at 8 nA a bit at ff over all supply pins, with the standby
-       current without sleep printed as its own figure, and the wake bench
-       of RL2, which wakes the macro and reads it back.
+       ``benches/post_leakage.py``) counts every supply pin of the macro
+       (vdd_array, vdd and vdd_seq) over 256 bits, first awake with the
+       clocks stopped (awake_per_bit_na, the standby current without sleep)
+       and then asleep (leakage_per_bit_na, the row), and prints each pin's
+       figure. leakage_per_bit holds the specification's 10 nA at every
+       corner and our own row leakage_standby holds 8 nA at ff. The same run
+       wakes the macro and reads two stored words back (sleep_retention).
+       The table of each block's standby current before the fix is in
+       Design failures, "Standby current three quarters over its budget",
+       and ``make standbysplit`` writes it for the macro with sleep.
    * - CR2
      - After a read, the processor's clock gate holds CLK low while clk8
        keeps running. The step register then rests at step 0 (0000) and the
@@ -486,8 +487,11 @@ belongs to the later design work and is not built yet.
      - Moderate
      - Find on transistors where the sequencer's current goes and cut it to
        at most 0.33 mW, its share of the power budget at tt.
-     - Later: the power row and the sequencer's own figure (sequencer_mw)
-       against that budget.
+     - Now: the power row and the sequencer's own figure, sequencer_mw, in
+       every CI run. The split of the sequencer's power by group of cells on
+       transistors and each attempt to cut it are in Design failures, "The
+       sequencer's power cut short of its aim". The tree and the hold cells
+       were cut; the flops hold the rest up.
    * - CR6
      - Typical read access is 1.97 ns against the 2.0 ns stretch row, a
        1.5% margin. At ss the bitline is split by 484 mV when sense_en rises
@@ -551,10 +555,15 @@ without easing any requirement.
        at the third CLK rise. The precharge devices stay on the kept VDD,
        and so does hc_outlatch, or else the datasheet declares dout
        undefined after sleep.
-     - Later: the wake bench, which starts the routed flops in that worst
-       state by ``.ic`` and reads back the checkerboard corners, and an
-       Icarus case with every flop at X during sleep, in which the controls
-       must stay idle until the third CLK rise.
+     - Now: the wake bench (``benches/wake.sp``) starts asleep with the
+       routed flops set by ``.ic`` to a write of the far word in its
+       wordline step, wakes, and must hold every wordline, precharge_b,
+       write_en and sense_en at the macro's control buffers below 100 mV
+       until the third CLK rise (wake_controls_idle) and read the far and the
+       near word back (wake_read), at every corner. The sequencer bench's
+       sleep case holds every flop of hc_sequencer at X from sleep until
+       clear_n rises and fails on any control that is not 0 before the third
+       CLK rise after the wake.
    * - RL3
      - In the 2 kbit, a read of bank 7 follows a read of bank 0. An output
        select loaded at CLK switches about 0.5 ns after CLK, and dout shows
@@ -648,3 +657,152 @@ without easing any requirement.
        with each array reduced to its addressed row and column.
      - Later: that recorded run, one word written and read back in each of
        the eight banks.
+
+Review of the leakage landing
+-----------------------------
+
+The landing that measured the leakage row honestly was run from a clean
+clone, and the waveforms of the access run at ss, -20 C were read at the
+sequencer's pins, the buffered sense_en, the data lines of bit 7 and dout7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - sense_en falls at step 7 and the sense amplifier's isolation joins
+       its latched nodes, one of them at 0 V, to the data lines about 0.3 ns
+       before precharge returns, so every read that follows a read starts
+       with dl and dlb 60 to 80 mV apart toward the previous data (1.035
+       against 1.098 V at ss, -20 C). It costs about an eighth of the split
+       at the default step.
+     - Serious
+     - The sense amplifier's nodes are restored inside the precharge window:
+       the longer precharge that releasing it at step 1 gives, or sense_en
+       ended earlier, or reset devices on the precharge signal.
+     - Later: the access bench prints the data lines' difference at each
+       wordline rise, at most 10 mV at every corner.
+   * - LR2
+     - The isolation turns off two gate delays after the tail turns on, so
+       the latch pulls its data line and bitline to 0.105 V before it is cut
+       off, resolving against about 25 fF instead of its own few femtofarads.
+     - Serious
+     - The isolation is switched by the same edge as the tail, or ahead of
+       it.
+     - Later: sense_en to dout at ss, -20 C and the lowest data line voltage
+       after sense_en, before and after, with read access, split and power.
+   * - LR3
+     - On a fresh clone ``make`` drew the core and stopped: layout/layout.mk
+       was included before ``all``, so its first target was the default goal,
+       and the netlists and the typical pattern run that the README promises
+       never happened.
+     - Moderate
+     - The Makefile sets the default goal to ``all``, and ``make`` ends by
+       printing the pattern's bit_errors.
+     - Now: ``tests/test_make_default.py`` reads ``make -n`` and finds the
+       typical pattern run, with its figure printed after it, and the
+       netlists built before it.
+
+Review of the changed plan for the standby and read-path work
+-------------------------------------------------------------
+
+The changed sections of the plan (timing, standby and stopped clocks, power
+budget) and the two pieces of work that follow from them were read against
+the built RTL and cells, by reading. Releasing precharge at step 1 held in
+every case that was worked through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SP1
+     - A sequencer reset of "rst_n and not sleep" is released within a gate
+       delay of sleep falling, while vdd_seq still ramps, so the flops settle
+       at random (a write with the wordline step decoded) and wl_en and
+       write_en can fire before the first CLK rise reloads the command.
+     - Serious
+     - The clear is held from the kept supply until the rail is good: sleep
+       is registered in hc_sleepctl, and its two synchroniser flops hold the
+       sequencer cleared until the second CLK rise after the wake, a whole
+       CLK period after the headers turn on. running, also kept, gates every
+       control until then.
+     - Now: the wake bench (wake_controls_idle, wake_read at every corner)
+       and the sequencer bench's sleep case, with every flop at X until
+       clear_n rises. A copy of hc_sleepctl that released its clear straight
+       from rst_n and not sleep gave 653 failures in that case, and a copy of
+       hc_sequencer without the running gates 1550.
+   * - SP2
+     - Asleep, the precharge row holds every bitline at vdd_array, and the
+       column mux PMOS and the sense amplifier's isolation PMOS had their
+       n-wells on the switched vdd. Once that rail is 0.4 V down their
+       junctions forward-bias and the periphery is fed from vdd_array.
+     - Serious
+     - hc_colmux's n-well is on the kept vdd, and every PMOS of
+       hc_senseamp sits in an n-well on its own pin vnw, tied to the kept
+       vdd. hc_outlatch stays on the kept vdd, and two PMOS clamps hold its
+       inputs q and q_b high while asleep.
+     - Now: the leakage bench prints vdd_array asleep (array_ua) beside
+       vdd_array awake (array_awake_ua), and the switched rails' voltage
+       asleep (periphery_rail_mv, sequencer_rail_mv), at every corner.
+   * - SP3
+     - After the array's 1.316 uA at ff, about 0.73 uA is left for the
+       headers, the kept output latches and the sleep logic. A thin-oxide
+       header sized for droop at ss, -20 C needs 100 to 200 um a rail and
+       leaks 0.6 to 2 uA.
+     - Serious
+     - Thick-oxide headers (sg13_hv_pmos, 400/0.45 um each, one on the
+       periphery's rail and two on the sequencer's) with 2.7 pF of MIM
+       decoupling on each switched rail.
+     - Now: the leakage bench prints each rail's header off-current
+       (periphery_header_na, sequencer_header_na) and the access bench the
+       droop that each header adds to its rail (periphery_droop_mv,
+       sequencer_droop_mv) at every corner, ss, -20 C among them.
+   * - SP4
+     - A sense amplifier reset on the precharge signal fights the tail from
+       precharge's return at step 3 until sense_en falls at step 7, 50 to
+       100 uA a bit.
+     - Serious
+     - A reset only while sense_en is low, or sense_en ended at the
+       precharge step; the step-1 precharge release first.
+     - Later: power at tt and the data lines at each wordline rise (LR1).
+   * - SP5
+     - At about 25 fJ a clock edge, the four clk8 flops and the 22 CLK flops
+       alone take about 0.27 mW, so the sequencer may end near 0.45 mW and
+       the macro near 0.85 mW.
+     - Moderate
+     - The 0.75 mW aim stays, and where it is not reached the figures say
+       what holds it up.
+     - Now: the power bench's sequencer_mw and clock_pins_mw in every CI
+       run, and the split by group of cells in Design failures, "The
+       sequencer's power cut short of its aim".
+   * - SP6
+     - A wake bench that enters sleep from a running macro cannot then set
+       the flops by ``.ic``, which acts only at time zero.
+     - Moderate
+     - Two runs: the leakage bench enters sleep from a running macro, takes
+       the current, wakes and reads back, and the wake bench starts asleep
+       with the flops set toward the worst state and wakes.
+     - Now: both benches at every corner.
+   * - SP7
+     - Sleep rising at step 1 of a write clears the command and leaves the
+       cell half-written. An isolation cut ahead of the tail changes what
+       the split row measures, and the SDC's precharge_b multicycles were
+       written for the step-0 term.
+     - Moderate
+     - Sleep is registered on CLK in the kept domain and taken only at a
+       CLK rise that takes no command, and the datasheet says when it may
+       rise. The split and the multicycles follow the read-path work.
+     - Now, for sleep: the sequencer bench's sleep case raises sleep in step
+       3 of a read and of a write and with ce high through a stream, and
+       every command must finish exactly as the model says. Later: the rest,
+       with the read-path work.

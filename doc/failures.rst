@@ -314,3 +314,158 @@ the routed sequencer by .ic and take steps of up to 200 ps, and the pattern
 bench uses the trapezoidal method. The clean-clone CI run then took 17 min 9 s
 and 95 CPU-minutes on 8 cores, with every figure at tt and ss as before
 (README, "CI time", with each pair of figures).
+
+Standby current three quarters over its budget
+----------------------------------------------
+
+What failed: at ff, 1.32 V, 100 C the macro drew 17.4 nA a bit on all three
+supply pins in standby (clocks stopped, rst_n low), against the
+specification's 10 nA and the 8 nA that we hold it to.
+
+Cause: the standby current of each block, measured on transistors with
+``records/standby_split.py`` on the leakage run at ff (each block's supply
+terminals through a meter of their own):
+
+=====================================  ==============
+Block                                  Standby (nA)
+=====================================  ==============
+array and precharge row (vdd_array)    1316
+control buffers                        497
+row decoder and wordline drivers       342
+output latches                         272
+write drivers                          92
+sense amplifiers                       82
+column select                          41
+sequencer: CLK flops (22)              703
+sequencer: CLK tree (5 buf_8)          354
+sequencer: hold-fix cells (16)         353
+sequencer: logic and ties              224
+sequencer: clk8 flops (4)              170
+CLK delay cell                         14
+=====================================  ==============
+
+The array alone takes 5.1 nA a bit, so everything else had to fit in 0.73
+uA. The sequencer's flops alone leak 0.87 uA, so neither resizing the
+buffers nor removing the tree and the hold cells could reach it.
+
+Fix: a sleep pin. The periphery and the sequencer run from rails that
+thick-oxide headers switch off, while the array, the output latches and the
+sleep control keep their supplies (datasheet, Sleep). Asleep at ff the macro
+draws 7.25 nA a bit, with the headers' own off-current 26 nA in all.
+``make standbysplit`` writes the same table for the macro with sleep to
+``runs/standby_split.md``.
+
+Switched rail slow to discharge in sleep
+----------------------------------------
+
+What failed: the first leakage run with sleep (``signoff sim`` of the
+leakage bench at tt) stopped on its settling check. 25 ns into sleep the
+periphery's rail was still at 30 mV and the pins' currents were still
+falling by a tenth a nanosecond.
+
+Cause: the discharge device of each header was 4.0/0.45 um, about 15 ns
+against the rail's 2.7 pF of decoupling, and the junctions that couple the
+kept supplies to the falling rail carried its displacement current onto the
+pins as it fell.
+
+Fix: the discharge device is 20/0.45 um in four fingers, and the rails are
+down within about 10 ns. Every corner's leakage run then settles inside the
+sleep window.
+
+Control buffers pulsed while the rail came up
+---------------------------------------------
+
+What failed: the wake bench at tt (the sequencer's flops started in a write's
+wordline step) saw write_en reach 209 mV and wl_en 310 mV at the control
+buffers' outputs while the periphery's rail ramped, 2.3 ns after the wake,
+against our own limit of 100 mV.
+
+Cause: hc_ctlbuf is two inverters. As the rail ramps, the second stage's
+PMOS turns on before its input, the first stage's output, has risen, so the
+output follows the rail up for a few hundred picoseconds. The sequencer's
+outputs pulse the same way. A slower header drive (sg13g2_buf_1) made it
+worse, 259 mV, and left the sequencer's rail short of 95% a CLK period after
+the wake.
+
+Fix: hc_ctlbuf holds its output low through a 3.0/0.13 um NMOS while the
+inverse of clear_n, from the kept supply, is high, which is until the second
+CLK rise after the wake. The highest control then reaches 57 mV at tt.
+
+The sequencer's rail too weak with one header
+---------------------------------------------
+
+What failed: with half the header width on both rails (one hc_header of 200
+um on each), the access run at ss, -20 C on a copy of the deck measured 3.05
+ns, a 91 mV droop on the sequencer's rail and precharge_b 1.9 ns after CLK.
+With twice the decoupling as well it was still 2.63 ns.
+
+Cause: at ss and -20 C the sequencer's gates have little overdrive, and the
+clk8 flops and the CLK tree draw their current in short peaks at every edge.
+
+Fix: the sequencer's rail has two hc_header (800 um) and the periphery's one
+(400 um), each rail with 2.7 pF of MIM. The same access run with ideal
+switches measured 2.488 ns and with these 2.508 ns. The price is area: the
+three headers take an estimated 3550 um2, more than the rest of the
+periphery (datasheet, Area).
+
+running's gates merged into the output gates
+--------------------------------------------
+
+What failed: after the running gates were added to hc_sequencer, the flow's
+control delay at slow rose from 0.81 to 0.91 ns, and on transistors at ss,
+-20 C precharge_b rose 0.72 ns after CLK and the read access went from 2.43
+to 2.51 ns, with the bitline split at sense_en down from 453 to 329 mV.
+
+Cause: the gates are meant to sit after the command flops, which have steps
+to spare, and not after the step decodes. The synthesis keeps only some of
+them as wires of their own, whatever their keep attribute, and folds running
+into the last gate of sense_en and precharge_b. Splitting the gated vector
+into single wires changed which ones it kept, but the sequencer bench then
+counted a zero-width pulse on precharge_b from the order in which Icarus
+evaluated the terms, so that form was dropped.
+
+Fix: none yet. The controls still meet the flow's 0.95 ns at slow, and read
+access holds 3.0 ns with 0.49 ns to spare at ss, -20 C. Releasing precharge at
+step 1, the next change to the sequencer, takes the command flop off the
+step-0 path.
+
+Meters inside the subcircuits stalled ngspice
+---------------------------------------------
+
+What failed: the first standby split, with a 0 V source in series with each
+block's supply inside hc_sram, hc_io and the routed blocks, stopped with
+"timestep too small" at 2.14 ns on the clk8 buffer after 14 minutes.
+
+Cause: not traced. The same deck with the meters removed runs in 4 minutes.
+
+Fix: the meters are 1 mOhm resistors, whose current ngspice reports as
+@r...[i]. The split of the leakage run at ff then takes under 2 minutes, and
+the awake figures agree with those of the 0 V meters before the stop to the
+last printed digit.
+
+The sequencer's power cut short of its aim
+------------------------------------------
+
+What failed: the sequencer drew 0.526 mW at tt against the plan's 0.33 mW.
+On transistors (each group of cells on a 0 V meter of its own, in a copy of
+the power run at tt) the clk8 flops took 0.182 mW, the CLK flops 0.136 mW, the CLK tree
+0.110 mW, the hold-fix cells 0.031 mW and the other logic 0.062 mW.
+
+Cause: the flops alone take 0.33 mW, about 10 fJ a clock edge each, and the
+four on clk8 see 1.6 GHz.
+
+Fix: the tree is four buf_4 leaves from the pin and the hold cells are the
+smallest delay cell (Clock tree in the sequencer's document). The sequencer
+then drew 0.467 mW in the power run at tt, on the revision before sleep,
+that is before hc_sleepctl and the headers' drivers joined its supply pin. These were tried and not kept:
+buf_2 or buf_4 trees that keep the root buffer (negative setup slack, control
+delay over 0.95 ns), no tree at all (0.381 mW with an ideal clock input, but
+85 ps of clock slew with the bench's buf_8 driving the pin and 13 hold cells
+back), buf_8 leaves (0.483 mW), chains of buf_1 as hold cells (same power,
+13 more cells), only small flops on clk8 (0.002 mW for 12 ps of control
+delay) and the flow's own power recovery, which stops the stock flow at
+global route. The smallest wl_en driver that the repair picked once the tree
+was lighter made wl_en rise 0.04 ns later at ss, -20 C and cut the split at
+sense_en from 498 to 258 mV, so the flow now gives that driver the next size
+and keeps it out of the repair. Reaching 0.33 mW needs fewer flops in the
+RTL, above all on clk8.

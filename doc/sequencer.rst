@@ -5,7 +5,9 @@ The sequencer (``rtl/hc_sequencer.sv``) turns each 200 MHz cycle into the
 macro's control edges. It runs from clk8, a clock at eight times the macro
 rate, and issues precharge_b, wl_en, write_en and sense_en on 625 ps steps.
 CLK (200 MHz) and clk8 come from one clock generator with their rising edges
-aligned at step 0.
+aligned at step 0. It sits on a rail that is switched off in sleep, so the
+reset synchroniser and the sleep register are a block of their own,
+hc_sleepctl (``rtl/hc_sleepctl.sv``), on the kept supply.
 
 Step table
 ----------
@@ -48,7 +50,8 @@ Port             Dir     Function
 clk              in      CLK, 200 MHz. Clocks the input registers
 clk8             in      1.6 GHz step clock
 clk_d            in      CLK through the kit delay cell in hc_sram
-rst_n            in      asynchronous reset, active low
+clear_n          in      from hc_sleepctl: clears every CLK flop, active low
+running          in      from hc_sleepctl: lets commands in and the controls move
 ce, we           in      command: idle, read or write, captured at CLK's rise
 addr[4:0]        in      word address; addr[0] is the column bit
 din[7:0]         in      write data
@@ -58,6 +61,21 @@ precharge_b      out     low while precharging
 wl_en            out     wordline enable, to hc_rowdec
 write_en         out     write driver enable
 sense_en         out     sense amplifier and output latch enable
+===============  ======  =======================================================
+
+hc_sleepctl has these ports:
+
+===============  ======  =======================================================
+Port             Dir     Function
+===============  ======  =======================================================
+clk              in      CLK, clocks its three flops
+rst_n            in      the macro's asynchronous reset, active low
+sleep            in      the macro's sleep pin, sampled at CLK's rise
+ce               in      chip enable, so that sleep is taken only in an idle cycle
+asleep           out     the sleep register: turns the headers off
+awake            out     its inverse: releases the output latches' input clamps
+clear_n          out     first synchroniser flop, to the sequencer's clear_n
+running          out     second synchroniser flop, to the sequencer's running
 ===============  ======  =======================================================
 
 Structure
@@ -106,32 +124,67 @@ that copies it at step 7), which adds a gate to the step-0 path that has
 0.05 ns to spare at slow, so it is left as it is. The SDC gives the fall at
 the end of the pulse the whole cycle, since nothing depends on it.
 
-For the same reason the clocks must not stop while rst_n is high: with CLK
-held and clk8 running, the step register rests at step 0 and the last
-command's flops keep precharge off. To stop the clocks, pull rst_n low
-first, which idles every control at once.
+For the same reason the clocks must not stop while rst_n is high and the
+macro is awake: with CLK held and clk8 running, the step register rests at
+step 0 and the last command's flops keep precharge off. To stop the clocks,
+first put the macro to sleep or pull rst_n low, which idles every control.
 
-Reset
------
+Reset, sleep and wake
+---------------------
 
-rst_n is synchronised to CLK by two flops. While rst_n is low the input
-registers and command flops hold 0, so the controls are idle: precharge on,
-wl_en, write_en and sense_en off. The step register has no reset. It holds
-the last four samples of clk_d, so it is aligned four clk8 edges after the
-clocks start, and no command can be taken before that. We first synchronised
-the reset into clk8 and reset the step register with it, but the release then
-had to reach 23 flops within one 625 ps step, which failed recovery at the
-slow Liberty (see Design failures).
+The reset synchroniser lives in hc_sleepctl. Its two flops (clear_n, then
+running) are cleared while rst_n is low or the macro is asleep. clear_n
+clears the sequencer's input registers and command flops, and running gates
+the command flops' D inputs and, after the flops, every control. The step
+register has no reset. It holds the last four samples of clk_d, so it is
+aligned four clk8 edges after the clocks start, and no command can be taken
+before that. We first synchronised the reset into clk8 and reset the step
+register with it, but the release then had to reach 23 flops within one 625
+ps step, which failed recovery at the slow Liberty (see Design failures).
 
-After rst_n rises the first synchroniser flop sets at the next CLK rise and
-the second at the one after, and the command flops take commands from the
-CLK rise after that, the third. Where rst_n rises within the flops' recovery
-window of a CLK rise, that rise may not count, and the first command is taken
-at the fourth. The controls are therefore idle for at least one whole CLK
-period after rst_n rises, and a command issued earlier is ignored whole,
-never in part. While the synchroniser is low the command flops' D inputs equal
-their reset value, so the release of rst_n cannot upset them. It can leave
-addr_q or din_q unsettled for the cycle of the release, while no command runs.
+After rst_n rises, clear_n sets at the next CLK rise and running at the one
+after, and the command flops take commands from the CLK rise after that, the
+third. Where rst_n rises within the flops' recovery window of a CLK rise,
+that rise may not count, and the first command is taken at the fourth. The
+controls are therefore idle for at least one whole CLK period after rst_n
+rises, and a command issued earlier is ignored whole, never in part. clear_n
+is released just after a CLK rise while running is still low, so the command
+flops load 0 at that rise whether or not they see the release.
+
+The sleep register asleep is loaded at every CLK rise with sleep AND (asleep
+OR NOT ce). Sleep is therefore taken only at a CLK rise that takes no
+command, at step 0 of an idle cycle, when the previous command has run all
+its steps, and a sleep that rises during a stream of commands waits for the
+first idle cycle. Once asleep, the macro ignores ce. asleep clears the
+synchroniser at once, which clears the sequencer, and turns off the headers
+of the sequencer's and the periphery's rails. The first CLK rise that samples
+sleep low wakes the macro: asleep falls, the headers turn on, and the
+synchroniser counts two CLK rises as after a reset, so the first command is
+taken at the third CLK rise after the wake. The switched rails settle within
+about 2 ns of the wake (the leakage bench at ff), a whole CLK period before
+clear_n lets the flops go.
+
+While the rail comes up the sequencer's flops have no defined state. clear_n
+holds them at 0 from the kept supply, and running, also from the kept supply,
+holds every control at 0 until the second CLK rise after the wake, so even a
+flop that powered up at 1 and escaped the clear would move nothing. The
+running gates sit after the command flops and not after the step decodes,
+where the paths have no time to spare, but the synthesis merges some of them
+into the output gates, which costs the controls about 0.1 ns at slow (Design
+failures). In the macro the control buffers are also held low by the inverse
+of clear_n (hc_ctlbuf), because their second stages pull up before their
+first stages do while the rail ramps.
+
+Clock tree
+----------
+
+CLK reaches the 22 CLK flops through four sg13g2_buf_4 leaves driven straight
+from the pin: the flow's hook removes the root buffer that CTS places in front
+of them. The tree of five sg13g2_buf_8 in two levels that the flow built
+before drew 0.11 mW at tt on transistors, and its insertion delay brought in
+16 hold-fix cells of 0.25 ns. Hold repair may now use only the smallest delay
+cell (sg13g2_dlygate4sd1_1). hc_sleepctl's three flops take a tree of three
+sg13g2_buf_1, all that CTS will build for them.
 
 Verification
 ------------
@@ -141,10 +194,16 @@ RTL with a reference model of the step table. It covers every sense_step
 setting with reads, writes and idle cycles, reset released in each of the
 eight steps and at and around a clk8 edge, clk_d delays across its window,
 inputs changed 60 ps after CLK, the step register forced to each of its 16
-codes in each step, and the reset test, which counts unknown outputs. The flow script (``flow/sequencer_flow.py``) takes the RTL through
-the kit's stock OpenROAD flow and times the routed design at the slow and
+codes in each step, and the reset test, which counts unknown outputs. Its
+sleep case takes sleep after every kind of command and with ce high, holds
+every flop of the sequencer at X from the entry until clear_n rises, wakes in
+each of the eight steps, with the clocks stopped during sleep and with rst_n
+pulled low in sleep, and checks that every control is 0 until the third CLK
+rise after the wake and follows the model after it. The flow script (``flow/sequencer_flow.py``) takes both blocks through
+the kit's stock OpenROAD flow and times each routed design at the slow and
 fast Liberty with a 5% derate. The pattern bench co-simulates the RTL through
-d_cosim, and the access, power and leakage benches run the routed netlist
-as kit cells at transistor level (``flow/routed_spice.py`` turns the flow's
+d_cosim, with hc_sleepctl as its routed netlist, and the access, power,
+leakage and wake benches run both routed netlists as kit cells at transistor
+level (``flow/routed_spice.py`` turns the flow's
 netlist and its extracted wire capacitance into a SPICE subcircuit). ``benches/check_steps.py`` reads both sets of run
 folders and checks that every control comes at its step in both views.

@@ -26,11 +26,9 @@ set_load 0.046 [get_ports clear_n]
 set_load 0.020 [get_ports running]
 # asleep: the header drivers, a sg13g2_buf_4 on each switched rail
 set_load 0.008 [get_ports asleep]
-# awake: the sixteen output-latch clamp gates, 0.30/0.13 um, and 30 um of wire
-set_load 0.010 [get_ports awake]
 
 # outputs
 # running must settle in the sequencer before the next CLK rise, less its
 # tree and setup: 1.0 ns is given
-set_output_delay -clock clk -max 4.0 [get_ports {running clear_n asleep awake}]
-set_output_delay -clock clk -min 0.0 [get_ports {running clear_n asleep awake}]
+set_output_delay -clock clk -max 4.0 [get_ports {running clear_n asleep}]
+set_output_delay -clock clk -min 0.0 [get_ports {running clear_n asleep}]

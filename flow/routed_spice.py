@@ -14,7 +14,7 @@ PORTS = {
                      "addr_q0 addr_q1 addr_q2 addr_q3 addr_q4 "
                      "din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 "
                      "precharge_b wl_en write_en sense_en vdd vss").split(),
-    "hc_sleepctl": "clk rst_n sleep ce asleep awake clear_n running vdd vss".split(),
+    "hc_sleepctl": "clk rst_n sleep ce asleep clear_n running vdd vss".split(),
 }
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"

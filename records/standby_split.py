@@ -30,7 +30,7 @@ GROUPS = [
     ("hc_sram", r"xrowdec$", "row decoder and wordline drivers"),
     ("hc_sram", r"xcolsel$", "column select"),
     ("hc_sram", r"xdelay_clk$", "CLK delay cell"),
-    ("hc_sram", r"xheader_periphery$", "periphery header"),
+    ("hc_sram", r"xheader_periphery", "periphery headers"),
     ("hc_sram", r"xheader_seq", "sequencer headers"),
     ("hc_sram", r"xdrive_|xinv_clear$", "header drivers and clear inverter"),
     ("hc_io", r"xmux\d", "column mux wells"),

@@ -16,7 +16,6 @@ module hc_sleepctl (
     input  logic sleep,
     input  logic ce,
     output logic asleep,
-    output logic awake,
     output logic clear_n,
     output logic running
 );
@@ -26,8 +25,6 @@ module hc_sleepctl (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) asleep <= 1'b0;
         else        asleep <= sleep & (asleep | ~ce);
-
-    assign awake = ~asleep;
 
     // reset synchroniser
     // asleep falls just after a CLK rise, so the release of this clear comes

@@ -81,7 +81,6 @@ module hc_sleepctl (clk,
     sleep,
     ce,
     asleep,
-    awake,
     clear_n,
     running);
  input clk;
@@ -89,12 +88,9 @@ module hc_sleepctl (clk,
  input sleep;
  input ce;
  output asleep;
- output awake;
  output clear_n;
  output running;
 
- sg13g2_inv_1 _1_ (.A(asleep),
-    .Y(awake));
  sg13g2_dfrbpq_1 asleep$_DFF_PN0_ (.CLK(clk),
     .D(sleep),
     .RESET_B(rst_n),
@@ -115,8 +111,7 @@ def test_sleepctl_ports_in_the_order_that_hc_sram_places_them(tmp_path):
     netlist = tmp_path / "sleepctl.v"
     netlist.write_text(SLEEPCTL)
     spice = routed_spice.convert(netlist, top="hc_sleepctl")[0]
-    assert subckt_ports(spice) == ["clk", "rst_n", "sleep", "ce", "asleep", "awake", "clear_n", "running",
-                                   "vdd", "vss"]
+    assert subckt_ports(spice) == ["clk", "rst_n", "sleep", "ce", "asleep", "clear_n", "running", "vdd", "vss"]
     assert card(spice, "xrunning__DFF_PN0_")[1:] == ["running", "clk", "clear_n", "rst_n", "vdd", "vss",
                                                      "sg13g2_dfrbpq_1"]
 

@@ -8,9 +8,9 @@ sys.dont_write_bytecode = True
 import standby_split  # noqa: E402
 
 DECK = """* leakage
-.subckt hc_io bl0 vdd vvdd awake vss
+.subckt hc_io bl0 vdd vvdd vss
 xwrite0 din0 write_en dl0 dlb0 vvdd vss hc_writedrv
-xlatch0 q0 qb0 sense_en dout0 vdd vss awake hc_outlatch
+xmux0 bl0 blb0 bl1 blb1 sel0 sel0_b sel1 sel1_b dl0 dlb0 vdd vss hc_colmux
 xcdl0 dl0 vss cparasitic c=1.5f
 .ends hc_io
 .subckt hc_sram clk vdd_array vdd vdd_seq vss
@@ -30,20 +30,20 @@ run
 def test_each_block_gets_its_own_meter():
     text, names = standby_split.split_deck(DECK, 35e-9)
     assert "xwrite0 din0 write_en dl0 dlb0 write_drivers__vvdd vss hc_writedrv" in text
-    assert "xlatch0 q0 qb0 sense_en dout0 output_latches__vdd vss awake hc_outlatch" in text
-    assert "rm_output_latches__vdd vdd output_latches__vdd 1m" in text
+    assert "xmux0 bl0 blb0 bl1 blb1 sel0 sel0_b sel1 sel1_b dl0 dlb0 column_mux_wells__vdd vss hc_colmux" in text
+    assert "rm_column_mux_wells__vdd vdd column_mux_wells__vdd 1m" in text
     assert "xbuf_wl_en wl_en wl_eni control_buffers__vvdd vss clear hc_ctlbuf" in text
     assert "rm_array_and_precharge_row__vdd_array vdd_array array_and_precharge_row__vdd_array 1m" in text
     # wire loads are not blocks
     assert "xcdl0 dl0 vss cparasitic c=1.5f" in text
-    assert sorted(names) == sorted(["write_drivers__vvdd", "output_latches__vdd", "control_buffers__vvdd",
+    assert sorted(names) == sorted(["write_drivers__vvdd", "column_mux_wells__vdd", "control_buffers__vvdd",
                                     "array_and_precharge_row__vdd_array"])
 
 
 def test_the_run_stops_after_the_sleep_window_and_measures_both_windows():
     text, names = standby_split.split_deck(DECK, 35e-9)
     assert ".tran 20p 3.5000e-08 0 200p" in text
-    assert "@r.xsram.xio.rm_output_latches__vdd[i]" in text
+    assert "@r.xsram.xio.rm_column_mux_wells__vdd[i]" in text
     assert text.count("meas tran awake_") == len(names) == text.count("meas tran asleep_")
     assert "i(vdd_array)" not in text
 
