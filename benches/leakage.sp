@@ -12,9 +12,10 @@
 * operating point starts from the written state. The first window, clocks
 * stopped and awake, gives the standby current without sleep; sleep is taken
 * at the next CLK rise, and the second window, with the switched rails down,
-* gives the standby current of the row.
+* gives the standby current of the row. A 50 ps print step gave the same
+* figures as 20 ps at ff and ss.
 
-.tran 20p {stop_time} 0 200p
+.tran 50p {stop_time} 0 200p
 
 .control
 save time v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -4,7 +4,8 @@
 .param stop_time=7.500000e-08
 .param core_loads=0
 
-* clocks: stopped, one idle cycle that takes sleep, stopped through sleep, then running
+* clocks: stopped, one idle cycle that takes sleep, stopped through sleep, then CLK
+* from the wake and clk8 from four steps before the first read
 vclk_source clk_source 0 pwl(
 + 0 {0*vdd}
 + {4.960000e-09} {0*vdd}
@@ -73,102 +74,6 @@ vclk8_source clk8_source 0 pwl(
 + {9.335000e-09+8.000e-11} {1*vdd}
 + {9.647500e-09} {1*vdd}
 + {9.647500e-09+8.000e-11} {0*vdd}
-+ {4.746000e-08} {0*vdd}
-+ {4.746000e-08+8.000e-11} {1*vdd}
-+ {4.777250e-08} {1*vdd}
-+ {4.777250e-08+8.000e-11} {0*vdd}
-+ {4.808500e-08} {0*vdd}
-+ {4.808500e-08+8.000e-11} {1*vdd}
-+ {4.839750e-08} {1*vdd}
-+ {4.839750e-08+8.000e-11} {0*vdd}
-+ {4.871000e-08} {0*vdd}
-+ {4.871000e-08+8.000e-11} {1*vdd}
-+ {4.902250e-08} {1*vdd}
-+ {4.902250e-08+8.000e-11} {0*vdd}
-+ {4.933500e-08} {0*vdd}
-+ {4.933500e-08+8.000e-11} {1*vdd}
-+ {4.964750e-08} {1*vdd}
-+ {4.964750e-08+8.000e-11} {0*vdd}
-+ {4.996000e-08} {0*vdd}
-+ {4.996000e-08+8.000e-11} {1*vdd}
-+ {5.027250e-08} {1*vdd}
-+ {5.027250e-08+8.000e-11} {0*vdd}
-+ {5.058500e-08} {0*vdd}
-+ {5.058500e-08+8.000e-11} {1*vdd}
-+ {5.089750e-08} {1*vdd}
-+ {5.089750e-08+8.000e-11} {0*vdd}
-+ {5.121000e-08} {0*vdd}
-+ {5.121000e-08+8.000e-11} {1*vdd}
-+ {5.152250e-08} {1*vdd}
-+ {5.152250e-08+8.000e-11} {0*vdd}
-+ {5.183500e-08} {0*vdd}
-+ {5.183500e-08+8.000e-11} {1*vdd}
-+ {5.214750e-08} {1*vdd}
-+ {5.214750e-08+8.000e-11} {0*vdd}
-+ {5.246000e-08} {0*vdd}
-+ {5.246000e-08+8.000e-11} {1*vdd}
-+ {5.277250e-08} {1*vdd}
-+ {5.277250e-08+8.000e-11} {0*vdd}
-+ {5.308500e-08} {0*vdd}
-+ {5.308500e-08+8.000e-11} {1*vdd}
-+ {5.339750e-08} {1*vdd}
-+ {5.339750e-08+8.000e-11} {0*vdd}
-+ {5.371000e-08} {0*vdd}
-+ {5.371000e-08+8.000e-11} {1*vdd}
-+ {5.402250e-08} {1*vdd}
-+ {5.402250e-08+8.000e-11} {0*vdd}
-+ {5.433500e-08} {0*vdd}
-+ {5.433500e-08+8.000e-11} {1*vdd}
-+ {5.464750e-08} {1*vdd}
-+ {5.464750e-08+8.000e-11} {0*vdd}
-+ {5.496000e-08} {0*vdd}
-+ {5.496000e-08+8.000e-11} {1*vdd}
-+ {5.527250e-08} {1*vdd}
-+ {5.527250e-08+8.000e-11} {0*vdd}
-+ {5.558500e-08} {0*vdd}
-+ {5.558500e-08+8.000e-11} {1*vdd}
-+ {5.589750e-08} {1*vdd}
-+ {5.589750e-08+8.000e-11} {0*vdd}
-+ {5.621000e-08} {0*vdd}
-+ {5.621000e-08+8.000e-11} {1*vdd}
-+ {5.652250e-08} {1*vdd}
-+ {5.652250e-08+8.000e-11} {0*vdd}
-+ {5.683500e-08} {0*vdd}
-+ {5.683500e-08+8.000e-11} {1*vdd}
-+ {5.714750e-08} {1*vdd}
-+ {5.714750e-08+8.000e-11} {0*vdd}
-+ {5.746000e-08} {0*vdd}
-+ {5.746000e-08+8.000e-11} {1*vdd}
-+ {5.777250e-08} {1*vdd}
-+ {5.777250e-08+8.000e-11} {0*vdd}
-+ {5.808500e-08} {0*vdd}
-+ {5.808500e-08+8.000e-11} {1*vdd}
-+ {5.839750e-08} {1*vdd}
-+ {5.839750e-08+8.000e-11} {0*vdd}
-+ {5.871000e-08} {0*vdd}
-+ {5.871000e-08+8.000e-11} {1*vdd}
-+ {5.902250e-08} {1*vdd}
-+ {5.902250e-08+8.000e-11} {0*vdd}
-+ {5.933500e-08} {0*vdd}
-+ {5.933500e-08+8.000e-11} {1*vdd}
-+ {5.964750e-08} {1*vdd}
-+ {5.964750e-08+8.000e-11} {0*vdd}
-+ {5.996000e-08} {0*vdd}
-+ {5.996000e-08+8.000e-11} {1*vdd}
-+ {6.027250e-08} {1*vdd}
-+ {6.027250e-08+8.000e-11} {0*vdd}
-+ {6.058500e-08} {0*vdd}
-+ {6.058500e-08+8.000e-11} {1*vdd}
-+ {6.089750e-08} {1*vdd}
-+ {6.089750e-08+8.000e-11} {0*vdd}
-+ {6.121000e-08} {0*vdd}
-+ {6.121000e-08+8.000e-11} {1*vdd}
-+ {6.152250e-08} {1*vdd}
-+ {6.152250e-08+8.000e-11} {0*vdd}
-+ {6.183500e-08} {0*vdd}
-+ {6.183500e-08+8.000e-11} {1*vdd}
-+ {6.214750e-08} {1*vdd}
-+ {6.214750e-08+8.000e-11} {0*vdd}
 + {6.246000e-08} {0*vdd}
 + {6.246000e-08+8.000e-11} {1*vdd}
 + {6.277250e-08} {1*vdd}

@@ -349,11 +349,12 @@ def clock_edges(periods, step):
 
 
 def sleep_clocks(spans, stop):
-    """CLK over each (first rise, end) span, and clk8 from lead steps before it,
-    so that the step register, whose flops have no supply in sleep, is aligned
-    again by the first CLK rise."""
+    """CLK from the first rise of each (CLK's first rise, end, clk8's first rise)
+    span, and clk8 from its own first rise. The step register has no supply in
+    sleep and needs only its last four samples, so clk8 may start four steps
+    before the first command."""
     clk = clock_edges([(first, min(end, stop)) for first, end, _ in spans], PERIOD)
-    clk8 = clock_edges([(first - lead * STEP, min(end, stop)) for first, end, lead in spans], STEP)
+    clk8 = clock_edges([(start, min(end, stop)) for _, end, start in spans], STEP)
     return [pwl("vclk_source", "clk_source", clk, 0), pwl("vclk8_source", "clk8_source", clk8, 0)]
 
 
@@ -366,8 +367,11 @@ def standby(title):
     lines.append(f".param stop_time={stop:.6e}")
     lines.append(".param core_loads=0")
     lines.append("")
-    lines.append("* clocks: stopped, one idle cycle that takes sleep, stopped through sleep, then running")
-    lines.extend(sleep_clocks([(SLEEP_RISE, CLOCKS_STOP, 2), (WAKE, stop, 4)], stop))
+    lines.append("* clocks: stopped, one idle cycle that takes sleep, stopped through sleep, then CLK")
+    lines.append("* from the wake and clk8 from four steps before the first read")
+    first_read = reads[0].start(0)
+    lines.extend(sleep_clocks([(SLEEP_RISE, CLOCKS_STOP, SLEEP_RISE - 2 * STEP),
+                               (WAKE, stop, first_read - 4 * STEP)], stop))
     lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
     lines.append("vclk8_meter clk8_drive clk8 0")
     lines.append("")
@@ -420,7 +424,7 @@ def wake(title):
     lines.append(".param core_loads=1")
     lines.append("")
     lines.append("* clocks running from the start, CLK's first rise the wake")
-    lines.extend(sleep_clocks([(WAKE_FIRST, stop, 0)], stop))
+    lines.extend(sleep_clocks([(WAKE_FIRST, stop, WAKE_FIRST)], stop))
     lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
     lines.append("vclk8_meter clk8_drive clk8 0")
     lines.append("")

@@ -39,8 +39,7 @@ widths changed (junction areas scaled with the widths):
   macro's vdd pin alone and divided it by 512 bits. The column gives the same
   current over the 256 bits that the array holds, twice the figure that the
   runs printed. It does not count the sequencer's supply, so it is not the
-  leakage row, which counts every supply pin and is not met (see the
-  datasheet);
+  leakage row, which counts every supply pin in sleep (see the datasheet);
 * area: the pitch that the drawn thin cell (``layout/hc_core.tcl``) needs for
   those widths under the kit's logic rules.
 

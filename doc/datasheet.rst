@@ -34,7 +34,7 @@ sleep              in      1 puts the macro to sleep at the next idle cycle, sam
 dout0 to dout7     out     read data, changes only while the sense amplifiers are enabled
 vdd_array          supply  bitcells and the precharge row
 vdd                supply  periphery: decoders, wordline drivers, bit slices and control
-                           buffers through a power switch, and the output latches
+                           buffers, through two power switches
 vdd_seq            supply  sequencer and the CLK delay cell through two power switches,
                            and the sleep control
 vss                supply  ground
@@ -130,9 +130,10 @@ ignores ce, we, a and din, and CLK and clk8 may stop and start again freely.
 
 Asleep, the periphery's and the sequencer's rails are switched off by
 thick-oxide headers and held at ground. The array keeps its data on
-vdd_array, the precharge devices keep the bitlines at vdd_array, and dout
-keeps the value of the last read. rst_n low while asleep wakes the macro as
-a reset does.
+vdd_array and the precharge devices keep the bitlines at vdd_array. The
+output latches are switched off too, so dout is undefined from the sleep
+until the first read after the wake. rst_n low while asleep wakes the macro
+as a reset does.
 
 The first CLK rise that samples sleep at 0 wakes the macro: the switched
 rails come up within about 2.5 ns, and the first command is taken at the

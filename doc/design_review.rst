@@ -749,8 +749,9 @@ every case that was worked through.
      - Serious
      - hc_colmux's n-well is on the kept vdd, and every PMOS of
        hc_senseamp sits in an n-well on its own pin vnw, tied to the kept
-       vdd. hc_outlatch stays on the kept vdd, and two PMOS clamps hold its
-       inputs q and q_b high while asleep.
+       vdd. hc_outlatch is switched off with the rest of the bit slice, and
+       the datasheet says that dout is undefined after sleep. (Kept on vdd
+       with clamps on its inputs, it left the standby row 3% of margin.)
      - Now: the leakage bench prints vdd_array asleep (array_ua) beside
        vdd_array awake (array_awake_ua), and the switched rails' voltage
        asleep (periphery_rail_mv, sequencer_rail_mv), at every corner.
@@ -760,9 +761,9 @@ every case that was worked through.
        header sized for droop at ss, -20 C needs 100 to 200 um a rail and
        leaks 0.6 to 2 uA.
      - Serious
-     - Thick-oxide headers (sg13_hv_pmos, 400/0.45 um each, one on the
-       periphery's rail and two on the sequencer's) with 2.7 pF of MIM
-       decoupling on each switched rail.
+     - Thick-oxide headers (sg13_hv_pmos, 400/0.45 um each, two on each
+       switched rail) with MIM decoupling, 5.4 pF on the periphery's rail and
+       2.7 pF on the sequencer's.
      - Now: the leakage bench prints each rail's header off-current
        (periphery_header_na, sequencer_header_na) and the access bench the
        droop that each header adds to its rail (periphery_droop_mv,

@@ -349,9 +349,9 @@ uA. The sequencer's flops alone leak 0.87 uA, so neither resizing the
 buffers nor removing the tree and the hold cells could reach it.
 
 Fix: a sleep pin. The periphery and the sequencer run from rails that
-thick-oxide headers switch off, while the array, the output latches and the
-sleep control keep their supplies (datasheet, Sleep). Asleep at ff the macro
-draws 7.25 nA a bit, with the headers' own off-current 26 nA in all.
+thick-oxide headers switch off, while the array and the sleep control keep
+their supplies (datasheet, Sleep). Asleep at ff the macro draws about 6.4
+nA a bit, with the headers' own off-current about 35 nA in all.
 ``make standbysplit`` writes the same table for the macro with sleep to
 ``runs/standby_split.md``.
 
@@ -402,11 +402,15 @@ With twice the decoupling as well it was still 2.63 ns.
 Cause: at ss and -20 C the sequencer's gates have little overdrive, and the
 clk8 flops and the CLK tree draw their current in short peaks at every edge.
 
-Fix: the sequencer's rail has two hc_header (800 um) and the periphery's one
-(400 um), each rail with 2.7 pF of MIM. The same access run with ideal
-switches measured 2.488 ns and with these 2.508 ns. The price is area: the
-three headers take an estimated 3550 um2, more than the rest of the
-periphery (datasheet, Area).
+Fix: each rail has two hc_header (800 um), with 2.7 pF of MIM on the
+sequencer's rail and 5.4 pF on the periphery's, which also feeds the output
+latches and their dout loads. With the output latches still on the kept
+supply, the same access run with ideal switches measured 2.488 ns and with
+one periphery header 2.508 ns. Once the latches moved to the switched rail,
+one periphery header gave 2.573 ns and a 90 mV droop, two headers 2.539 ns,
+twice the decoupling 2.550 ns, and both 2.530 ns. The price is area: the four
+headers take an estimated 4700 um2, three times the rest of the periphery
+(datasheet, Area).
 
 running's gates merged into the output gates
 --------------------------------------------
@@ -469,3 +473,26 @@ was lighter made wl_en rise 0.04 ns later at ss, -20 C and cut the split at
 sense_en from 498 to 258 mV, so the flow now gives that driver the next size
 and keeps it out of the repair. Reaching 0.33 mW needs fewer flops in the
 RTL, above all on clk8.
+
+Asleep array current read low while the wordlines crept back
+------------------------------------------------------------
+
+What failed: with the output latches on the kept supply and clamps on their
+inputs, the leakage bench at ff read 7.17 nA a bit asleep, with vdd_array
+at 1.17 uA against 1.32 uA awake. The wordlines sat at -30 mV at the end of
+the sleep window and were rising by about 0.1 mV a nanosecond.
+
+Cause: the wordline drivers had no supply in sleep, so each wordline was
+held by nothing. The falling rail pulled it below ground through the
+driver's PMOS junction, which cut the access devices' leakage, and it would
+creep back to ground over microseconds, long after the window. At ss and sf
+the array's current was still falling by 6% a nanosecond at the end of the
+window and the bench's settling check stopped.
+
+Fix: hc_wldrv holds its wordline at ground through a 0.50/0.13 um NMOS while
+the sequencer is cleared, and the sleep window is 10 ns longer. The array's
+current asleep is then the true standby value (1.39 uA at ff, above the
+awake 1.32 uA, because both columns of each mux pair reach their data line
+in sleep). That left 3% of margin to 8 nA a bit with the output latches and
+their clamps on the kept supply, 0.36 uA of it, so the output latches moved
+to the switched rail and the datasheet declares dout undefined after sleep.

@@ -73,7 +73,6 @@ rst_n            in      the macro's asynchronous reset, active low
 sleep            in      the macro's sleep pin, sampled at CLK's rise
 ce               in      chip enable, so that sleep is taken only in an idle cycle
 asleep           out     the sleep register: turns the headers off
-awake            out     its inverse: releases the output latches' input clamps
 clear_n          out     first synchroniser flop, to the sequencer's clear_n
 running          out     second synchroniser flop, to the sequencer's running
 ===============  ======  =======================================================
@@ -171,9 +170,11 @@ flop that powered up at 1 and escaped the clear would move nothing. The
 running gates sit after the command flops and not after the step decodes,
 where the paths have no time to spare, but the synthesis merges some of them
 into the output gates, which costs the controls about 0.1 ns at slow (Design
-failures). In the macro the control buffers are also held low by the inverse
-of clear_n (hc_ctlbuf), because their second stages pull up before their
-first stages do while the rail ramps.
+failures). In the macro the control buffers (hc_ctlbuf) and the wordline drivers
+(hc_wldrv) are also held low by the inverse of clear_n, because the control
+buffers' second stages pull up before their first stages do while the rail
+ramps, and because a wordline left to float in sleep is pulled below ground
+by the falling rail and then creeps back.
 
 Clock tree
 ----------

@@ -170,12 +170,12 @@ def test_sleep_is_taken_at_an_idle_clock_rise_and_dropped_before_the_wake():
     assert "vsleep_source sleep_source 0 pwl(\n+ 0 {1*vdd}" in text
 
 
-def test_clk8_restarts_four_steps_before_the_wake():
+def test_clk8_restarts_four_steps_before_the_first_read():
     clk8 = edge_times(source_of(stimulus.standby("t"), "vclk8_source"))
     rises = [time + stimulus.EDGE / 2 for time, level in clk8 if level == 1]
-    before = [rise for rise in rises if stimulus.ASLEEP_END < rise <= stimulus.WAKE]
-    assert len(before) == 5
-    assert not [rise for rise in rises if stimulus.CLOCKS_STOP < rise < stimulus.ASLEEP_END]
+    first_read = stimulus.WAKE + 3 * stimulus.PERIOD
+    before = [rise for rise in rises if stimulus.CLOCKS_STOP < rise <= first_read]
+    assert before == pytest.approx([first_read - k * stimulus.STEP for k in (4, 3, 2, 1, 0)])
 
 
 def test_wake_reads_return_the_checkerboard():

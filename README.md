@@ -13,8 +13,10 @@ The macro is complete in this revision: the core is drawn in Magic and
 extracted, the periphery is schematics with estimated wire loads, and the
 sequencer is SystemVerilog (`rtl/hc_sequencer.sv`) taken through the kit's
 stock OpenROAD flow. The pattern bench co-simulates the sequencer's RTL in
-Icarus through d_cosim, and the access, power and leakage benches run its
-routed netlist as kit cells at transistor level. A real-number model of the
+Icarus through d_cosim, and the access, power, leakage and wake benches run
+its routed netlist as kit cells at transistor level. A sleep pin switches the
+periphery and the sequencer off through thick-oxide headers while the array
+keeps its data, which brings the standby current to 6.5 nA a bit at ff. A real-number model of the
 macro (`rtl/hc_sram_model.sv`) takes its parameters from block runs at each
 corner and carries the full-array march and the sense_step sweep in CI. The
 datasheet is `doc/datasheet.rst`.
@@ -40,15 +42,17 @@ datasheet is `doc/datasheet.rst`.
 | hc_precharge | xschem | two PMOS to VDD and an equaliser on precharge_b |
 | hc_colmux | xschem | transmission gates, one pair for each bitline pair |
 | hc_writedrv | xschem | inverters and NMOS pass devices on write_en |
-| hc_senseamp | xschem | latch type, NMOS tail on sense_en, PMOS isolation off while sense_en or write_en is high |
+| hc_senseamp | xschem | latch type, NMOS tail on sense_en, PMOS isolation off while sense_en or write_en is high; every PMOS in an n-well on its own pin, kept powered in sleep |
 | hc_outlatch | xschem | skewed inverters, then a latch whose nodes are pulled down through one foot device on sense_en, output inverter |
 | hc_predec | xschem | 2:4 predecoder, NAND2 then inverter, active-high lines |
-| hc_wldrv | xschem | NAND3 of two predecode lines and wl_en, then the wordline inverter |
+| hc_wldrv | xschem | NAND3 of two predecode lines and wl_en, then the wordline inverter; an NMOS holds the wordline low while the sequencer is cleared |
 | hc_colsel | xschem | mux select drivers from a0 |
-| hc_ctlbuf | xschem | two-stage buffer at each control input, about 10 fF on its pin |
+| hc_ctlbuf | xschem | two-stage buffer at each control input, about 10 fF on its pin; an NMOS holds the output low while the sequencer is cleared |
+| hc_header | xschem | power switch: a thick-oxide PMOS header, 400/0.45 um, and a discharge NMOS that grounds the switched rail in sleep |
 | hc_core | Magic Tcl, `layout/hc_core.tcl`; SPICE reference typed out by `spice/gen_core.py` | the array, its precharge row and two tap rows, drawn and extracted |
-| hc_rowdec, hc_io, hc_sram | SPICE | decoder, eight bit slices, the macro with the CLK delay cell and the sequencer |
-| hc_sequencer | SystemVerilog, `rtl/hc_sequencer.sv`; flow in `flow/` | the 625 ps step sequencer (`doc/sequencer.rst`), routed by the kit's stock OpenROAD flow |
+| hc_rowdec, hc_io, hc_sram | SPICE | decoder, eight bit slices, the macro with the CLK delay cell, the sequencer, the sleep control, four headers and the MIM decoupling of the two switched rails |
+| hc_sequencer | SystemVerilog, `rtl/hc_sequencer.sv`; flow in `flow/` | the 625 ps step sequencer (`doc/sequencer.rst`), on a switched rail, routed by the kit's stock OpenROAD flow |
+| hc_sleepctl | SystemVerilog, `rtl/hc_sleepctl.sv`; flow in `flow/` | the sleep register and the reset synchroniser, on the kept supply, routed by the same flow |
 | hc_sram_model | SystemVerilog, `rtl/hc_sram_model.sv` | real-number model of the macro behind the sequencer |
 
 Leaf cells are in `cells/`, each device with the reason for its size beside
@@ -88,6 +92,23 @@ decodes and command flops loaded at CLK. The processor sees a plain
 synchronous memory with zero hold after CLK. After reset the first command is
 taken at the third CLK rise.
 
+### Sleep
+
+The array and the sleep control (hc_sleepctl) keep their supplies; the
+periphery and the sequencer run from two switched rails, vvdd and vvdd_seq,
+each behind two thick-oxide headers (sg13_hv_pmos 400/0.45 um) and held at
+ground in sleep by a discharge device. Thick oxide is what makes it work: a
+header leaks about 9 nA at ff, 100 C, where a thin-oxide one of the same
+resistance leaks about 0.2 uA. Sleep is registered at a CLK rise that takes
+no command, so it never cuts a command short, and the first CLK rise that
+samples it low wakes the macro. hc_sleepctl then holds the sequencer cleared
+for two CLK rises while the rails come up, and the first command is taken at
+the third. The n-wells of every PMOS whose diffusion reaches a bitline or a
+data line (hc_colmux, hc_senseamp) stay on the kept supply, the control
+buffers and wordline drivers are held low from the kept supply while the
+sequencer is cleared, and the output latches switch off with the rest, so
+dout is undefined after sleep (datasheet, Sleep).
+
 ## Layout
 
 `layout/hc_core.tcl` draws the core in Magic: hc_bitcell once as a subcell,
@@ -118,13 +139,14 @@ run by signoff.
 
 The figures below come from the full `make test` of this revision on a clean
 clone (`.ci/run`, 8 cores), which ended in `SIGNOFF PASS` for the drawn core
-and in `SIGNOFF OPEN` for the macro, whose leakage row is not met. The macro
+and for the macro. The macro
 benches ran on the extracted core (array and precharge row from
 `layout/hc_core.tcl`, checked by `benches/check_extracted.py` in every run
-folder; the pattern, access and power benches on the loads core derived from
-it, described under CI time below) with the periphery as
-schematics and the sequencer as its routed netlist of kit cells (access,
-power, leakage) or as its RTL co-simulated (pattern). signoff's table calls
+folder; the pattern, access, power and wake benches on the loads core derived
+from it, described under CI time below) with the periphery and the power
+switches as schematics and the sequencer as its routed netlist of kit cells
+(access, power, leakage, wake) or as its RTL co-simulated (pattern), beside
+the routed hc_sleepctl. signoff's table calls
 these "schematic" because part of the netlist is. The cell rows ran on the
 schematic cell, and the model rows on the real-number model with its
 parameters from block runs at the same corner. The datasheet
@@ -133,36 +155,55 @@ parameters from block runs at the same corner. The datasheet
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | Pattern, bits wrong out of 128 | 0 | 0 | every corner | extracted core (loads core), sequencer RTL |
-| Read access, clock to dout | 3.0 ns | 2.44 ns | ss, -20 C (1.71 to 2.44 ns over all corners and both temperatures) | extracted core (loads core), routed sequencer |
-| Read access at typical (stretch) | 2.0 ns | 1.97 ns, met | tt | extracted core (loads core), routed sequencer |
-| Bitline split at sense_en | six offset sigmas | 478 mV | ss | extracted core (loads core), routed sequencer |
+| Read access, clock to dout | 3.0 ns | 2.53 ns | ss, -20 C (1.73 to 2.53 ns over all corners and both temperatures) | extracted core (loads core), routed sequencer |
+| Read access at typical (stretch) | 2.0 ns | 1.997 ns, met by 3 ps | tt | extracted core (loads core), routed sequencer |
+| Bitline split at sense_en | six offset sigmas | 377 mV | ss | extracted core (loads core), routed sequencer |
 | Sense amplifier offset sigma | 15 mV (our own row, the plan's budget) | 11.0 mV | ss, 40 samples | schematic |
-| Split over offset sigma (goal) | 6 | 43.3 | ss | |
+| Split over offset sigma (goal) | 6 | 34.2 | ss | |
 | Read noise margin, mean minus 3 sigma | 60 mV | 137 mV | fs, 1.08 V, 40 samples | schematic cell |
 | Write delay (stretch) | 150 ps | 89 ps | ss | schematic cell and slice |
 | Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 92 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell and slice |
-| Leakage per bit, every supply pin over 256 bits | 10 nA | 17.4 nA, not met (pending) | ff, 1.32 V, 100 C | extracted core, routed sequencer |
-| Power, alternating read and write, sequencer included | 1 mW | 0.92 mW | tt | extracted core (loads core), routed sequencer |
-| Model read access | | 1.92 ns | tt | model |
-| Model error against transistors (goal) | 15% | 2.4% | tt | |
+| Leakage per bit asleep, every supply pin over 256 bits | 10 nA | 6.50 nA | ff, 1.32 V, 100 C (0.08 to 6.50 nA over the corners) | extracted core, routed sequencer and sleep control |
+| The same, our own standby row | 8 nA | 6.50 nA | ff | extracted core, routed sequencer and sleep control |
+| Two stored words read back after sleep and the wake (our own row) | 0 bits | 0 | every corner | extracted core, routed sequencer and sleep control |
+| Highest control before the third CLK rise after a wake from the worst flop state (our own row) | 100 mV | 55 mV | ff (15 to 55 mV over the corners) | extracted core (loads core), routed sequencer and sleep control |
+| Far word read back after that wake (our own row) | 0 bits | 0 | every corner | extracted core (loads core), routed sequencer and sleep control |
+| Power, alternating read and write, sequencer included | 1 mW | 0.874 mW | tt | extracted core (loads core), routed sequencer |
+| Model read access | | 1.95 ns | tt | model |
+| Model error against transistors (goal) | 15% | 2.2% | tt | |
 | Full-array march on the model (our own row) | 0 | 0 of 160 reads failed | tt | model and sequencer RTL |
-| Sequencer bench, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | sequencer RTL in Icarus |
-| Sequencer setup, hold and pulse-width slack, slow and fast Liberty with 5% derate | 0 ns | 0.047, 0.123 and 0.056 ns | | routed sequencer |
-| Sequencer route violations | 0 | 0 | | routed sequencer |
+| Sequencer bench, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | sequencer and sleep control RTL in Icarus |
+| Setup, hold and pulse-width slack of the sequencer and the sleep control, slow and fast Liberty with 5% derate | 0 ns | 0.044, 0.009 and 0.057 ns | | routed sequencer and sleep control |
+| Route violations of both blocks | 0 | 0 | | routed sequencer and sleep control |
 | Far-cell split after one step, core alone (our own row, `signoff/hc_core.toml`) | 90 mV | 740 mV | ss | extracted core |
 
 The power row splits as 0.10 mW on the array's pin (vdd_array), 0.24 mW on
-the periphery's (vdd), 0.53 mW on the sequencer's (vdd_seq) and 0.06 mW for
-the charge that the clock generator puts into the CLK and clk8 pins. The
-leakage row counts every supply pin over the 256 bits: 1.32 uA on vdd_array,
-1.33 uA on vdd and 1.82 uA on vdd_seq at ff, 1.32 V, 100 C, 17.4 nA a bit
-against 10 nA. It stands in `signoff/pending` until the standby state is
-redesigned. Before this revision the bench counted vdd alone and divided by
-512 bits, so it printed 5.2 nA and the row was reported as met. The sequencer's flow prints 0.90
-ns from clk8 to the latest control at the slow Liberty with derate (budget
-0.95 ns), 0.33 ns on the step register's shift path, 52 ps of clock slew at
-the flops (limit 80 ps) and 1.59 mW from the typical Liberty, which counts
-internal power far above what its transistors draw.
+the periphery's (vdd), 0.48 mW on the sequencer's (vdd_seq, with the sleep
+control and the header drivers) and 0.06 mW for the charge that the clock
+generator puts into the CLK and clk8 pins. The sequencer's own part came down
+from 0.53 to 0.48 mW with a lighter CLK tree and smaller hold cells, and the
+0.33 mW of the plan is out of reach of the flow: its 26 flops alone take 0.33
+mW on transistors (Design failures, "The sequencer's power cut short of its
+aim"), so the macro ends at 0.87 mW against the 0.75 mW aim.
+
+Asleep at ff, 1.32 V, 100 C the macro draws 1.394 uA on vdd_array, 0.047 uA
+on vdd and 0.223 uA on vdd_seq, 6.50 nA a bit against 10 nA (and 8 nA, our
+own row). Awake with the clocks stopped, the standby current without sleep,
+it draws 17.1 nA a bit (1.316, 1.361 and 1.700 uA). The array draws more
+asleep than awake, because both columns of each mux pair then reach their
+data line. The headers' own off-current is 17 nA on each rail, the switched
+rails sit at 0.01 and 0.02 mV asleep, and they are back within 5% of the
+supply 2.0 ns (ff) to 4.4 ns (ss) after the wake. At ss, -20 C the headers
+add 48 and 44 mV of droop to the periphery's and the sequencer's rails in the
+access run, where read access is 2.53 ns against 2.44 ns before sleep, the
+rest of the difference being the running gates in the sequencer's controls
+(Design failures).
+
+The sequencer's flow prints 0.91 ns from clk8 to the latest control at the
+slow Liberty with derate (budget 0.95 ns), 0.33 ns on the step register's
+shift path, 66 ps of clock slew at the flops (limit 80 ps) and 1.36 mW from
+the typical Liberty, which counts internal power far above what its
+transistors draw.
 
 Four planted faults are caught: the open sense-amplifier tail
 (`tests/faults/sa_open_tail.patch`) fails read_access_tt, the narrow
@@ -173,7 +214,7 @@ sa_offset_budget and moves the model's offset sigma from 11.4 to 34.9 mV
 the missing bitline via (`tests/faults/bitcell_bitline_via.patch`) fails LVS
 of the drawn core. `benches/check_steps.py` found every control of the 48
 co-simulated pattern commands at every corner and of the routed access runs at
-its step, with the routed step 0 0.26 ns behind the co-simulated one at tt.
+its step, with the routed step 0 0.30 ns behind the co-simulated one at tt.
 
 Recorded runs outside CI: the full-array march on transistors at tt found no
 failure (`runs/march.md`, 288 march cycles in nine chunks, recorded before its
@@ -228,13 +269,12 @@ extraction, one row of our own on the far cell and the planted layout fault.
 `signoff/hagstone.toml` (kind models) holds every row of the specification on
 the whole macro, with the extracted core in place of the schematic one, the
 sequencer's Icarus bench and flow, the model bench, our own rows and three
-planted faults. It ends in `SIGNOFF OPEN` because the leakage row is not
-met (17.4 nA a bit at ff, 1.32 V, 100 C against 10 nA, until the standby
-state is redesigned) and the later work of the specification (the type 5
-comparison and the banked 2 kbit macro) is not built, and all three stand in
-`signoff/pending`. After both runs, `benches/check_extracted.py` checks that
-every macro bench simulated the extracted core, or for the pattern, access and
-power benches the loads core derived from it, and `benches/check_steps.py`
+planted faults. Every row of it is met. The later work of the specification
+(the type 5 comparison and the banked 2 kbit macro) is not built, and both
+stand in `signoff/pending`, under keys of our own. After both runs,
+`benches/check_extracted.py` checks that every macro bench simulated the
+extracted core, or for the pattern, access, power and wake benches the loads
+core derived from it, and `benches/check_steps.py`
 that the co-simulated RTL (pattern) and the routed sequencer (access) issue
 every control at its step.
 
@@ -265,6 +305,7 @@ checks the machine's tools, and calls `make test`. Other targets:
 | `make crossings` | each block's shortest bench at the crossings, written to `runs/crossings.md` (outside CI) |
 | `make march` | the full-array march on transistors at tt, written to `runs/march.md` (outside CI) |
 | `make sensestep`, `make leakagetemp` | the sense_step sweep at ss and leakage against temperature at ff, written to `runs/` (outside CI) |
+| `make standbysplit` | the standby current of each block at ff, awake and asleep, written to `runs/standby_split.md` (outside CI) |
 | `make butterfly datasheet-plots` | the butterfly runs and the datasheet's plots in `doc/` |
 | `make datasheet-tables RUN="..."` | the datasheet's electrical and area tables (`doc/datasheet_tables.rst`) from the last `make test` |
 
