@@ -86,11 +86,11 @@ signoff: netlists layout $(CORE_LOADS) $(SEQUENCER_NETLIST) $(VENV)/ready
 
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; the table is committed. signoff sim exits 1 when a row
-# misses, as leakage does at ff, 1.32 V, 100 C, so its status is ignored and
-# the table writer fails if a figure is missing.
+# misses, so its status is ignored and the table writer fails if a figure is
+# missing.
 crossings: netlists layout $(CORE_LOADS) $(SEQUENCER_NETLIST) $(VENV)/ready
 	@mkdir -p runs
-	-signoff sim records/crossings.toml rnm writedelay saoffset access leakage --samples 0 --out build/crossings
+	-signoff sim records/crossings.toml rnm writedelay saoffset access leakage wake --samples 0 --out build/crossings
 	$(PYTHON) records/crossings.py records/crossings.toml build/crossings/spec/values.csv \
 	    build/crossings/spec/table.md > runs/crossings.md.tmp
 	mv runs/crossings.md.tmp runs/crossings.md

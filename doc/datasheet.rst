@@ -155,35 +155,39 @@ Supply current
 
 Each supply pin is measured on its own. At 200 MHz with alternating writes
 and reads at tt, 1.2 V, 27 C (the power bench, extracted core, routed
-sequencer):
+sequencer and sleep control):
 
 ==========================  ==========
 Pin                         Power
 ==========================  ==========
-vdd_array                   0.100 mW
-vdd                         0.236 mW
-vdd_seq                     0.526 mW
-CLK and clk8 pins           0.056 mW
-Total                       0.918 mW
+vdd_array                   0.099 mW
+vdd                         0.237 mW
+vdd_seq                     0.476 mW
+CLK and clk8 pins           0.062 mW
+Total                       0.874 mW
 ==========================  ==========
 
-In standby the clocks are stopped and rst_n is held low, so every control is
-idle with precharge on. At ff, 1.32 V, 100 C (the leakage bench, extracted
-core, routed sequencer, a checkerboard stored):
+Standby is sleep with the clocks stopped (see Sleep). At ff, 1.32 V, 100 C
+(the leakage bench, extracted core, routed sequencer and sleep control, a
+checkerboard stored), asleep, and awake with the clocks stopped and no
+command, which is the standby current without sleep:
 
-==========================  ==========  ============
-Pin                         Current     Per bit
-==========================  ==========  ============
-vdd_array                   1.316 uA    5.1 nA
-vdd                         1.326 uA    5.2 nA
-vdd_seq                     1.825 uA    7.1 nA
-All pins                    4.466 uA    17.4 nA
-==========================  ==========  ============
+==========================  ============  ============  ============  ============
+Pin                         Asleep        Per bit       Awake         Per bit
+==========================  ============  ============  ============  ============
+vdd_array                   1.394 uA      5.45 nA       1.316 uA      5.14 nA
+vdd                         0.047 uA      0.18 nA       1.361 uA      5.32 nA
+vdd_seq                     0.223 uA      0.87 nA       1.700 uA      6.64 nA
+All pins                    1.664 uA      6.50 nA       4.376 uA      17.10 nA
+==========================  ============  ============  ============  ============
 
-This misses the specification's 10 nA a bit by 74%, and the leakage row is
-open until the standby state is redesigned. The array alone takes half of
-the allowance, so the periphery and the sequencer together must come down
-from 3.15 uA to about 1.2 uA in standby.
+Asleep, the four headers leak 35 nA in all, the switched rails sit within
+0.1 mV of ground, and hc_sleepctl and the header drivers take most of
+vdd_seq. vdd_array draws a little more asleep than awake, because in sleep
+both columns of each mux pair reach their data line and the write drivers'
+pass devices leak from both data lines to the dead rail. The specification's
+10 nA a bit is met asleep only: awake with the clocks stopped the macro draws
+17.1 nA a bit, so a processor that wants the standby figure must use sleep.
 
 .. include:: datasheet_tables.rst
 

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-COMMAND = ("signoff sim records/crossings.toml rnm writedelay saoffset access leakage "
+COMMAND = ("signoff sim records/crossings.toml rnm writedelay saoffset access leakage wake "
            "--samples 0 --out build/crossings")
 
 
@@ -48,7 +48,7 @@ def table(config, values, verdicts):
         f"`python3 records/crossings.py` from `{COMMAND}`",
         "(`make crossings`). The core is the extracted layout (in the access bench",
         "with the rows it does not address as loads), the periphery its schematic,",
-        "and the access and leakage benches run the sequencer's routed netlist.",
+        "and the access, leakage and wake benches run the sequencer's routed netlist.",
         "The passives corners move the kit's resistor and capacitor models,",
         "which carry the periphery's estimated wire loads; the core's extracted",
         "capacitors are one set at every corner.",

@@ -79,9 +79,11 @@ SWEEPS = {
         parameter="temp",
         heading="Temp (C)",
         points=(-20, 27, 100),
-        netlist="the extracted core, the routed sequencer as kit cells and the periphery as schematics",
+        netlist="the extracted core, the routed sequencer and sleep control as kit cells and the periphery "
+                "and the power switches as schematics, asleep",
         columns=(
             Column("Leakage per bit (nA)", "leakage_per_bit_na", row="leakage_per_bit", fmt=".3f"),
+            Column("Awake, clocks stopped, per bit (nA)", "awake_per_bit_na", fmt=".3f"),
             Column("Macro, 256 bits (uA)", "leakage_per_bit_na", row="leakage_per_bit", fmt=".3f", scale=256e-3),
             Column("Array, vdd_array (uA)", "array_ua", fmt=".3f"),
             Column("Periphery, vdd (uA)", "periphery_ua", fmt=".3f"),

@@ -170,12 +170,13 @@ def test_leakage_sweep(tmp_path):
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(core)
         shutil.copy(CASES / "sensestep" / "spec" / "access" / "ss_sense_step_2.0_temp_100" / "run.sp", folder)
-        (folder / "post.log").write_text(f"array_ua = {current * 0.1:.4f}\nperiphery_ua = {current * 0.1:.4f}\n"
+        (folder / "post.log").write_text(f"awake_per_bit_na = {current * 3:.4f}\n"
+                                         f"array_ua = {current * 0.1:.4f}\nperiphery_ua = {current * 0.1:.4f}\n"
                                          f"sequencer_ua = {current * 0.056:.4f}\nleakage_per_bit_na = {current:.4f}\n")
         values.append(f"leakage_per_bit,ff temp={temp:.1f},{current},nA,layout")
     (out / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     text, missing = sweep_table.table(sweep_table.SWEEPS["leakagetemp"], out, CASES / "limits.toml")
     assert missing == []
     assert "ff (ff devices, 1.32 V, bcs passives)" in text
-    assert "| -20 | 0.041 | 0.011 | 0.004 | 0.004 | 0.002 |" in text
-    assert "| 100 | 5.209 | 1.334 | 0.521 | 0.521 | 0.292 |" in text
+    assert "| -20 | 0.041 | 0.124 | 0.011 | 0.004 | 0.004 | 0.002 |" in text
+    assert "| 100 | 5.209 | 15.628 | 1.334 | 0.521 | 0.521 | 0.292 |" in text
