@@ -13,9 +13,11 @@
 * stopped and awake, gives the standby current without sleep; sleep is taken
 * at the next CLK rise, and the second window, with the switched rails down,
 * gives the standby current of the row. A 50 ps print step gave the same
-* figures as 20 ps at ff and ss.
+* figures as 20 ps at ff and ss. Steps of at most 100 ps: with 200 ps, gear
+* stopped with "timestep too small" at ff, 27 C as the sequencer's rail came
+* up through half the supply after the wake.
 
-.tran 50p {stop_time} 0 200p
+.tran 50p {stop_time} 0 100p
 
 .control
 save time v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -136,7 +136,8 @@ until the first read after the wake. rst_n low while asleep wakes the macro
 as a reset does.
 
 The first CLK rise that samples sleep at 0 wakes the macro: the switched
-rails come up within about 2.5 ns, and the first command is taken at the
+rails are within 5% of the supply 2.0 ns (ff) to 4.4 ns (ss) after that
+rise (the leakage bench at each corner), and the first command is taken at the
 third CLK rise after the wake, as after a reset. The wake-up time is
 therefore three CLK cycles, 15 ns at 200 MHz. CLK and clk8 must run through
 it, clk8 for at least four of its periods before the first command, because

@@ -244,7 +244,8 @@ def area_lines(core_report, flow_report, sleepctl_report, cell_folder):
         "     - routed by the flow, cell area without fill",
         "   * - Macro", f"     - {total:.0f}", "     - sum of the above, without wiring between the parts",
         "", f"The switched rails' decoupling, {decoupling:.0f} um2 of MIM between Metal5 and TopMetal1, "
-        "lies above the macro and takes no area of its own.",
+        "is not drawn; it is meant to sit above the macro's devices, so it is not counted in the area, "
+        "and it blocks TopMetal1 routing over that area.",
     ]
 
 

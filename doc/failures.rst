@@ -496,3 +496,25 @@ awake 1.32 uA, because both columns of each mux pair reach their data line
 in sleep). That left 3% of margin to 8 nA a bit with the output latches and
 their clamps on the kept supply, 0.36 uA of it, so the output latches moved
 to the switched rail and the datasheet declares dout undefined after sleep.
+
+Leakage run stopped at the wake at ff, 27 C
+-------------------------------------------
+
+What failed: in the leakage sweep against temperature (``make leakagetemp``)
+the run at ff, 1.32 V, 27 C stopped with "timestep too small" at 51.2 ns,
+0.2 ns after the CLK rise that wakes the macro, while the sequencer's rail
+came up through half the supply and its flops settled. The runs at -20 and
+100 C and the five runs of CI at their corners ran through. A 20 ps print
+step stopped at the same time.
+
+Cause: not traced beyond the step control. ngspice named the clk8 buffer's
+inner node, which does not move then; gear with steps of up to 200 ps met
+the rail's 0.5 ns ramp and the flops' power-up within one step.
+
+Fix: the leakage bench takes steps of at most 100 ps. The run at ff, 27 C
+then ran through, and at tt, ff and ss the figures matched those of 200 ps
+to the fourth digit (6.5013 against 6.5012 nA a bit at ff) in the same run
+time (195 s at tt, single-threaded). Tried and not kept: the trapezoidal
+method ran through but left a ringing of a few nA on the periphery's
+current that the bench's settling check refused, and a relative tolerance
+of 1e-4 ran through in 361 s against about 200 s.

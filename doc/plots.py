@@ -172,16 +172,28 @@ def sense_step(sweeps, out):
     save(plot, out / "sense_step.png", "sensestep", path)
 
 
+def post_figure(run, name, target):
+    """A figure that only the run's post.log holds, as its post script printed it."""
+    log = folder(run, target) / "post.log"
+    found = re.search(rf"^{name} = (\S+)$", log.read_text() if log.is_file() else "", re.MULTILINE)
+    if not found:
+        raise PlotError(f"{shown(log)}: no {name}")
+    return float(found[1])
+
+
 def leakage_temperature(sweeps, out):
     values, path = sweep_values(sweeps, "leakagetemp")
     temps = [-20, 27, 100]
     leakage = [point(values, path, "leakage_per_bit", "ff", temp=temp) for temp in temps]
+    awake = [post_figure(path.parent / "leakage" / f"ff_temp_{temp:.1f}", "awake_per_bit_na", "leakagetemp")
+             for temp in temps]
 
     plot, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    axes.semilogy(temps, leakage, "o-", color="tab:blue")
+    axes.semilogy(temps, leakage, "o-", color="tab:blue", label="asleep")
+    axes.semilogy(temps, awake, "s--", color="tab:orange", label="awake, clocks stopped")
     bar = limit("leakage_per_bit")
     axes.axhline(bar, color="0.3", linestyle=":", linewidth=1, label=f"limit, {bar:g} nA")
-    axes.set_ylim(top=2 * max(bar, *leakage))
+    axes.set_ylim(top=2 * max(bar, *leakage, *awake))
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("leakage per bit (nA)")
     axes.set_xticks(temps)

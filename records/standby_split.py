@@ -140,6 +140,14 @@ def main():
         group, supply = name.rsplit("__", 1)
         awake, asleep = found[name]
         print(f"| {group.replace('_', ' ')} | {supply} | {awake * 1e9:.1f} | {asleep * 1e9:.1f} |")
+    print()
+    print("Each supply terminal is named as in the block's own subcircuit: in hc_sram and hc_io, vdd is")
+    print("the kept supply pin and vvdd the periphery's switched rail; the sequencer's vdd is vvdd_seq and")
+    print("the sleep control's vdd is the kept vdd_seq. A current is counted into the block from that")
+    print("terminal, so a negative figure is current that the block returns into its rail, fed through its")
+    print("other terminals (the bitlines, held at vdd_array, reach the write drivers and sense amplifiers")
+    print("through the column mux). Asleep, the headers' switched terminals carry that returned current")
+    print("to ground through the discharge devices.")
     return 0
 
 

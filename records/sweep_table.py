@@ -59,7 +59,8 @@ SWEEPS = {
         heading="k",
         points=(2, 3, 4, 5),
         netlist="the extracted core with the rows it does not address as loads (hc_core_loads), "
-                "the routed sequencer as kit cells and the periphery as schematics",
+                "the routed sequencer and sleep control as kit cells and the periphery and the power switches "
+                "as schematics",
         columns=(
             Column("sense_en step at the pins", "sense_step", fmt=".0f", swept=True, changes=(("temp", 100),)),
             Column("Read access (ns)", "read_access_ns", row="read_access", changes=(("temp", 100),)),

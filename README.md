@@ -170,7 +170,7 @@ parameters from block runs at the same corner. The datasheet
 | Far word read back after that wake (our own row) | 0 bits | 0 | every corner | extracted core (loads core), routed sequencer and sleep control |
 | Power, alternating read and write, sequencer included | 1 mW | 0.874 mW | tt | extracted core (loads core), routed sequencer |
 | Model read access | | 1.95 ns | tt | model |
-| Model error against transistors (goal) | 15% | 2.2% | tt | |
+| Model error against transistors (goal) | 15% | 2.5% | tt | |
 | Full-array march on the model (our own row) | 0 | 0 of 160 reads failed | tt | model and sequencer RTL |
 | Sequencer bench, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | sequencer and sleep control RTL in Icarus |
 | Setup, hold and pulse-width slack of the sequencer and the sleep control, slow and fast Liberty with 5% derate | 0 ns | 0.044, 0.009 and 0.057 ns | | routed sequencer and sleep control |
@@ -219,13 +219,16 @@ its step, with the routed step 0 0.30 ns behind the co-simulated one at tt.
 Recorded runs outside CI: the full-array march on transistors at tt found no
 failure (`runs/march.md`, 288 march cycles in nine chunks, recorded before its
 scripts moved from `benches/` to `records/`, so it names them in `benches/`), the sense_step
-sweep at ss is in `runs/sense_step.md` (read access 2.41, 2.94, 3.58 and 4.29
-ns at sense steps 2 to 5, so only the default step meets 3.0 ns at ss), and
+sweep at ss is in `runs/sense_step.md` (read access 2.49, 3.12, 3.74 and 4.39
+ns at sense steps 2 to 5 at 100 C, so only the default step meets 3.0 ns at ss), and
 leakage against temperature at ff in `runs/leakage_temperature.md`.
 `runs/crossings.md` holds the crossings of this revision (ss cold, ff hot at
-1.08 V, passives against transistors). Every row was met there but leakage,
-which missed at both hot ff crossings (14.5 nA a bit at 1.08 V and 17.4 nA at
-1.32 V). Read access came to 1.75 to 2.44 ns, worst at ss cold.
+1.08 V, passives against transistors), with the sleep rows. Every row was met
+there: leakage asleep came to 5.53 nA a bit at ff, 1.08 V, 100 C and 6.51 nA
+at 1.32 V, read access to 1.76 to 2.53 ns, worst at ss cold, and the highest
+control before the third CLK rise after a wake to 13 to 53 mV.
+`runs/standby_split.md` splits the standby current at ff, 1.32 V, 100 C by
+block and supply terminal, awake with the clocks stopped and asleep.
 
 ### Read path at the sequencer's delay
 
@@ -317,11 +320,12 @@ single-threaded, and the bench runs were timed with others beside them:
 | access at tt, 27 C, loads core, routed sequencer started by .ic | 2 min 30 s | `signoff sim signoff/hagstone.toml access --corner tt --at temp=27 -j 1`, beside the pattern and power runs below and a sense_step sweep |
 | pattern at tt, loads core, co-simulated sequencer RTL, trapezoidal method | 7 min 3 s | `signoff sim signoff/hagstone.toml pattern --corner tt -j 1`, beside the same runs |
 | power at tt, loads core, routed sequencer started by .ic | 3 min 21 s | `signoff sim signoff/hagstone.toml power --corner tt -j 1`, beside the same runs |
-| leakage at one corner, whole extracted core | 38 to 55 s | the run folders of a `make test` on 8 cores |
+| leakage at tt: awake, sleep entry, asleep, wake and two reads; whole extracted core, routed sequencer and sleep control | 3 min 15 s | `signoff sim signoff/hagstone.toml leakage --corner tt -j 1`, alone on the machine |
+| wake at tt: starts asleep from the worst flop state, one read; loads core, routed sequencer and sleep control | 1 min 35 s | `signoff sim signoff/hagstone.toml wake --corner tt -j 1`, alone on the machine |
 | model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt`, in an earlier revision with the same model |
 | sequencer bench; sequencer flow with its timing | 1.4 s; 1 min 10 s on 2 cores | `signoff sim signoff/hagstone.toml sequencer sequencerflow`, in an earlier revision with the same sequencer |
 | hc_core: DRC, LVS, extraction, core row and layout fault | 1 min | `signoff run signoff/hc_core.toml` |
-| whole CI (`.ci/run` on a clean clone, 8 cores) | 17 min 9 s wall, 95 CPU-minutes (user and system) | `/usr/bin/time bash .ci/run` with HOME unset |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | 21 min 24 s wall, 125.4 CPU-minutes (user and system) | `/usr/bin/time -v .ci/run` with HOME empty, commit 7f79b99 |
 | `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded, in an earlier revision whose march decks were the same |
 | `make sensestep` | 4 min 36 s wall, 17 CPU-minutes | eight access runs at ss, `-j 4` |
 
@@ -380,6 +384,24 @@ difference further. On a 2-core machine the run needs about 55 minutes: 95
 CPU-minutes over two cores, and the serial steps (netlists, layout, the flow
 and the extraction) on top.
 
+Sleep and wake are paid for inside the same budget. The leakage bench now
+enters sleep from a running macro, takes the current awake and asleep, wakes
+and reads two stored words back at every corner (the retention row needs
+every corner), and the wake bench runs at every corner too. The first
+clean-clone run with them (commit 201388f) took 23 min 18 s and 135.4
+CPU-minutes, over the 130. Two changes of the leakage bench brought the run
+of commit 7f79b99 to 21 min 24 s and 125.4 CPU-minutes: clk8 starts four
+steps before the first read after the wake instead of at the wake (the step
+register has no supply in sleep and needs only its last four samples), and
+the print step is 50 ps instead of 20 ps, which gave the same figures at ff
+and ss. The wake bench keeps clk8 running from its first CLK rise, so a wake
+with both clocks running is still simulated there. In that run the five
+pattern runs took 8.4 to 9.1 min each, the twelve access runs (ten
+corners and temperatures and two rows' own) 2.4 to 3.1 min, power 3.6
+min, the five leakage runs 2.9 to 3.5 min and the five wake runs about 1.5
+min, all beside each other on 8 cores. A 2-core machine would need about 70
+minutes.
+
 
 ## Layout of the repository
 
@@ -395,5 +417,5 @@ and the extraction) on top.
 | `layout/` | `hc_core.tcl` (Magic), the rule-figure script and the layout plot script |
 | `tests/` | pytest tests of the measurements, stimulus and scripts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two signoff configurations (the macro, the drawn core), the locked limits and the pending list |
-| `runs/` | recorded runs outside CI: crossings, march, sense_step sweep, leakage against temperature, the model fault's record |
+| `runs/` | recorded runs outside CI: crossings, march, sense_step sweep, leakage against temperature, the standby split by block, the model fault's record |
 | `doc/` | datasheet, sequencer, bitcell, design review, design failures, plots and layout pictures |
