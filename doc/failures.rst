@@ -512,9 +512,10 @@ inner node, which does not move then; gear with steps of up to 200 ps met
 the rail's 0.5 ns ramp and the flops' power-up within one step.
 
 Fix: the leakage bench takes steps of at most 100 ps. The run at ff, 27 C
-then ran through, and at tt, ff and ss the figures matched those of 200 ps
-to the fourth digit (6.5013 against 6.5012 nA a bit at ff) in the same run
-time (195 s at tt, single-threaded). Tried and not kept: the trapezoidal
+then ran through, and at tt, ff and ss the standby figures came within 0.3%
+of those with 200 ps (6.5013 against 6.5012 nA a bit at ff, 0.1714 against
+0.1709 at tt) and the rails' wake times within 0.02 ns, in the same run time
+(195 s at tt, single-threaded). Tried and not kept: the trapezoidal
 method ran through but left a ringing of a few nA on the periphery's
 current that the bench's settling check refused, and a relative tolerance
 of 1e-4 ran through in 361 s against about 200 s.
