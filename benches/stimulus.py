@@ -252,6 +252,10 @@ def word_cells(word, data):
     return {(row, 2 * bit + phase): (data >> bit) & 1 for bit in range(BITS)}
 
 
+# The bench's clk8 reaches the pin through a kit buffer, on a meter of its own
+CLK8_DRIVER = ["xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8", "vclk8_meter clk8_drive clk8 0"]
+
+
 def stimulus(title, cycles, contents, clk8_pin=True, core_loads=False):
     lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
     lines.append(f".param sense_step={SENSE_STEP}")
@@ -263,8 +267,7 @@ def stimulus(title, cycles, contents, clk8_pin=True, core_loads=False):
     lines.append(clk)
     if clk8_pin:
         lines.append(clk8)
-        lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
-        lines.append("vclk8_meter clk8_drive clk8 0")
+        lines.extend(CLK8_DRIVER)
     else:
         lines.append("* In co-simulation clk8 feeds only the sequencer's input bridge, so it comes")
         lines.append("* straight from the generator as a sine crossing vdd/2 on every step edge:")
@@ -348,6 +351,18 @@ def clock_edges(periods, step):
     return edges
 
 
+def wake_inputs(heading, reads):
+    """The synchronous inputs of the reads after a wake, each source at 0 until its
+    first edge, and the static sense_step pins."""
+    lines = [heading]
+    for name, edges in input_edges(reads).items():
+        lines.append(pwl(f"v{name}_source", f"{name}_source", [e for e in edges if e[0] != "0"], 0))
+    lines.append("")
+    lines.append("* static sense_step pins")
+    lines.extend(sense_pins())
+    return lines
+
+
 def sleep_clocks(spans, stop):
     """CLK from the first rise of each (CLK's first rise, end, clk8's first rise)
     span, and clk8 from its own first rise. The step register has no supply in
@@ -372,8 +387,7 @@ def standby(title):
     first_read = reads[0].start(0)
     lines.extend(sleep_clocks([(SLEEP_RISE, CLOCKS_STOP, SLEEP_RISE - 2 * STEP),
                                (WAKE, stop, first_read - 4 * STEP)], stop))
-    lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
-    lines.append("vclk8_meter clk8_drive clk8 0")
+    lines.extend(CLK8_DRIVER)
     lines.append("")
     lines.append("* reset not asserted, the sequencer's flops start by .ic")
     lines.append("vrst_n_source rst_n_source 0 {vdd}")
@@ -381,12 +395,7 @@ def standby(title):
     lines.append("* sleep, taken at the idle cycle's CLK rise and dropped before the wake")
     lines.append(pwl("vsleep_source", "sleep_source", [(f"{SLEEP_FALL - EDGE / 2:.6e}", 0)], 1))
     lines.append("")
-    lines.append("* two reads from the third CLK rise after the wake, zero hold after CLK")
-    for name, edges in input_edges(reads).items():
-        lines.append(pwl(f"v{name}_source", f"{name}_source", [e for e in edges if e[0] != "0"], 0))
-    lines.append("")
-    lines.append("* static sense_step pins")
-    lines.extend(sense_pins())
+    lines.extend(wake_inputs("* two reads from the third CLK rise after the wake, zero hold after CLK", reads))
     lines.append("")
     lines.append("* checkerboard, q high where row plus column is even")
     lines.extend(cell_conditions(checkerboard()))
@@ -425,19 +434,13 @@ def wake(title):
     lines.append("")
     lines.append("* clocks running from the start, CLK's first rise the wake")
     lines.extend(sleep_clocks([(WAKE_FIRST, stop, WAKE_FIRST)], stop))
-    lines.append("xbuf_clk8 clk8_drive clk8_source vddb 0 sg13g2_buf_8")
-    lines.append("vclk8_meter clk8_drive clk8 0")
+    lines.extend(CLK8_DRIVER)
     lines.append("")
     lines.append("* reset not asserted; asleep, then sleep falls before the first CLK rise")
     lines.append("vrst_n_source rst_n_source 0 {vdd}")
     lines.append(pwl("vsleep_source", "sleep_source", [(f"{WAKE_SLEEP_FALL:.6e}", 0)], 1))
     lines.append("")
-    lines.append("* a read of the far word at the third CLK rise, zero hold after CLK")
-    for name, edges in input_edges(reads).items():
-        lines.append(pwl(f"v{name}_source", f"{name}_source", [e for e in edges if e[0] != "0"], 0))
-    lines.append("")
-    lines.append("* static sense_step pins")
-    lines.extend(sense_pins())
+    lines.extend(wake_inputs("* a read of the far word at the third CLK rise, zero hold after CLK", reads))
     lines.append("")
     lines.append("* initial cell and output latch contents")
     lines.extend(cell_conditions(access_contents(), LIVE_ROWS))
