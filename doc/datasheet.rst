@@ -218,8 +218,10 @@ routed sequencer (``runs/sense_step.md``).
 .. image:: leakage_temperature.png
 
 Standby current of every supply pin per bit against temperature at ff, 1.32
-V, extracted core (``runs/leakage_temperature.md``). Interpolated on the log
-scale between the 27 and 100 C points, it crosses 10 nA at about 83 C.
+V, extracted core, routed sequencer and sleep control
+(``runs/leakage_temperature.md``), asleep and awake with the clocks stopped.
+Asleep it stays below 10 nA up to 100 C (6.50 nA); awake, interpolated on the
+log scale between the 27 and 100 C points, it crosses 10 nA at about 84 C.
 
 .. image:: hc_core.png
 
