@@ -20,7 +20,7 @@ import stimulus  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.butterfly import read_noise_margin  # noqa: E402
 from measure.wrdata import read_vectors, require  # noqa: E402
-from sweep_table import SweepError, read_values  # noqa: E402
+from sweep_table import SweepError, post_figures, read_values  # noqa: E402
 
 SIZE = (5, 3.2)
 DPI = 100
@@ -174,11 +174,13 @@ def sense_step(sweeps, out):
 
 def post_figure(run, name, target):
     """A figure that only the run's post.log holds, as its post script printed it."""
-    log = folder(run, target) / "post.log"
-    found = re.search(rf"^{name} = (\S+)$", log.read_text() if log.is_file() else "", re.MULTILINE)
-    if not found:
-        raise PlotError(f"{shown(log)}: no {name}")
-    return float(found[1])
+    try:
+        figures, _ = post_figures(folder(run, target))
+    except SweepError as error:
+        raise PlotError(str(error)) from None
+    if not figures or name not in figures:
+        raise PlotError(f"{shown(run / 'post.log')}: no {name}")
+    return figures[name]
 
 
 def leakage_temperature(sweeps, out):
