@@ -79,7 +79,7 @@ def limit_text(row):
         return f"at least {row['min']:g}"
     if "max" in row:
         return f"at most {row['max']:g}"
-    return "none"
+    return ""
 
 
 def number(value):
@@ -111,7 +111,8 @@ def electrical(rows, values):
                 where = where.replace("3sigma", "mean minus 3 sigma" if value == min(spread[where])
                                       else "mean plus 3 sigma")
             title = f"{row['about']}{kind}" if index == 0 else ""
-            limit = f"{limit_text(row)} {row.get('unit', '')}".strip() if index == 0 else ""
+            bound = limit_text(row)
+            limit = (f"{bound} {row.get('unit', '')}".strip() if bound else "no limit") if index == 0 else ""
             verdict = ", not met" if missed(row, value) else ""
             lines += [f"   * - {title}", f"     - {limit}", f"     - {where}",
                       f"     - {number(value)} {unit}{verdict}", f"     - {SOURCES.get(bench, bench)}"]

@@ -137,8 +137,9 @@ run by signoff.
 
 ## Results
 
-The figures below come from the full `make test` of this revision on a clean
-clone (`.ci/run`, 8 cores), which ended in `SIGNOFF PASS` for the drawn core
+The figures below come from the full `make test` of this revision (commit
+18ee41d, whose circuits, benches and logic are those of this revision) on a
+clean clone (`.ci/run`, 8 cores), which ended in `SIGNOFF PASS` for the drawn core
 and for the macro. The macro
 benches ran on the extracted core (array and precharge row from
 `layout/hc_core.tcl`, checked by `benches/check_extracted.py` in every run
@@ -325,7 +326,7 @@ single-threaded, and the bench runs were timed with others beside them:
 | model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt`, in an earlier revision with the same model |
 | sequencer bench; sequencer flow with its timing | 1.4 s; 1 min 10 s on 2 cores | `signoff sim signoff/hagstone.toml sequencer sequencerflow`, in an earlier revision with the same sequencer |
 | hc_core: DRC, LVS, extraction, core row and layout fault | 1 min | `signoff run signoff/hc_core.toml` |
-| whole CI (`.ci/run` on a clean clone, 8 cores) | 21 min 24 s wall, 125.4 CPU-minutes (user and system) | `/usr/bin/time -v .ci/run` with HOME empty, commit 7f79b99 |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | 20 min 6 s wall, 116.1 CPU-minutes (user and system); 21 min 24 s and 125.4 CPU-minutes in a run of commit 7f79b99 | `/usr/bin/time -v .ci/run` with HOME empty, commit 18ee41d |
 | `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded, in an earlier revision whose march decks were the same |
 | `make sensestep` | 4 min 36 s wall, 17 CPU-minutes | eight access runs at ss, `-j 4` |
 
@@ -395,11 +396,16 @@ steps before the first read after the wake instead of at the wake (the step
 register has no supply in sleep and needs only its last four samples), and
 the print step is 50 ps instead of 20 ps, which gave the same figures at ff
 and ss. The wake bench keeps clk8 running from its first CLK rise, so a wake
-with both clocks running is still simulated there. In that run the five
-pattern runs took 8.4 to 9.1 min each, the twelve access runs (ten
-corners and temperatures and two rows' own) 2.4 to 3.1 min, power 3.6
-min, the five leakage runs 2.9 to 3.5 min and the five wake runs about 1.5
-min, all beside each other on 8 cores. A 2-core machine would need about 70
+with both clocks running is still simulated there. The leakage bench's steps
+were then cut from 200 to 100 ps (Design failures, "Leakage run stopped at
+the wake at ff, 27 C"), in the same run time, and the clean-clone run of
+commit 18ee41d took 20 min 6 s and 116.1 CPU-minutes. The two runs differ by
+9 CPU-minutes on the same machine with nothing else running, so the budget
+is read with about that much spread. In the run of 18ee41d the five pattern
+runs took 7.7 to 8.2 min each, the twelve access runs (ten corners and
+temperatures and two rows' own) 2.2 to 3.0 min, power 3.3 min, the five
+leakage runs 2.9 to 3.4 min and the five wake runs 1.2 to 1.4 min, all
+beside each other on 8 cores. A 2-core machine would need about 65 to 70
 minutes.
 
 
