@@ -25,7 +25,7 @@ in 150 ps at ss} 1082 -245 0 0 0.2 0.2 {}
 T {0.50/0.13: holds the wordline low from the
 kept supply while the sequencer is cleared, so
 the wordline neither floats in sleep nor rises
-with the rail at wake} 1325 205 0 0 0.2 0.2 {}
+with the rail at wake} 1482 205 0 0 0.2 0.2 {}
 T {1.00/0.13: wordline off
 well before precharge
 returns} 1082 155 0 0 0.2 0.2 {}
@@ -107,11 +107,16 @@ N -200 300 1070 300 {}
 C {devices/lab_wire.sym} 580 0 0 0 {name=l1 sig_type=std_logic lab=nx1}
 C {devices/lab_wire.sym} 580 120 0 0 {name=l2 sig_type=std_logic lab=nx2}
 C {devices/lab_wire.sym} 730 -150 0 0 {name=l3 sig_type=std_logic lab=wlb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 180 0 0 {name=MNC l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 180 0 0 {name=MNC l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1260 150 0 1 {name=l4 sig_type=std_logic lab=wl}
-C {devices/lab_pin.sym} 1260 210 0 1 {name=l5 sig_type=std_logic lab=vss}
-N 1260 180 1300 180 {}
-C {devices/lab_pin.sym} 1300 180 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 180 0 0 {name=l7 sig_type=std_logic lab=clear}
+N 1260 0 1420 0 {}
+N 1420 0 1420 150 {}
+N 1420 210 1420 300 {}
+N 1070 300 1420 300 {}
+N 1420 180 1460 180 {}
+N 1460 180 1460 300 {}
+N 1420 300 1460 300 {}
+N -200 400 1340 400 {}
+N 1340 400 1340 180 {}
+N 1340 180 1380 180 {}
