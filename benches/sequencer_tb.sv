@@ -171,7 +171,6 @@ module sequencer_tb;
         wait (running !== 1'b1);
         unpowered = 1'b1;
         force dut.s = 'x;
-        force dut.command = 1'bx;
         force dut.write = 1'bx;
         force dut.to_step_4 = 1'bx;
         force dut.read_at = 'x;
@@ -182,7 +181,6 @@ module sequencer_tb;
     always @(posedge clear_n)
         if (unpowered) begin
             release dut.s;
-            release dut.command;
             release dut.write;
             release dut.to_step_4;
             release dut.read_at;
@@ -204,8 +202,8 @@ module sequencer_tb;
         k = 2 + setting;
         if (!active) return 4'b0000;
         if (write)
-            return {at_step <= 4, at_step >= 1 && at_step <= 3, at_step >= 1 && at_step <= 4, 1'b0};
-        return {at_step <= k, at_step >= 1 && at_step < k, 1'b0, at_step >= k && at_step <= 6};
+            return {at_step >= 1 && at_step <= 4, at_step >= 1 && at_step <= 3, at_step >= 1 && at_step <= 4, 1'b0};
+        return {at_step >= 1 && at_step <= k, at_step >= 1 && at_step < k, 1'b0, at_step >= k && at_step <= 6};
     endfunction
 
     // first CLK period to take a command: the third CLK rise after the release
@@ -369,7 +367,7 @@ module sequencer_tb;
                      $sformatf("%s: running is %b, expected %b", where, running, m_running));
         end
 
-        if (watch_first && rst_n && step == 0 && first_seen < 0 && precharge_b === 1'b1) begin
+        if (watch_first && rst_n && step == 1 && first_seen < 0 && precharge_b === 1'b1) begin
             first_seen = period;
             first_rise_ps = precharge_rise_ps;
         end
@@ -468,9 +466,9 @@ module sequencer_tb;
         check(first_seen == rule_first[0] || first_seen == rule_first[1],
               $sformatf("%s: first command taken in cycle %0d, expected in cycle %s", name, first_seen - start,
                         allowed));
-        check(first_seen >= 0 && first_rise_ps == edge_ps(8 * first_seen),
-              $sformatf("%s: precharge_b of the first command rose at %0d ps, CLK rose at %0d ps",
-                        name, first_rise_ps, edge_ps(8 * first_seen)));
+        check(first_seen >= 0 && first_rise_ps == edge_ps(8 * first_seen + 1),
+              $sformatf("%s: precharge_b of the first command rose at %0d ps, its step 1 began at %0d ps",
+                        name, first_rise_ps, edge_ps(8 * first_seen + 1)));
     endtask
 
     // read, write or idle in each cycle of a stream

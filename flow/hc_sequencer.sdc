@@ -23,9 +23,9 @@ set_input_delay -clock clk8 -max 0.3282 [get_ports clk_d]
 set_input_delay -clock clk8 -min 0.1350 [get_ports clk_d]
 
 # synchronous inputs
-# Zero hold after CLK, and a 2.0 ns setup window before the next CLK edge.
+# The datasheet's setup (0.5 ns before CLK) and zero hold after it
 set sync_inputs [get_ports {ce we addr[*] din[*]}]
-set_input_delay -clock clk -max 3.0 $sync_inputs
+set_input_delay -clock clk -max 4.5 $sync_inputs
 set_input_delay -clock clk -min 0.0 $sync_inputs
 
 # sense_step is set before operation and held, and all four settings are
@@ -72,23 +72,12 @@ set_output_delay -clock clk -max 4.05 $registered
 set_output_delay -clock clk -min 0.0 $registered
 
 # command flops
-# They load at step 0, but each reaches wl_en, write_en or sense_en only
-# through a step decode that is closed from step 7 to step 0 and opens at step
-# 1 (wl_en, write_en) or step 2 (sense_en), so those paths have until that
-# step plus 0.95 ns, and their hold check stays at the step-0 edge (-end).
+# They load at step 0, but each reaches a control only through a step decode
+# that is closed from step 6 to step 0 and opens at step 1 (precharge_b,
+# wl_en, write_en) or step 2 (sense_en), so those paths have until that step
+# plus 0.95 ns, and their hold check stays at the step-0 edge (-end).
 set command_flops [get_cells {read_at* to_step_4* write*}]
-set_multicycle_path -setup -end 2 -from $command_flops -to [get_ports {wl_en write_en}]
-set_multicycle_path -hold -end 1 -from $command_flops -to [get_ports {wl_en write_en}]
+set_multicycle_path -setup -end 2 -from $command_flops -to [get_ports {precharge_b wl_en write_en}]
+set_multicycle_path -hold -end 1 -from $command_flops -to [get_ports {precharge_b wl_en write_en}]
 set_multicycle_path -setup -end 3 -from $command_flops -to [get_ports sense_en]
 set_multicycle_path -hold -end 2 -from $command_flops -to [get_ports sense_en]
-
-# Into precharge_b, a rise through these flops is always carried by the
-# command flop's own term over steps 0 to 2, so their terms must hold it from
-# step 3. They make precharge_b fall at step 0 only in an idle cycle after a
-# command, at the end of the short precharge-off pulse described in the
-# sequencer's document, with no wordline up in that cycle, so that fall has
-# the whole cycle.
-set_multicycle_path -setup -end 4 -from $command_flops -rise_to [get_ports precharge_b]
-set_multicycle_path -hold -end 3 -from $command_flops -rise_to [get_ports precharge_b]
-set_multicycle_path -setup -end 8 -from $command_flops -fall_to [get_ports precharge_b]
-set_multicycle_path -hold -end 7 -from $command_flops -fall_to [get_ports precharge_b]

@@ -11,9 +11,9 @@ set_input_transition 0.05 [all_inputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# sleep and ce: the processor's synchronous inputs, zero hold after CLK
+# sleep and ce: the processor's synchronous inputs, 0.5 ns setup before CLK and zero hold after it
 set sync_inputs [get_ports {sleep ce}]
-set_input_delay -clock clk -max 3.0 $sync_inputs
+set_input_delay -clock clk -max 4.5 $sync_inputs
 set_input_delay -clock clk -min 0.0 $sync_inputs
 
 # rst_n is asynchronous; its release is resolved by the two-flop synchroniser

@@ -19,10 +19,11 @@ CONTROLS = ["precharge_b", "wl_en", "write_en", "sense_en"]
 
 
 class Design:
-    def __init__(self, name, config, registers, post_cts=""):
+    def __init__(self, name, config, registers, inputs, post_cts=""):
         self.name = name
         self.config = config
         self.registers = registers
+        self.inputs = inputs
         self.post_cts = post_cts
 
 
@@ -39,10 +40,10 @@ set_dont_touch $driver
 """
 
 
-# The sequencer: step register 4, command flops 7, address and data 13. The
+# The sequencer: step register 4, command flops 6, address and data 13. The
 # kept-supply block: sleep register and reset synchroniser.
-SEQUENCER = Design("hc_sequencer", "config.mk", 24, WL_EN_DRIVER)
-SLEEPCTL = Design("hc_sleepctl", "sleepctl.mk", 3)
+SEQUENCER = Design("hc_sequencer", "config.mk", 23, "ce we addr[*] din[*]", WL_EN_DRIVER)
+SLEEPCTL = Design("hc_sleepctl", "sleepctl.mk", 3, "sleep ce")
 DESIGNS = (SEQUENCER, SLEEPCTL)
 
 TRACKS_TCL = """\
@@ -134,6 +135,17 @@ foreach pin [all_registers -data_pins -clock clk8] {{
     if {{[get_property $pin lib_pin_name] eq "D"}} {{ lappend data_pins $pin }}
 }}
 report_checks -from [all_registers -clock_pins -clock clk8] -to $data_pins -path_delay max -group_path_count 1000 -endpoint_path_count 1 -format full -digits 4 > {out}/flop_to_flop.rpt
+
+set step_1 [get_pins -of_objects [get_cells {{s[1]$_DFF_P_}}] -filter "direction == input && is_clock"]
+report_checks -from $step_1 -rise_to [get_ports precharge_b] -path_delay max -format full -digits 4 > {out}/precharge_release.rpt
+report_checks -from $step_1 -rise_to [get_ports wl_en] -path_delay min -format full -digits 4 > {out}/wordline_rise.rpt
+"""
+
+# The processor's synchronous inputs into their flops
+INPUTS_TCL = """\
+foreach delay {{max min}} {{
+    report_checks -from [get_ports {{{inputs}}}] -path_delay $delay -format full -digits 4 > {out}/inputs_$delay.rpt
+}}
 """
 
 # Clocks toggle twice a period. CLK's delayed copy does the same, the
@@ -237,11 +249,21 @@ def launch_and_arrival(block, what):
     return edge, network, arrival
 
 
+def path_slack(text, what):
+    """The slack of the one path in a report."""
+    blocks = path_blocks(text)
+    if len(blocks) != 1:
+        raise FlowError(f"{len(blocks)} paths in the report of {what}, expected one")
+    return float(search(rf"^\s*{NUMBER}\s+slack \((?:MET|VIOLATED)\)", blocks[0], f"{what} slack").group(1))
+
+
 def time_corner(design, corner, liberty, results, sdc, timing):
     out = timing / design.name / corner
     out.mkdir(parents=True)
     script = out / "timing.tcl"
-    extra = SEQUENCER_TCL.format(out=out, controls=" ".join(CONTROLS)) if design is SEQUENCER else ""
+    extra = INPUTS_TCL.format(out=out, inputs=design.inputs)
+    if design is SEQUENCER:
+        extra += SEQUENCER_TCL.format(out=out, controls=" ".join(CONTROLS))
     script.write_text(TIMING_TCL.format(liberty=liberty, results=results, sdc=sdc, out=out,
                                         design=design.name, extra=extra))
     text = run_sta(script, out / "timing.log")
@@ -258,8 +280,19 @@ def time_corner(design, corner, liberty, results, sdc, timing):
     if len(slews) != design.registers:
         raise FlowError(f"{len(slews)} register clock pins in {what}, expected {design.registers}")
     figures["clock_slew"] = max(float(s) for s in slews)
+    for delay, name in (("max", "input_setup"), ("min", "input_hold")):
+        figures[name] = path_slack((out / f"inputs_{delay}.rpt").read_text(), f"{what} input {delay} path")
     if design is not SEQUENCER:
         return figures
+
+    # precharge_b's release against wl_en's rise, both from the step-1 flop
+    release = path_blocks((out / "precharge_release.rpt").read_text())
+    rise = path_blocks((out / "wordline_rise.rpt").read_text())
+    if len(release) != 1 or len(rise) != 1:
+        raise FlowError(f"no step-1 path to precharge_b or wl_en at {corner}")
+    edge, _, latest = launch_and_arrival(release[0], "precharge_b release")
+    edge_min, _, earliest = launch_and_arrival(rise[0], "wl_en rise")
+    figures["precharge_lag"] = (latest - edge) - (earliest - edge_min)
 
     controls = []
     for port in CONTROLS:
@@ -346,6 +379,12 @@ def main():
             "flop_to_flop_ns": sequencer["slow"]["flop_to_flop"],
             "sleepctl_setup_slack_ns": min(c["setup"] for c in sleepctl.values()),
             "sleepctl_hold_slack_ns": min(c["hold"] for c in sleepctl.values()),
+            "input_setup_slack_slow_ns": min(c["slow"]["input_setup"] for c in (sequencer, sleepctl)),
+            "input_setup_slack_fast_ns": min(c["fast"]["input_setup"] for c in (sequencer, sleepctl)),
+            "input_hold_slack_slow_ns": min(c["slow"]["input_hold"] for c in (sequencer, sleepctl)),
+            "input_hold_slack_fast_ns": min(c["fast"]["input_hold"] for c in (sequencer, sleepctl)),
+            "precharge_lag_slow_ns": sequencer["slow"]["precharge_lag"],
+            "precharge_lag_fast_ns": sequencer["fast"]["precharge_lag"],
             "power_mw": power(results, sdc, work / "timing", stdcell),
         }
     except (FlowError, routed_spice.NetlistError, OSError, subprocess.TimeoutExpired) as error:

@@ -5,7 +5,7 @@
 // four steps and low for four it walks the eight Johnson codes locked to CLK,
 // with no feedback and no reset. Every control is an AND-OR of two-input step
 // decodes with command flops that the CLK-clocked input registers load at step
-// 0, one flop for each command and sense_step choice. The block sits on a
+// 0: a write, a wordline to step 4, and a read at each sense_step. The block sits on a
 // switched supply, and hc_sleepctl on the kept supply clears it (clear_n) and
 // lets commands in (running) from the third CLK rise after reset or wake.
 
@@ -45,19 +45,17 @@ module hc_sequencer (
     // so the flops load 0 at that rise whether they see the release or not.
     // to_step_4 marks a write or a read sensed at step 4, which share their
     // wordline and precharge steps.
-    logic command, write, to_step_4;
+    logic write, to_step_4;
     logic [3:0] read_at;
 
     always_ff @(posedge clk or negedge clear_n)
         if (!clear_n) begin
-            command       <= 1'b0;
             write         <= 1'b0;
             to_step_4     <= 1'b0;
             read_at       <= '0;
             addr_q        <= '0;
             din_q         <= '0;
         end else begin
-            command       <= running & ce;
             write         <= running & ce & we;
             to_step_4     <= running & ce & (we | sense_step == 2'd2);
             for (int k = 0; k < 4; k++)
@@ -68,18 +66,16 @@ module hc_sequencer (
 
     // step ranges, each a two-input decode of the codes s1 s2 s3 s4:
     // 0 0000, 1 1000, 2 1100, 3 1110, 4 1111, 5 0111, 6 0011, 7 0001
-    logic steps_0_2, steps_0_3, steps_0_4, steps_0_5;
-    logic steps_1_1, steps_1_2, steps_1_3, steps_1_4;
+    // Every range starts at step 1 or later, so step 0, where the register
+    // rests while CLK is held low, has no control active.
+    logic steps_1_1, steps_1_2, steps_1_3, steps_1_4, steps_1_5;
     logic steps_2_6, steps_3_6, steps_4_6, steps_5_6;
 
-    assign steps_0_2 = ~s[3] & ~s[4];
-    assign steps_0_3 = ~s[4];
-    assign steps_0_4 = ~s[4] | s[1];
-    assign steps_0_5 = ~s[4] | s[2];
     assign steps_1_1 = s[1] & ~s[2];
     assign steps_1_2 = s[1] & ~s[3];
     assign steps_1_3 = s[1] & ~s[4];
     assign steps_1_4 = s[1];
+    assign steps_1_5 = s[1] | s[2];
     assign steps_2_6 = s[2] | s[3];
     assign steps_3_6 = s[3];
     assign steps_4_6 = s[3] & s[4];
@@ -88,26 +84,25 @@ module hc_sequencer (
     // command flops as the controls see them
     // After sleep these flops power up at random and are cleared once the rail
     // is up, so running, from the kept supply, holds every control off until
-    // then. It gates the flops that have steps to spare before their control
-    // moves. The command flop raises precharge_b at step 0 itself, so running
-    // gates its step decode instead, which settles a step earlier.
+    // then. Each flop loads at step 0 and reaches a control only from step 1,
+    // so the gate has a step to spare.
     (* keep *) logic write_on;
     (* keep *) logic to_step_4_on;
     (* keep *) logic [3:0] read_at_on;
-    (* keep *) logic steps_0_2_on;
 
     assign write_on     = write & running;
     assign to_step_4_on = to_step_4 & running;
     assign read_at_on   = read_at & {4{running}};
-    assign steps_0_2_on = steps_0_2 & running;
 
     // controls: sense_en at step 2 + sense_step, wl_en off with it, precharge a step later
-    // Steps 0 to 2 are precharge-off in every command, so that term needs no
-    // command type. write_en starts at step 1 with the wordline, because a
-    // term at step 0 would race the write flop falling after a write and
-    // could pulse write_en at the start of the next read.
-    assign precharge_b = command & steps_0_2_on | read_at_on[1] & steps_0_3
-                       | to_step_4_on & steps_0_4 | read_at_on[3] & steps_0_5;
+    // Precharge is released at step 1 with the wordline; the row decoder's
+    // extra gates keep the release ahead of the wordline's rise. A clock that
+    // stops then leaves precharge on (step 0), a wordline on its own row's
+    // bitlines, or the wordline down. write_en starts at step 1 as well,
+    // because a term at step 0 would race the write flop falling after a
+    // write and could pulse write_en at the start of the next read.
+    assign precharge_b = read_at_on[0] & steps_1_2 | read_at_on[1] & steps_1_3
+                       | to_step_4_on & steps_1_4 | read_at_on[3] & steps_1_5;
     assign wl_en       = read_at_on[0] & steps_1_1 | read_at_on[1] & steps_1_2
                        | to_step_4_on & steps_1_3 | read_at_on[3] & steps_1_4;
     assign write_en    = write_on & steps_1_4;
