@@ -58,8 +58,8 @@ sense_step.
 =====  ==========  ===========================================  =================================
 Step   Start (ns)  Read                                         Write
 =====  ==========  ===========================================  =================================
-0      0.000       command captured, precharge off              command captured, precharge off
-1      0.625       wordline on                                  wordline and write driver on
+0      0.000       command captured                             command captured
+1      0.625       precharge off, wordline on                   precharge off, wordline and write driver on
 k      0.625 k     sense amplifiers on, wordline off
 k + 1              precharge on
 4      2.500                                                    wordline off
@@ -84,7 +84,7 @@ ss in the access runs, and at most 0.90 ns at the slow Liberty)::
     clk8         /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
     step         7   0   1   2   3   4   5   6   7   0
     ce, we, a    ==X==X==============================X==X====
-    precharge_b  ____/‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾
+    precharge_b  ________/‾‾‾‾‾‾‾\___________________________
     wl_en        ________/‾‾‾\_______________________________
     sense_en     ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     dout         ==================X==========================
@@ -96,12 +96,29 @@ and holds through any write until the next read.
 Setup and hold
 --------------
 
-ce, we, a and din are captured by flops clocked by CLK inside the macro.
-They need zero hold after CLK's rise: the benches change them 100 ps after
-CLK, and the sequencer's flow constrains them with a minimum input delay of
-0 against CLK. Their setup before CLK is set by the flow's maximum input
-delay of 3.0 ns after the previous CLK rise, so inputs must be stable 2.0 ns
-before CLK.
+ce, we, a, din and sleep are captured by flops clocked by CLK inside the
+macro. They must be stable 0.5 ns before CLK's rise and may change right
+after it (zero hold). The sequencer's flow constrains them that way, and its
+timing of the routed sequencer and sleep control with a 5% derate gives these
+worst slacks over every input (``flow/sequencer_flow.py`` in the clean-clone
+CI run named under Electrical characteristics):
+
+==============================  ============  ============
+Check                           Slow          Fast
+==============================  ============  ============
+Setup slack, 0.5 ns before CLK  0.007 ns      0.305 ns
+Hold slack, 0 ns after CLK      0.038 ns      0.010 ns
+==============================  ============  ============
+
+At slow the setup is set by ce through three gates into the read flops, so
+0.49 ns is all that the inputs need there.
+
+The kit's own 256 x 8 macro (RM_IHPSG13_1P_256x8_c3, read from its slow
+Liberty at 62 ps of transition on the clock and the input) asks for no setup
+on its address and data but 0.85 and 0.68 ns of hold after the clock, and
+0.45 ns of setup and 0.37 ns of hold on its enables. Here the input flops sit
+behind a short clock tree and hold repair, so the processor's own flops can
+drive the inputs directly.
 
 Reset
 -----
@@ -114,9 +131,30 @@ window of a CLK rise. A command issued at an earlier CLK rise is ignored
 whole. So a processor must wait three CLK cycles after releasing rst_n
 before its first command. CLK and clk8 must run for at least one CLK period
 before that command, because the step register is aligned by its last four
-samples of CLK. The clocks must not stop while the macro is awake and rst_n
-is high: to stop them, put the macro to sleep or pull rst_n low first, either
-of which idles every control.
+samples of CLK.
+
+Stopped clocks
+--------------
+
+The clocks may stop at any time, awake or asleep, with no reset, and the
+macro keeps its data. When they stop, the controls rest as follows:
+
+=============================  ==============================================
+Clocks                         Macro
+=============================  ==============================================
+CLK held low, clk8 running     idle after the last command: precharge on
+CLK held high, clk8 running    held at step 4 of the command in flight
+both stopped                   held in the step where they stopped
+=============================  ==============================================
+
+Every one of these leaves the bitlines precharged, or a wordline on the
+bitlines of its own row, or the wordline down, so no state harms the array.
+When the clocks start again, a command that was in flight runs its remaining
+steps as if nothing had happened, and dout holds its last read. The clocks
+must restart as they run: CLK and clk8 with their rising edges aligned, and
+CLK with its 50% duty from its next edge. clk8 may stop only together with
+CLK, never while CLK keeps running, which the benches do not cover. To cut
+the standby current as well, put the macro to sleep first (see Sleep).
 
 Sleep
 -----

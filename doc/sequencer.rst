@@ -17,8 +17,8 @@ k is the sense step, 2 + sense_step[1:0]. The default pins (00) give k = 2.
 =====  ==========  ==========================================  ====================================
 Step   Start (ns)  Read                                        Write
 =====  ==========  ==========================================  ====================================
-0      0.000       inputs captured, precharge off              inputs captured, precharge off
-1      0.625       wl_en on                                    wl_en and write_en on
+0      0.000       inputs captured                             inputs captured
+1      0.625       precharge off, wl_en on                     precharge off, wl_en and write_en on
 k      1.25 + ...  sense_en on, wl_en off
 k + 1              precharge on
 4      2.500                                                   wl_en off
@@ -35,11 +35,14 @@ sense_step  sense_en on   wl_en off    precharge on
 11          step 5        step 5       step 6
 ==========  ============  ===========  ==============
 
-write_en comes on at step 1 with the wordline, not at step 0. A write term
-that included step 0 would depend on we_q, which changes on the same CLK edge
-as the step register, so a read after a write could see a short write_en
-pulse while the bitlines float. The write driver still has three steps with
-the wordline up.
+No control is active at step 0. Precharge is released at step 1 together
+with the wordline, and the row decoder's two extra gates keep the release
+ahead of the wordline's rise (at ss, -20 C precharge_b reaches its pin about
+45 ps before wl_en, and the far wordline rises about 0.45 ns after
+precharge_b, in the access run). A write turns its driver on at the same
+step. A term that reached into step 0 would depend on the command flops,
+which change on the same CLK edge as the step register, and step 0 is also
+where the register rests when CLK stops, so nothing may be on there.
 
 Ports
 -----
@@ -97,8 +100,8 @@ the sequencer's power.
 
 The input registers (ce, we, addr, din) are clocked by CLK itself, so the
 processor sees an ordinary synchronous memory: setup before CLK and zero hold
-after it. Besides addr_q and din_q they load seven command flops, each the
-whole cycle's answer to one question: any command, a write, a command whose
+after it. Besides addr_q and din_q they load six command flops, each the
+whole cycle's answer to one question: a write, a command whose
 wordline falls at step 4 and whose precharge returns at step 5 (a write, or a
 read at sense step 4), and a read at each of the four sense steps. Every control is then an AND-OR
 of these flops and two-input step decodes (a range of steps such as 1 to 3
@@ -108,25 +111,44 @@ one input of a decode changes at each clk8 edge, so the decodes cannot
 glitch.
 
 A command flop is loaded at step 0 but reaches an output only through a
-decode that stays low until step 1 (wl_en, write_en), step 2 (sense_en) or
-step 3 (the precharge_b terms other than the one of the command flop). The
-SDC gives those paths that many more clk8 periods for setup, with their hold
-checks left at the step-0 edge.
+decode that stays low until step 1 (precharge_b, wl_en, write_en) or step 2
+(sense_en). The SDC gives those paths that many more clk8 periods for setup,
+with their hold checks left at the step-0 edge. Because every decode is closed
+at steps 7 and 0, the flops change while nothing looks at them, and an
+idle cycle after a command moves no control at all.
 
-One hazard remains. In an idle cycle after a command, the step decodes move
-to step 0 on clk8 before the command flops, clocked through the CLK tree,
-fall, so precharge_b rises for a moment: up to 0.5 ns at the slow corner and
-a runt of 0.07 to 0.24 ns at the fast one. No wordline is up in that cycle,
-so the bitlines only float precharged for that time. Removing the pulse needs
-a command flag that falls before step 0 (a CLK toggle flop and a clk8 flop
-that copies it at step 7), which adds a gate to the step-0 path that has
-0.05 ns to spare at slow, so it is left as it is. The SDC gives the fall at
-the end of the pulse the whole cycle, since nothing depends on it.
+Stopped clocks
+--------------
 
-For the same reason the clocks must not stop while rst_n is high and the
-macro is awake: with CLK held and clk8 running, the step register rests at
-step 0 and the last command's flops keep precharge off. To stop the clocks,
-first put the macro to sleep or pull rst_n low, which idles every control.
+A processor stops its memory's clock whenever it has nothing to do, so the
+sequencer must be safe in whatever state the clocks stop, without a reset.
+The step register holds the last four samples of clk_d, so the state it rests
+in follows from the clock that stopped:
+
+=============================  ===========  ==============================================
+Clocks                         Rests at     Controls
+=============================  ===========  ==============================================
+CLK held low, clk8 running     step 0       none active: precharge on, no wordline
+CLK held high, clk8 running    step 4       each as it was at step 4
+both stopped                   their step   each as it was in that step
+=============================  ===========  ==============================================
+
+Held at step 4, a read at the default setting has its wordline down and its
+sense amplifiers on, a read at sense step 5 has its wordline up on the
+bitlines of its own row, and a write keeps writing. None of these harms the
+array, and when CLK falls the register walks on from step 5 exactly as if
+nothing had happened: sense_en rises once per command whatever the stop. A
+fifth step sample that idled the controls would look safer but is not: after
+CLK held high it would restart at step 5 and fire sense_en on precharged
+bitlines. Both clocks stopped at step 0 of a command leave precharge on, and
+the command runs its steps when they start again.
+
+With precharge released at step 0, as in earlier revisions, CLK held low
+after a read left the read's command flop holding precharge off for good, so
+the bitlines floated and leaked (about 1 V/us at ff, 100 C), and the first
+command after the restart fired its wordline onto discharged bitlines. The
+step-1 release removed that, and with it the short precharge-off pulse that
+every idle cycle after a command used to make at step 0.
 
 Reset, sleep and wake
 ---------------------
@@ -179,7 +201,7 @@ by the falling rail and then creeps back.
 Clock tree
 ----------
 
-CLK reaches the 22 CLK flops through four sg13g2_buf_4 leaves driven straight
+CLK reaches the 19 CLK flops through four sg13g2_buf_4 leaves driven straight
 from the pin: the flow's hook removes the root buffer that CTS places in front
 of them. The tree of five sg13g2_buf_8 in two levels that the flow built
 before drew 0.11 mW at tt on transistors, and its insertion delay brought in

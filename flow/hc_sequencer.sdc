@@ -73,7 +73,7 @@ set_output_delay -clock clk -min 0.0 $registered
 
 # command flops
 # They load at step 0, but each reaches a control only through a step decode
-# that is closed from step 6 to step 0 and opens at step 1 (precharge_b,
+# that is closed at steps 7 and 0 and opens at step 1 (precharge_b,
 # wl_en, write_en) or step 2 (sense_en), so those paths have until that step
 # plus 0.95 ns, and their hold check stays at the step-0 edge (-end).
 set command_flops [get_cells {read_at* to_step_4* write*}]

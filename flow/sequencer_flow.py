@@ -337,35 +337,68 @@ def power(results, sdc, timing, stdcell):
     return float(total.group(4)) * 1e3
 
 
-def build(work, design, stdcell):
-    """Routes one design, times it at both corners and writes its SPICE netlist."""
-    folder = prepare(work, design)
-    run_flow(work, folder, design)
+def routed(work, design):
     results = work / "results" / PLATFORM / design.name / "base"
     for name in ("6_final.v", "6_final.spef"):
         if not (results / name).is_file():
             raise FlowError(f"the flow left no {name} for {design.name}")
-    sdc = folder / f"{design.name}.sdc"
-    timing = work / "timing"
+    return results
+
+
+def check_sources(work, design):
+    """The flow run in work must have been made from the repository's own sources."""
+    folder = work / "design" / design.name
+    for name in (design.config, f"{design.name}.sdc"):
+        source = ROOT / "flow" / name
+        if not (folder / name).is_file() or (folder / name).read_bytes() != source.read_bytes():
+            raise FlowError(f"{folder / name} is not the repository's {source.name}; run make sequencer")
+    rtl = ROOT / "rtl" / f"{design.name}.sv"
+    if not (folder / rtl.name).is_file() or (folder / rtl.name).read_bytes() != rtl.read_bytes():
+        raise FlowError(f"{folder / rtl.name} is not the repository's {rtl.name}; run make sequencer")
+
+
+def build(work, out, design, stdcell, timing_only):
+    """Routes one design (or takes the route already in work), times it at both corners and writes its SPICE netlist."""
+    if timing_only:
+        check_sources(work, design)
+    else:
+        folder = prepare(work, design)
+        run_flow(work, folder, design)
+    results = routed(work, design)
+    sdc = work / "design" / design.name / f"{design.name}.sdc"
+    timing = out / "timing"
+    shutil.rmtree(timing / design.name, ignore_errors=True)
     corners = {
         "slow": time_corner(design, "slow", stdcell / "sg13g2_stdcell_slow_1p08V_125C.lib", results, sdc, timing),
         "fast": time_corner(design, "fast", stdcell / "sg13g2_stdcell_fast_1p32V_m40C.lib", results, sdc, timing),
     }
-    netlist = work / f"{design.name}_routed.sp"
     text, cells, wires = routed_spice.convert(
         results / "6_final.v", results / "6_final.spef", top=design.name,
         source=f"the flow's 6_final.v and 6_final.spef of {design.name}")
+    netlist = out / f"{design.name}_routed.sp"
     netlist.write_text(text)
     print(f"sequencerflow: {cells} cells and {wires} wire capacitors in {netlist}")
+    if timing_only:
+        used = ROOT / "build" / "sequencer" / f"{design.name}_routed.sp"
+        if not used.is_file() or used.read_text() != text:
+            raise FlowError(f"{used} is not the netlist of the route in {work}; run make sequencer")
     return results, sdc, corners
 
 
-def main():
-    work = work_folder()
-    work.mkdir(parents=True, exist_ok=True)
+def main(argv):
+    # With --timing-only the route that make built in build/flow is timed
+    # again, and the benches' netlists are checked against it, so the design
+    # that is timed is the one that the benches simulate.
+    timing_only = argv[1:] == ["--timing-only"]
+    if argv[1:] and not timing_only:
+        print(f"sequencerflow: unknown arguments {argv[1:]}", file=sys.stderr)
+        return 2
+    out = work_folder()
+    work = ROOT / "build" / "flow" if timing_only else out
+    out.mkdir(parents=True, exist_ok=True)
     stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
     try:
-        built = {design.name: build(work, design, stdcell) for design in DESIGNS}
+        built = {design.name: build(work, out, design, stdcell, timing_only) for design in DESIGNS}
         results, sdc, sequencer = built[SEQUENCER.name]
         _, _, sleepctl = built[SLEEPCTL.name]
         corners = [*sequencer.values(), *sleepctl.values()]
@@ -385,7 +418,7 @@ def main():
             "input_hold_slack_fast_ns": min(c["fast"]["input_hold"] for c in (sequencer, sleepctl)),
             "precharge_lag_slow_ns": sequencer["slow"]["precharge_lag"],
             "precharge_lag_fast_ns": sequencer["fast"]["precharge_lag"],
-            "power_mw": power(results, sdc, work / "timing", stdcell),
+            "power_mw": power(results, sdc, out / "timing", stdcell),
         }
     except (FlowError, routed_spice.NetlistError, OSError, subprocess.TimeoutExpired) as error:
         print(f"sequencerflow: {error}", file=sys.stderr)
@@ -397,4 +430,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
