@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := hc_bitcell hc_precharge hc_colmux hc_writedrv hc_senseamp hc_outlatch hc_header \
          hc_wldrv hc_predec hc_colsel hc_ctlbuf
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(foreach bench,pattern access power leakage wake,benches/$(bench)_stimulus.sp)
+STIMULI := $(foreach bench,pattern access power leakage wake clockstop,benches/$(bench)_stimulus.sp)
 GENERATED := spice/hc_core.sp $(STIMULI)
 SEQUENCER_RTL := build/sequencer/hc_sequencer.vvp
 

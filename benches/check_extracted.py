@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import core_loads  # noqa: E402
 
-BENCHES = ("pattern", "access", "leakage", "power", "wake")
+BENCHES = ("pattern", "access", "leakage", "power", "wake", "clockstop")
 DEVICES = 16 * 16 * 6 + 16 * 3
 JUNCTION = re.compile(r"\b(as|ad|ps|pd)=([0-9.eE+-]+)([a-zA-Z]*)")
 INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.IGNORECASE)

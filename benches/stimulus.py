@@ -470,6 +470,133 @@ def main():
         stimulus("power stimulus", power_cycles(), {}, core_loads=True))
     (here / "leakage_stimulus.sp").write_text(standby("leakage stimulus"))
     (here / "wake_stimulus.sp").write_text(wake("wake stimulus"))
+    (here / "clockstop_stimulus.sp").write_text(clockstop("clockstop stimulus"))
+
+
+# Stopped clocks, in the clockstop bench. A word of row 15 is written and read
+# back, CLK is held low for three periods with clk8 running, and the other word
+# of the row is read. Both clocks are then frozen together in step 0 of a read
+# of the written word, just after the CLK rise that takes it and before clk8's
+# next edge, for three periods. They restart where they stopped, the read
+# completes, and the other word is read once more. The two words hold
+# complementary data, so every read after the first moves every dout.
+STOP_WORD = 31         # row 15, odd column: the far cell of bit 7
+STOP_OTHER = 30        # row 15, even column
+STOP_DATA = 0xA5
+CLK_STOP = (FIRST_CLOCK + 2 * PERIOD, FIRST_CLOCK + 5 * PERIOD)   # CLK rises left out
+FREEZE_AT = FIRST_CLOCK + 6 * PERIOD + 0.2e-9
+FREEZE = 3 * PERIOD
+
+
+def restarted(when):
+    """Real time of a clock edge due at when on clocks that were never frozen."""
+    return when + FREEZE if when > FREEZE_AT else when
+
+
+def clockstop_cycles():
+    """The commands, each with its own CLK rise as origin."""
+    rises = [FIRST_CLOCK + k * PERIOD for k in (0, 1, 5, 6, 7)]
+    operations = [("write", STOP_WORD, STOP_DATA), ("read", STOP_WORD, STOP_DATA),
+                  ("read", STOP_OTHER, STOP_DATA ^ 0xFF), ("read", STOP_WORD, STOP_DATA),
+                  ("read", STOP_OTHER, STOP_DATA ^ 0xFF)]
+    return [Cycle(operation, word, data, restarted(rise)) for (operation, word, data), rise in zip(operations, rises)]
+
+
+def clockstop_sample(cycle):
+    """When a read's dout is sampled: SAMPLE after its CLK rise, later by the freeze if it spans it."""
+    start = cycle.start(0)
+    return start + SAMPLE + (FREEZE if start < FREEZE_AT < start + PERIOD else 0)
+
+
+def clockstop_windows():
+    """The spans with the clocks stopped: CLK alone from its first missing rise, then both."""
+    return [CLK_STOP, (FREEZE_AT, FREEZE_AT + FREEZE)]
+
+
+def clockstop_stop():
+    return clockstop_sample(clockstop_cycles()[-1]) + 0.2e-9
+
+
+def clockstop_clocks(stop):
+    """CLK and clk8 on a time line without the stops, each edge then moved past the freeze."""
+    end = stop - FREEZE - EDGE
+    clk, clk8 = [], []
+    rise = FIRST_CLOCK
+    while rise < end:
+        if not CLK_STOP[0] <= rise < CLK_STOP[1]:
+            clk.append((rise - EDGE / 2, 1))
+            clk.append((rise + PERIOD / 2 - EDGE / 2, 0))
+        rise += PERIOD
+    count = 1
+    while count * STEP < end:
+        clk8.append((count * STEP - EDGE / 2, 1))
+        clk8.append((count * STEP + STEP / 2 - EDGE / 2, 0))
+        count += 1
+    sources = []
+    for name, edges in (("clk", clk), ("clk8", clk8)):
+        shifted = [(f"{restarted(when):.6e}", level) for when, level in edges]
+        sources.append(pwl(f"v{name}_source", f"{name}_source", shifted, 0))
+    return sources
+
+
+def clockstop_inputs(cycles):
+    """Each command's inputs from HOLD after the CLK rise before it, ce low after the last."""
+    lines = {"ce": [], "we": []}
+    lines.update({f"a{bit}": [] for bit in range(5)})
+    lines.update({f"din{bit}": [] for bit in range(BITS)})
+    times = ["0"] + [f"{cycle.start(0) + HOLD - EDGE / 2:.6e}" for cycle in cycles]
+    for when, cycle in zip(times, cycles):
+        lines["ce"].append((when, 1))
+        lines["we"].append((when, int(cycle.operation == "write")))
+        for bit in range(5):
+            lines[f"a{bit}"].append((when, (cycle.word >> bit) & 1))
+        for bit in range(BITS):
+            level = (cycle.data >> bit) & 1 if cycle.operation == "write" else 0
+            lines[f"din{bit}"].append((when, level))
+    lines["ce"].append((times[-1], 0))
+    return lines
+
+
+def clockstop_contents():
+    """Both words of row 15 start as the inverse of the written data."""
+    contents = word_cells(STOP_WORD, STOP_DATA ^ 0xFF)
+    contents.update(word_cells(STOP_OTHER, STOP_DATA ^ 0xFF))
+    return contents
+
+
+def clockstop(title):
+    cycles = clockstop_cycles()
+    stop = clockstop_stop()
+    lines = [f"* {title}: written by benches/stimulus.py, do not edit", ""]
+    lines.append(".param sense_step=2")
+    lines.append(f".param stop_time={stop:.6e}")
+    lines.append(".param core_loads=1")
+    lines.append("")
+    lines.append("* clocks: CLK held low for three periods with clk8 running, then both frozen")
+    lines.append("* in step 0 of a read for three periods")
+    lines.extend(clockstop_clocks(stop))
+    lines.extend(CLK8_DRIVER)
+    lines.append("")
+    lines.append("* reset not asserted, the sequencer's flops start by .ic")
+    lines.append("vrst_n_source rst_n_source 0 {vdd}")
+    lines.append("")
+    lines.append("* awake throughout")
+    lines.append("vsleep_source sleep_source 0 0")
+    lines.append("")
+    lines.append("* synchronous inputs, zero hold after CLK")
+    for name, edges in clockstop_inputs(cycles).items():
+        lines.append(pwl(f"v{name}_source", f"{name}_source", edges, 0))
+    lines.append("")
+    lines.append("* static sense_step pins")
+    lines.extend(sense_pins())
+    lines.append("")
+    lines.append("* initial cell and output latch contents")
+    lines.extend(cell_conditions(clockstop_contents(), LIVE_ROWS))
+    lines.extend(latch_conditions())
+    lines.append("")
+    lines.append("* sequencer out of reset, no command, step register at step 0")
+    lines.extend(sequencer_conditions())
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

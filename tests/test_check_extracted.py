@@ -51,7 +51,7 @@ def loads_folders(root, loads_lines=None):
 
 def test_flat_core_with_junctions_passes(tmp_path, capsys):
     check_extracted.main(run_folders(tmp_path, flat_core(capacitors=3)))
-    assert "all 10 run folders" in capsys.readouterr().out
+    assert f"all {2 * len(check_extracted.BENCHES)} run folders" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("core, reason", [
@@ -94,7 +94,8 @@ def test_a_missing_netlist_fails(tmp_path):
 
 def test_loads_derived_from_the_run_core_pass(tmp_path, capsys):
     check_extracted.main(loads_folders(tmp_path))
-    assert "hc_core_loads derived from the run's own hc_core in 10" in capsys.readouterr().out
+    folders = 2 * len(check_extracted.BENCHES)
+    assert f"hc_core_loads derived from the run's own hc_core in {folders}" in capsys.readouterr().out
 
 
 def test_loads_that_differ_from_the_run_core_fail(tmp_path):
@@ -114,4 +115,14 @@ def test_a_run_deck_without_core_loads_fails(tmp_path):
     root = run_folders(tmp_path, flat_core())
     (root / "access" / "tt" / "run.sp").write_text("* run\n.param vdd=1.2\n")
     with pytest.raises(check_extracted.CheckError, match="core_loads"):
+        check_extracted.main(root)
+
+
+def test_a_run_without_the_clockstop_bench_fails(tmp_path):
+    root = run_folders(tmp_path, flat_core())
+    for folder in (root / "clockstop").iterdir():
+        for name in ("cells.spice", "run.sp"):
+            (folder / name).unlink()
+        folder.rmdir()
+    with pytest.raises(check_extracted.CheckError, match="no run folder for clockstop"):
         check_extracted.main(root)
