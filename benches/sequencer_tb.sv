@@ -13,7 +13,8 @@ module sequencer_tb;
 
     // cases and their sizes
     localparam int POWER_UP = 0, COMMANDS = 1, ZERO_HOLD = 2, START_STATES = 3,
-                   RELEASES = 4, MID_RESETS = 5, SLEEPS = 6, CASES = 7;
+                   RELEASES = 4, MID_RESETS = 5, SLEEPS = 6, HELD_CLOCKS = 7, FROZEN_CLOCKS = 8,
+                   CASES = 9;
     localparam int TEST_CYCLES = 7;
     localparam int RESET_CHECKS = 3;
     localparam int DELAYS = 3;
@@ -27,9 +28,19 @@ module sequencer_tb;
     localparam int SLEEP_STATES = 3;
     localparam int WAKE_CHECKS = 2;
     localparam int STOPPED_PERIODS = 40;
+    localparam int ENTRIES = 6;
+    localparam int HOLD_LENGTHS = 4;
+    localparam int HOLD_LENGTH_SUM = 20 + 8 + 24 + 320;
+    localparam int STOP_CYCLES = 4;
+    localparam int FROZEN_ENTRIES = 5;
+    localparam int FROZEN_SLOTS = 19;
+    localparam int STOP_SLOT_CHECKS = OUTPUTS + 2;
+    localparam int FROZEN_SLOT_CHECKS = OUTPUTS + 1;
     localparam int TOTAL_CYCLES = TEST_CYCLES + DELAYS * 4 * STREAM_CYCLES + HOLD_CYCLES
                                 + 3 * STATES * 8 + (2 * RELEASE_POINTS + MID_RESET_TESTS) * TEST_CYCLES
-                                + SLEEP_TESTS * SLEEP_CYCLES + STOPPED_PERIODS;
+                                + SLEEP_TESTS * SLEEP_CYCLES + STOPPED_PERIODS
+                                + (2 * HOLD_LENGTHS * ENTRIES + 8 * FROZEN_ENTRIES) * STOP_CYCLES + 1
+                                + (2 * ENTRIES * HOLD_LENGTH_SUM + 8 * FROZEN_ENTRIES * FROZEN_SLOTS) / 8 + 1;
 
 
     function automatic int planned(input int which);
@@ -40,7 +51,13 @@ module sequencer_tb;
             START_STATES: return 3 * STATES * 8 * 8 * OUTPUTS;
             RELEASES:     return 2 * RELEASE_POINTS * (TEST_CYCLES * 8 * OUTPUTS + RESET_CHECKS);
             MID_RESETS:   return MID_RESET_TESTS * (TEST_CYCLES * 8 * OUTPUTS + RESET_CHECKS);
-            SLEEPS:       return SLEEP_TESTS * (SLEEP_CYCLES * (8 * OUTPUTS + SLEEP_STATES) + WAKE_CHECKS);
+            SLEEPS:       return SLEEP_TESTS * (SLEEP_CYCLES * (8 * OUTPUTS + SLEEP_STATES) + WAKE_CHECKS)
+                                 + 8 * STOPPED_PERIODS * FROZEN_SLOT_CHECKS;
+            HELD_CLOCKS:  return 2 * ENTRIES * ((HOLD_LENGTHS * 8 * STOP_CYCLES + HOLD_LENGTH_SUM) * STOP_SLOT_CHECKS
+                                               + HOLD_LENGTH_SUM + HOLD_LENGTHS * STOP_CYCLES);
+            FROZEN_CLOCKS: return 8 * FROZEN_ENTRIES * (8 * STOP_CYCLES * STOP_SLOT_CHECKS
+                                                       + FROZEN_SLOTS * FROZEN_SLOT_CHECKS + STOP_CYCLES)
+                                  + 8 * STOP_SLOT_CHECKS;
             default:      return 0;
         endcase
     endfunction
@@ -54,6 +71,8 @@ module sequencer_tb;
             RELEASES:     return "reset release points";
             MID_RESETS:   return "reset during a command";
             SLEEPS:       return "sleep and wake";
+            HELD_CLOCKS:  return "CLK held with clk8 running";
+            FROZEN_CLOCKS: return "both clocks stopped";
             default:      return "unknown case";
         endcase
     endfunction
@@ -102,32 +121,66 @@ module sequencer_tb;
     always @(clk) clk_d <= #(clk_delay) clk;
 
     // clocks, and the inputs as they were at each CLK rise
-    // Both clocks are held low through the periods from stop_from to stop_until,
-    // while the edge count goes on, so edge times stay where they were.
-    int edge_index = -1, step = 7, period = -1;
-    int stop_from = -1, stop_until = -1;
+    // The edge count runs on through a pause, so edge times stay where they
+    // were. A pause of pause_length slots follows slot pause_slot, with clk8
+    // running or with both clocks frozen, and CLK's own phase waits for it.
+    // The model's step is the step register's code: while CLK is high it
+    // counts up to 4 and rests there, while CLK is low it runs on to 0 and
+    // rests there, and it moves only on clk8 edges.
+    int edge_index = -1, step = 7, phase = 7, period = -1;
+    int pause_slot = -1, pause_length = 0, pause_left = 0;
+    bit pause_clk8 = 1'b0, paused = 1'b0, frozen = 1'b0, clk_rose = 1'b0;
+    int last_rise_slot = -1, sense_rises = 0;
     logic edge_ce, edge_we, edge_sleep;
     logic [4:0] edge_addr;
     logic [7:0] edge_din;
+    logic [1:0] edge_setting;
     string drive_label = "", period_label = "";
     int drive_case = POWER_UP, period_case = POWER_UP;
+    event frozen_slot;
+
+    function automatic bit stop_case(input int which);
+        return which == HELD_CLOCKS || which == FROZEN_CLOCKS;
+    endfunction
+
+    function automatic int next_step(input int from, input logic sampled);
+        if (sampled === 1'b1 && from < 4) return from + 1;
+        if (sampled === 1'b1 && from == 4) return 4;
+        if (sampled === 1'b0 && from >= 4) return (from + 1) % 8;
+        if (sampled === 1'b0 && from == 0) return 0;
+        return -1;
+    endfunction
 
     initial begin
         #1.0;
         forever begin
             edge_index++;
-            step = edge_index % 8;
             period = edge_index / 8;
-            if (step == 0) begin
-                {edge_ce, edge_we, edge_sleep, edge_addr, edge_din} = {ce, we, sleep, addr, din};
-                period_label = drive_label;
-                period_case = drive_case;
-            end
-            if (period < stop_from || period >= stop_until) begin
+            clk_rose = 1'b0;
+            paused = pause_left > 0;
+            if (paused) pause_left--;
+            else phase = (phase + 1) % 8;
+            frozen = paused && !pause_clk8;
+
+            if (frozen) begin
+                -> frozen_slot;
+            end else begin
+                step = next_step(step, clk);
+                if (step < 0) fail($sformatf("CLK changed before the step register settled, slot %0d", edge_index));
+                if (!paused && phase == 0) begin
+                    end_command();
+                    {edge_ce, edge_we, edge_sleep, edge_addr, edge_din} = {ce, we, sleep, addr, din};
+                    edge_setting = sense_step;
+                    period_label = drive_label;
+                    period_case = drive_case;
+                    last_rise_slot = edge_index;
+                    clk_rose = 1'b1;
+                end
                 clk8 = 1'b1;
-                if (step == 0) clk = 1'b1;
+                if (clk_rose) clk = 1'b1;
+                if (!paused && phase == 4) clk = 1'b0;
             end
-            if (step == 4) clk = 1'b0;
+            if (edge_index == pause_slot) pause_left = pause_length;
             #0.312 clk8 = 1'b0;
             #0.313;
         end
@@ -154,6 +207,7 @@ module sequencer_tb;
     always @(din_q)       note_change(5);
 
     always @(posedge precharge_b) precharge_rise_ps = now_ps();
+    always @(posedge sense_en) sense_rises++;
 
     // first rises of the synchroniser in a sleep test
     int clear_rise_ps = -1, running_rise_ps = -1;
@@ -191,11 +245,23 @@ module sequencer_tb;
 
     // model state
     logic m_seen = 1'b0, m_running = 1'b0, m_active = 1'b0, m_write = 1'b0, m_asleep = 1'b0;
+    logic [1:0] m_setting = 2'd0;
     logic [4:0] m_addr = '0;
     logic [7:0] m_din = '0;
     int m_first = -1, release_ps = -1;
     int rule_first [2];
     int first_seen = -1, first_rise_ps = -1;
+
+    // sense_en rises once in a read and never in a write or an idle cycle
+    task automatic end_command();
+        int expected_rises;
+        expected_rises = m_active && !m_write ? 1 : 0;
+        if (stop_case(period_case))
+            check_in(period_case, sense_rises == expected_rises,
+                     $sformatf("%s: sense_en rose %0d times in the command, %0d expected", period_label,
+                               sense_rises, expected_rises));
+        sense_rises = 0;
+    endtask
 
     function automatic logic [3:0] controls(input logic active, write, input int at_step, input int setting);
         int k;
@@ -240,7 +306,7 @@ module sequencer_tb;
 
     task automatic model_outputs();
         logic [3:0] control;
-        control = controls(m_active, m_write, step, sense_step);
+        control = controls(m_active, m_write, step, m_setting);
         for (int i = 0; i < 4; i++) expected[i] = {7'b0, control[3 - i]};
         expected[4] = {3'b0, m_addr};
         expected[5] = m_din;
@@ -250,7 +316,7 @@ module sequencer_tb;
     // addr_q and din_q load only at a rise that finds clear_n already high.
     task automatic model_edge();
         bit released, was_asleep;
-        if (step == 0) begin
+        if (clk_rose) begin
             was_asleep = m_asleep;
             m_asleep = rst_n === 1'b1 && edge_sleep && (m_asleep || !edge_ce);
             released = !was_asleep && release_ps >= 0
@@ -259,6 +325,7 @@ module sequencer_tb;
             if (released) begin
                 m_active = m_running & edge_ce;
                 m_write = edge_we;
+                m_setting = edge_setting;
                 m_running = m_seen;
                 if (m_seen) begin
                     m_addr = edge_addr;
@@ -322,10 +389,22 @@ module sequencer_tb;
         endcase
     endfunction
 
+    function automatic logic [4:1] code_of(input int at_step);
+        logic [4:1] code;
+        for (int i = 1; i <= 4; i++) code[i] = at_step >= i && at_step <= i + 3;
+        return code;
+    endfunction
+
+    // register and controls as last checked
+    int last_step = 7;
+    logic [4:1] last_code;
+    logic [3:0] step_4_controls;
+
     task automatic check_step();
         int allowed;
         bit forced;
         string where;
+        logic [3:0] control_pins;
         model_outputs();
         actual[0] = {7'b0, precharge_b};
         actual[1] = {7'b0, wl_en};
@@ -357,6 +436,28 @@ module sequencer_tb;
         end
         rst_fell = 1'b0;
 
+        // register code, and the controls while CLK is held
+        // A step that repeats is one in which the register rests: step 0 with
+        // CLK held low, step 4 with CLK held high.
+        control_pins = {precharge_b, wl_en, write_en, sense_en};
+        if (stop_case(period_case)) begin
+            check_in(period_case, dut.s === code_of(step),
+                     $sformatf("%s: step register reads %b (s1 first), the model is at step %0d", where,
+                               {dut.s[1], dut.s[2], dut.s[3], dut.s[4]}, step));
+            check_in(period_case, !(dut.s === 4'b0000 && precharge_b !== 1'b0),
+                     $sformatf("%s: precharge_b is %b while the step register reads step 0", where, precharge_b));
+            if (step == last_step && step == 0)
+                check_in(period_case, control_pins === 4'b0000,
+                         $sformatf("%s: controls %b with CLK held low, all 0 expected", where, control_pins));
+            if (step == last_step && step == 4)
+                check_in(period_case, control_pins === step_4_controls,
+                         $sformatf("%s: controls %b with CLK held high, %b at step 4", where, control_pins,
+                                   step_4_controls));
+        end
+        if (step == 4 && last_step != 4) step_4_controls = control_pins;
+        last_step = step;
+        last_code = dut.s;
+
         // sleep control, once a period
         if (period_case == SLEEPS && step == 0) begin
             check_in(SLEEPS, asleep === m_asleep,
@@ -372,6 +473,30 @@ module sequencer_tb;
             first_rise_ps = precharge_rise_ps;
         end
     endtask
+
+    // With both clocks frozen nothing may move
+    task automatic check_frozen();
+        logic [7:0] now_value [OUTPUTS];
+        string where;
+        where = $sformatf("%s, frozen at step %0d, slot %0d", period_label, step, edge_index);
+        now_value[0] = {7'b0, precharge_b};
+        now_value[1] = {7'b0, wl_en};
+        now_value[2] = {7'b0, write_en};
+        now_value[3] = {7'b0, sense_en};
+        now_value[4] = {3'b0, addr_q};
+        now_value[5] = din_q;
+        for (int i = 0; i < OUTPUTS; i++) begin
+            check_in(period_case, now_value[i] === actual[i] && changes[i] == 0,
+                     $sformatf("%s: %s is %s after %0d changes, %s when the clocks stopped", where,
+                               output_name(i), shown(i, now_value[i]), changes[i], shown(i, actual[i])));
+            changes[i] = 0;
+            stray_ps[i] = 0;
+        end
+        check_in(period_case, dut.s === last_code,
+                 $sformatf("%s: step register moved to %b", where, dut.s));
+    endtask
+
+    always @(frozen_slot) #0.615 check_frozen();
 
     initial for (int i = 0; i < OUTPUTS; i++) previous[i] = 'x;
 
@@ -570,8 +695,9 @@ module sequencer_tb;
         clear_rise_ps = -1;
         running_rise_ps = -1;
         if (stop_clocks) begin
-            stop_from = start + 6;
-            stop_until = start + 6 + STOPPED_PERIODS;
+            pause_slot = 8 * (start + 5) + 7;
+            pause_length = 8 * STOPPED_PERIODS;
+            pause_clk8 = 1'b0;
         end
 
         case (entry)
@@ -615,14 +741,70 @@ module sequencer_tb;
             end
         join
 
-        stop_from = -1;
-        stop_until = -1;
+        pause_slot = -1;
         check(clear_rise_ps == edge_ps(8 * (start + 8 + skip)),
               $sformatf("%s: clear_n rose at %0d ps, expected at the first CLK rise after the wake, %0d ps",
                         name, clear_rise_ps, edge_ps(8 * (start + 8 + skip))));
         check(running_rise_ps == edge_ps(8 * (start + 9 + skip)),
               $sformatf("%s: running rose at %0d ps, expected at the second CLK rise after the wake, %0d ps",
                         name, running_rise_ps, edge_ps(8 * (start + 9 + skip))));
+    endtask
+
+    // Stopped clocks. The entry command's cycle holds the pause, and a read,
+    // a write and an idle cycle follow the restart. The pause comes after the
+    // entry's step at_step: CLK held low fills the end of the low half, so the
+    // register rests at step 0 for the whole pause, and CLK held high fills
+    // the end of the high half, where it rests at step 4.
+    localparam int HOLD_LOW = 0, HOLD_HIGH = 1, FREEZE = 2;
+
+    function automatic int hold_length(input int index);
+        case (index)
+            0:       return 20;
+            1:       return 8;
+            2:       return 24;
+            default: return 8 * STOPPED_PERIODS;
+        endcase
+    endfunction
+
+    function automatic string hold_name(input int length);
+        if (length % 8 != 0) return $sformatf("%0d clk8 steps", length);
+        if (length == 8) return "one CLK period";
+        return $sformatf("%0d CLK periods", length / 8);
+    endfunction
+
+    // entries 0 to 3 are reads at that sense_step, 4 a write and 5 an idle cycle
+    function automatic string stop_entry_name(input int entry);
+        if (entry < 4) return $sformatf("a read at sense_step %0d", entry);
+        if (entry == 4) return "a write";
+        return "an idle cycle";
+    endfunction
+
+    task automatic stopped_clock_test(input int kind, input int at_step, input int length, input int entry,
+                                      input int index);
+        int setting;
+        string what;
+        setting = entry < 4 ? entry : index % 4;
+        case (kind)
+            HOLD_LOW:  what = $sformatf("CLK held low for %s", hold_name(length));
+            HOLD_HIGH: what = $sformatf("CLK held high for %s", hold_name(length));
+            default:   what = $sformatf("both clocks stopped at step %0d for %0d slots", at_step, length);
+        endcase
+        label = $sformatf("%s in %s", what, stop_entry_name(entry));
+        drive_case = kind == FREEZE ? FROZEN_CLOCKS : HELD_CLOCKS;
+        sleep = 1'b0;
+        cycle_number = 0;
+        clk_delay = delay_of(index % DELAYS);
+        sense_step = 2'(setting);
+
+        // the cycle before ran without a pause, so the entry's CLK rise is eight slots on
+        pause_slot = last_rise_slot + 8 + at_step;
+        pause_length = length;
+        pause_clk8 = kind != FREEZE;
+        cycle(entry < 5, entry == 4, address_at(index), data_at(index));
+        cycle(1'b1, 1'b0, address_at(index + 1), data_at(index + 1));
+        cycle(1'b1, 1'b1, address_at(index + 2), data_at(index + 2));
+        cycle(1'b0, 1'b0, address_at(index + 3), data_at(index + 3));
+        pause_slot = -1;
     endtask
 
     task automatic report();
@@ -703,6 +885,28 @@ module sequencer_tb;
                              STOPPED_PERIODS), ENTER_WRITE, 2, 1, 3, 1'b0, 1'b1, 1'b0);
         sleep_test($sformatf("%s, rst_n low in sleep and released in step 6", entry_name(ENTER_READ, 3)),
                    ENTER_READ, 3, 2, 6, 1'b1, 1'b0, 1'b1);
+
+        // CLK held low from its fall and high from a rise that takes a command
+        index = 0;
+        for (int kind = HOLD_LOW; kind <= HOLD_HIGH; kind++)
+            for (int length = 0; length < HOLD_LENGTHS; length++)
+                for (int entry = 0; entry < ENTRIES; entry++) begin
+                    stopped_clock_test(kind, kind == HOLD_LOW ? 7 : 3, hold_length(length), entry, index);
+                    index++;
+                end
+
+        // both clocks frozen at each step of a read at each sense_step and of a write
+        for (int entry = 0; entry < FROZEN_ENTRIES; entry++)
+            for (int at_step = 0; at_step < 8; at_step++) begin
+                stopped_clock_test(FREEZE, at_step, FROZEN_SLOTS, entry, index);
+                index++;
+            end
+
+        // one more CLK rise closes the last command's count of sense_en rises
+        label = "closing cycle";
+        drive_case = FROZEN_CLOCKS;
+        cycle_number = 0;
+        cycle(1'b0, 1'b0, address_at(index), data_at(index));
 
         // past the last step's sample
         #(5.0 - HOLD - 0.005);
