@@ -3,15 +3,22 @@
 
 The pattern bench runs the sequencer's RTL through d_cosim and the access bench
 its routed netlist at transistor level. In the run folders of a signoff run we
-read each command's control edges, count them in steps from its precharge_b
-rise, and hold both against the step table. Step 0 itself is checked too: the
-routed controls may lag the co-simulated ones by the sequencer's own delay,
-but a lag of a whole step means that one view saw CLK's rise one clk8 edge
-later than the other.
+read each cycle's control edges and count them in steps, step 0 being the
+step of CLK's rise and step 1 the one in which precharge_b and wl_en rise,
+and hold them against the step table. An idle cycle must move nothing.
+
+Step 0 itself is checked too. It trails CLK by the sequencer's own delay,
+which is the same for every command of a run, so a command whose step 0 comes
+a quarter step away from the others saw CLK one clk8 edge early or late. The
+routed view may lag the co-simulated one by the gates of the netlist, but a
+lag of a whole step means that one view saw CLK's rise one clk8 edge later
+than the other.
 """
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -25,20 +32,39 @@ CONTROLS = ("precharge_b", "wl_en", "write_en", "sense_en")
 BENCHES = {"pattern": stimulus.pattern_cycles, "access": stimulus.access_cycles}
 
 
+SPREAD = 0.25   # of a step: how far apart the step-0 delays of one run may lie
+
+
 def run_steps(vectors, cycles, vdd, sense_step=stimulus.SENSE_STEP):
     """(largest step-0 delay, [problems]) for one run's vectors."""
     t = require(vectors, "time")
     clk = require(vectors, "v(clk)")
     controls = {name: require(vectors, f"v(xsram.{name})") for name in CONTROLS}
-    delays, problems = [], []
-    for index, cycle in enumerate(cycles):
+    commands = [index for index, cycle in enumerate(cycles) if cycle.operation != "idle"]
+    if not commands:
+        raise MeasureError("no command in the run, so step 0 cannot be found")
+
+    def check(index, delay=None):
+        cycle = cycles[index]
         after = cycle.start(index) - stimulus.PERIOD / 4
-        delay, found = control_edges(t, clk, controls, vdd, after, stimulus.PERIOD, stimulus.STEP)
-        delays.append(delay)
+        delay, found = control_edges(t, clk, controls, vdd, after, stimulus.PERIOD, stimulus.STEP, delay)
         expected = {key: [step] for key, step in stimulus.control_steps(cycle.operation, sense_step).items()}
         if found != expected:
             problems.append(f"cycle {index} ({cycle.operation}): steps {sorted(found.items())}, "
                             f"expected {sorted(expected.items())}")
+        return delay
+
+    problems = []
+    delays = [check(index) for index in commands]
+    if max(delays) - min(delays) > SPREAD * stimulus.STEP:
+        early, late = commands[int(np.argmin(delays))], commands[int(np.argmax(delays))]
+        problems.append(f"step 0 comes {min(delays) * 1e9:.3f} ns after CLK in cycle {early} and "
+                        f"{max(delays) * 1e9:.3f} ns in cycle {late}, more than {SPREAD} of a step apart")
+    # an idle cycle's step 0 trails CLK as the commands' does
+    typical = float(np.median(delays))
+    for index, cycle in enumerate(cycles):
+        if cycle.operation == "idle":
+            check(index, typical)
     return max(delays), problems
 
 

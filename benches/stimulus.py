@@ -117,12 +117,19 @@ def stop_time(cycles):
 
 
 def control_steps(operation, sense_step=SENSE_STEP):
-    """The step at which each control edge must come, as (control, level): step."""
+    """The step at which each control edge must come, as (control, level): step.
+
+    Step 0 is the step of CLK's rise, and an idle cycle moves nothing.
+    """
     if operation == "write":
-        return {("precharge_b", 1): 0, ("wl_en", 1): 1, ("write_en", 1): 1,
+        return {("precharge_b", 1): 1, ("wl_en", 1): 1, ("write_en", 1): 1,
                 ("wl_en", 0): 4, ("write_en", 0): 5, ("precharge_b", 0): 5}
-    return {("precharge_b", 1): 0, ("wl_en", 1): 1, ("sense_en", 1): sense_step,
-            ("wl_en", 0): sense_step, ("precharge_b", 0): sense_step + 1, ("sense_en", 0): 7}
+    if operation == "read":
+        return {("precharge_b", 1): 1, ("wl_en", 1): 1, ("sense_en", 1): sense_step,
+                ("wl_en", 0): sense_step, ("precharge_b", 0): sense_step + 1, ("sense_en", 0): 7}
+    if operation == "idle":
+        return {}
+    raise ValueError(f"no step table for a {operation!r} cycle")
 
 
 def input_edges(cycles):

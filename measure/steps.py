@@ -1,13 +1,16 @@
 """Steps of the sequencer's control edges, read from a transient.
 
-    control_edges(t, clk, controls, vdd, after, period, step) -> (delay, {(name, level): [step, ...]})
+    control_edges(t, clk, controls, vdd, after, period, step, delay=None)
+        -> (delay, {(name, level): [step, ...]})
 
-Every command raises wl_en at step 1 through a step decode alone, since the
-command flops have settled by then, so step 0 is taken one step before that
-rise. Each edge is then given the last step edge at most three quarters of a
-step before it. Edges that a command flop drives at step 0 come through the
-CLK tree and can trail the decoded ones by up to about 0.4 ns at the slow
-corner, and a control one step early or late still shows.
+Step 0 is the step of CLK's rise, in which no control moves. Every command
+raises precharge_b and wl_en at step 1 through step decodes alone, so step 0
+is taken one step before wl_en's rise, and its delay after CLK is the
+sequencer's own. We count from wl_en and not from precharge_b, which leads it
+by a few tens of ps, so that a precharge release a step early still shows.
+Each edge is then given the last step edge at most three quarters of a step
+before it. An idle cycle raises nothing, so its step 0 is taken at a delay
+found in the commands around it.
 """
 
 import numpy as np
@@ -33,21 +36,25 @@ def _edges(t, v, level, start, stop):
 LAG = 0.75   # of a step: how late after its step edge a control may come
 
 
-def control_edges(t, clk, controls, vdd, after, period, step):
-    """Edges of one command cycle: the CLK rise after `after` starts it.
+def control_edges(t, clk, controls, vdd, after, period, step, delay=None):
+    """Edges of one CLK cycle: the CLK rise after `after` starts it.
 
-    controls maps a name to its waveform and must hold wl_en. Returns the
+    controls maps a name to its waveform. Without a delay, the cycle must be
+    a command and controls must hold wl_en, whose rise is step 1. Returns the
     delay from CLK to step 0, and for each (name, level) the steps at which
-    that control went to that level within the command's cycle.
+    that control went to that level within the cycle.
     """
     t, clk = _checked(t, clk)
-    if "wl_en" not in controls:
-        raise MeasureError("the controls need wl_en, whose rise is step 1")
     half = _half(vdd)
     clock = crossing(t, clk, half, "rise", after=after, name="CLK")
-    wordline = crossing(t, controls["wl_en"], half, "rise", after=clock, before=clock + period, name="wl_en")
-    start = wordline - step
-    delay = start - clock
+    if delay is None:
+        if "wl_en" not in controls:
+            raise MeasureError("the controls need wl_en, whose rise is step 1")
+        wordline = crossing(t, controls["wl_en"], half, "rise", after=clock, before=clock + period, name="wl_en")
+        delay = wordline - step - clock
+    elif not -step < delay < period:
+        raise MeasureError(f"a step-0 delay of {delay * 1e9:.3f} ns is not within the cycle")
+    start = clock + delay
     # The previous command's last edge (step 7) can come after CLK when the
     # sequencer's delay is long, so the window opens a quarter step before step 0.
     found = {}

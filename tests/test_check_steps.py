@@ -41,6 +41,7 @@ def vectors(cycles, delay, shift=None):
 
 
 CYCLES = [stimulus.Cycle("read", 31, 0xFF), stimulus.Cycle("write", 31, 0x00), stimulus.Cycle("read", 2, 0xFF)]
+WITH_IDLE = CYCLES[:2] + [stimulus.Cycle("idle", 0, 0x00)] + CYCLES[2:]
 
 
 @pytest.mark.parametrize("delay", [0.07e-9, 0.9e-9])
@@ -60,6 +61,46 @@ def test_a_control_one_step_late_is_reported():
     sense[late] = 0.0
     _, problems = check_steps.run_steps(data, CYCLES, VDD)
     assert len(problems) == 1 and problems[0].startswith("cycle 2 (read)")
+
+
+def test_idle_cycle_between_commands():
+    worst, problems = check_steps.run_steps(vectors(WITH_IDLE, 0.35e-9), WITH_IDLE, VDD)
+    assert problems == []
+    assert worst == pytest.approx(0.35e-9, abs=5e-12)
+
+
+def test_precharge_pulse_in_an_idle_cycle_is_reported():
+    data = vectors(WITH_IDLE, 0.35e-9)
+    t = data["time"]
+    start = WITH_IDLE[2].start(2) + 0.35e-9
+    data["v(xsram.precharge_b)"] = np.maximum(data["v(xsram.precharge_b)"], pulses(t, [(start, start + STEP)]))
+    _, problems = check_steps.run_steps(data, WITH_IDLE, VDD)
+    assert len(problems) == 1 and problems[0].startswith("cycle 2 (idle)")
+
+
+def test_precharge_at_step_0_is_reported():
+    data = vectors(CYCLES, 0.35e-9)
+    t = data["time"]
+    start = CYCLES[1].start(1) + 0.35e-9
+    data["v(xsram.precharge_b)"] = np.maximum(data["v(xsram.precharge_b)"], pulses(t, [(start, start + STEP)]))
+    _, problems = check_steps.run_steps(data, CYCLES, VDD)
+    assert len(problems) == 1 and problems[0].startswith("cycle 1 (write)")
+
+
+def test_a_command_a_whole_step_late_is_reported():
+    _, problems = check_steps.run_steps(vectors(CYCLES, 0.35e-9, 2), CYCLES, VDD)
+    assert len(problems) == 1 and "more than" in problems[0]
+
+
+def test_a_late_command_spills_into_the_next():
+    _, problems = check_steps.run_steps(vectors(CYCLES, 0.35e-9, 0), CYCLES, VDD)
+    assert problems[0].startswith("cycle 1 (write)") and "more than" in problems[1]
+
+
+def test_run_of_idle_cycles_only_fails():
+    idle = [stimulus.Cycle("idle", 0, 0x00)] * 2
+    with pytest.raises(MeasureError):
+        check_steps.run_steps(vectors(idle, 0.35e-9), idle, VDD)
 
 
 def test_missing_vector_fails():

@@ -57,11 +57,18 @@ def test_access_reads_follow_reads_of_the_opposite_data():
 def test_step_table_of_read_and_write():
     read = stimulus.control_steps("read", 3)
     assert read[("sense_en", 1)] == 3 and read[("wl_en", 0)] == 3 and read[("precharge_b", 0)] == 4
-    assert read[("wl_en", 1)] == 1 and read[("sense_en", 0)] == 7 and read[("precharge_b", 1)] == 0
+    assert read[("wl_en", 1)] == 1 and read[("sense_en", 0)] == 7 and read[("precharge_b", 1)] == 1
     write = stimulus.control_steps("write")
-    assert write[("write_en", 1)] == 1 and write[("write_en", 0)] == 5
+    assert write[("write_en", 1)] == 1 and write[("write_en", 0)] == 5 and write[("precharge_b", 1)] == 1
     assert write[("wl_en", 0)] == 4 and write[("precharge_b", 0)] == 5
     assert ("sense_en", 1) not in write and ("write_en", 1) not in read
+    assert stimulus.control_steps("idle") == {}
+    assert all(step > 0 for table in (read, write) for step in table.values())
+
+
+def test_step_table_of_an_unknown_cycle_fails():
+    with pytest.raises(ValueError):
+        stimulus.control_steps("refresh")
 
 
 def _times(edges):
