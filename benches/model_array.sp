@@ -13,9 +13,9 @@ xbuf_precharge_source precharge_b precharge_b_source vdd 0 sg13g2_buf_4
 xbuf_precharge precharge_b precharge_bi vdd 0 0 hc_ctlbuf
 xcprecharge precharge_bi 0 cparasitic c=9f
 
-* precharge off at 0.1 ns, wl_en up at 0.15 ns
+* precharge off and wl_en up on one edge at 0.1 ns, as at step 1
 vprecharge_b precharge_b_source 0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd})
-vwl_en wl_en_source 0 pwl(0 0 0.15n 0 {0.15n+edge} {vdd})
+vwl_en wl_en_source 0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd})
 
 * row 15 addressed
 xbuf_a1 a1 vdd vdd 0 sg13g2_buf_2

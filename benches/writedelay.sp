@@ -25,18 +25,20 @@ vsel1_b sel1_b 0 {vdd}
 
 * controls through kit buffers
 * Three 3 ns cycles: write 1 to set the cell, then write 0 and write 1, each
-* flipping it. Bitlines are split 0.5 ns before the wordline rises.
+* flipping it. Precharge is released and write_en and the wordline rise on one
+* edge, as at step 1. In the macro the wordline comes a decoder's delay later,
+* so the bitlines have longer to split there.
 xbuf_precharge precharge_b precharge_b_source vdd 0 sg13g2_buf_4
 xbuf_wl wl wl_source vdd 0 sg13g2_buf_4
 xbuf_write_en write_en write_en_source vdd 0 sg13g2_buf_2
 xbuf_din din din_source vdd 0 sg13g2_buf_2
 xcwl wl 0 cparasitic c=9f
-vprecharge_b precharge_b_source 0 pwl(0 0 0.3n 0 {0.3n+edge} {vdd} 2.4n {vdd} {2.4n+edge} 0
-+ 3.3n 0 {3.3n+edge} {vdd} 5.4n {vdd} {5.4n+edge} 0
-+ 6.3n 0 {6.3n+edge} {vdd} 8.4n {vdd} {8.4n+edge} 0)
-vwrite_en write_en_source 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd} 2.2n {vdd} {2.2n+edge} 0
-+ 3.5n 0 {3.5n+edge} {vdd} 5.2n {vdd} {5.2n+edge} 0
-+ 6.5n 0 {6.5n+edge} {vdd} 8.2n {vdd} {8.2n+edge} 0)
+vprecharge_b precharge_b_source 0 pwl(0 0 1n 0 {1n+edge} {vdd} 2.4n {vdd} {2.4n+edge} 0
++ 4n 0 {4n+edge} {vdd} 5.4n {vdd} {5.4n+edge} 0
++ 7n 0 {7n+edge} {vdd} 8.4n {vdd} {8.4n+edge} 0)
+vwrite_en write_en_source 0 pwl(0 0 1n 0 {1n+edge} {vdd} 2.2n {vdd} {2.2n+edge} 0
++ 4n 0 {4n+edge} {vdd} 5.2n {vdd} {5.2n+edge} 0
++ 7n 0 {7n+edge} {vdd} 8.2n {vdd} {8.2n+edge} 0)
 vwl wl_source 0 pwl(0 0 1n 0 {1n+edge} {vdd} 2n {vdd} {2n+edge} 0
 + 4n 0 {4n+edge} {vdd} 5n {vdd} {5n+edge} 0
 + 7n 0 {7n+edge} {vdd} 8n {vdd} {8n+edge} 0)
@@ -45,10 +47,10 @@ vdin din_source 0 pwl(0 {vdd} 3.3n {vdd} {3.3n+edge} 0 6.3n 0 {6.3n+edge} {vdd})
 .tran 2p 9n
 
 .control
-save v(wl) v(xcell.q) v(xcell.qb)
+save v(wl) v(xcell.q) v(xcell.qb) v(bl) v(blb) v(dl) v(dlb) v(precharge_b) v(write_en)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata writedelay.dat v(wl) v(xcell.q) v(xcell.qb)
+wrdata writedelay.dat v(wl) v(xcell.q) v(xcell.qb) v(bl) v(blb) v(dl) v(dlb) v(precharge_b) v(write_en)
 .endc
 .end
