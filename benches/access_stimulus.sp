@@ -403,7 +403,6 @@ vsense_step1_source sense_step1_source 0 {vdd*floor((sense_step-2)/2)}
 .ic v(xsram.xsleepctl.xclear_n__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xclear_n__DFF_PN0_.net2)={0*vdd}
 .ic v(xsram.xsleepctl.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xrunning__DFF_PN0_.net2)={0*vdd}
 .ic v(xsram.xseq.xwrite__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xwrite__DFF_PN0_.net2)={1*vdd}
-.ic v(xsram.xseq.xto_step_4__DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xto_step_4__DFF_PN0_.net2)={1*vdd}
 .ic v(xsram.xseq.xread_at_0___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xread_at_0___DFF_PN0_.net2)={1*vdd}
 .ic v(xsram.xseq.xread_at_1___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xread_at_1___DFF_PN0_.net2)={1*vdd}
 .ic v(xsram.xseq.xread_at_2___DFF_PN0_.net5)={0*vdd} v(xsram.xseq.xread_at_2___DFF_PN0_.net2)={1*vdd}

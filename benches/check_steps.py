@@ -47,8 +47,10 @@ def run_steps(vectors, cycles, vdd, sense_step=stimulus.SENSE_STEP):
     def check(index, delay=None):
         cycle = cycles[index]
         after = cycle.start(index) - stimulus.PERIOD / 4
-        delay, found = control_edges(t, clk, controls, vdd, after, stimulus.PERIOD, stimulus.STEP, delay)
-        expected = {key: [step] for key, step in stimulus.control_steps(cycle.operation, sense_step).items()}
+        table = stimulus.control_steps(cycle.operation, sense_step)
+        delay, found = control_edges(t, clk, controls, vdd, after, stimulus.PERIOD, stimulus.STEP, delay,
+                                     table.get(("wl_en", 1), 1))
+        expected = {key: [step] for key, step in table.items()}
         if found != expected:
             problems.append(f"cycle {index} ({cycle.operation}): steps {sorted(found.items())}, "
                             f"expected {sorted(expected.items())}")

@@ -226,7 +226,6 @@ module sequencer_tb;
         unpowered = 1'b1;
         force dut.s = 'x;
         force dut.write = 1'bx;
-        force dut.to_step_4 = 1'bx;
         force dut.read_at = 'x;
         force dut.addr_q = 'x;
         force dut.din_q = 'x;
@@ -236,7 +235,6 @@ module sequencer_tb;
         if (unpowered) begin
             release dut.s;
             release dut.write;
-            release dut.to_step_4;
             release dut.read_at;
             release dut.addr_q;
             release dut.din_q;
@@ -268,7 +266,7 @@ module sequencer_tb;
         k = 2 + setting;
         if (!active) return 4'b0000;
         if (write)
-            return {at_step >= 1 && at_step <= 4, at_step >= 1 && at_step <= 3, at_step >= 1 && at_step <= 4, 1'b0};
+            return {at_step >= 1 && at_step <= 4, at_step >= 2 && at_step <= 3, at_step >= 1 && at_step <= 4, 1'b0};
         return {at_step >= 1 && at_step <= k, at_step >= 1 && at_step < k, 1'b0, at_step >= k && at_step <= 6};
     endfunction
 

@@ -122,7 +122,7 @@ def control_steps(operation, sense_step=SENSE_STEP):
     Step 0 is the step of CLK's rise, and an idle cycle moves nothing.
     """
     if operation == "write":
-        return {("precharge_b", 1): 1, ("wl_en", 1): 1, ("write_en", 1): 1,
+        return {("precharge_b", 1): 1, ("wl_en", 1): 2, ("write_en", 1): 1,
                 ("wl_en", 0): 4, ("write_en", 0): 5, ("precharge_b", 0): 5}
     if operation == "read":
         return {("precharge_b", 1): 1, ("wl_en", 1): 1, ("sense_en", 1): sense_step,
@@ -198,7 +198,7 @@ def reset():
 # and the synchroniser leave them in, awake. The names are those that the flow
 # gives the flops.
 SLEEPCTL_FLOPS = {"asleep__DFF_PN0_": 0, "clear_n__DFF_PN0_": 1, "running__DFF_PN0_": 1}
-SEQUENCER_FLOPS = {"write__DFF_PN0_": 0, "to_step_4__DFF_PN0_": 0}
+SEQUENCER_FLOPS = {"write__DFF_PN0_": 0}
 SEQUENCER_FLOPS.update({f"read_at_{k}___DFF_PN0_": 0 for k in range(4)})
 SEQUENCER_FLOPS.update({f"addr_q_{bit}___DFF_PN0_": 0 for bit in range(5)})
 SEQUENCER_FLOPS.update({f"din_q_{bit}___DFF_PN0_": 0 for bit in range(BITS)})
@@ -421,8 +421,7 @@ def standby(title):
 WAKE_FIRST = FIRST_CLOCK
 WAKE_SLEEP_FALL = 0.1e-9
 WORST_SEQUENCER = dict(SEQUENCER_FLOPS)
-WORST_SEQUENCER.update({"write__DFF_PN0_": 1, "to_step_4__DFF_PN0_": 1,
-                        "s_1___DFF_P_": 1})
+WORST_SEQUENCER.update({"write__DFF_PN0_": 1, "s_1___DFF_P_": 1, "s_2___DFF_P_": 1})
 WORST_SEQUENCER.update({f"addr_q_{bit}___DFF_PN0_": (ACCESS_FAR >> bit) & 1 for bit in range(5)})
 ASLEEP = {"asleep__DFF_PN0_": 1, "clear_n__DFF_PN0_": 0, "running__DFF_PN0_": 0}
 

@@ -76,7 +76,7 @@ set_output_delay -clock clk -min 0.0 $registered
 # that is closed at steps 7 and 0 and opens at step 1 (precharge_b,
 # wl_en, write_en) or step 2 (sense_en), so those paths have until that step
 # plus 0.95 ns, and their hold check stays at the step-0 edge (-end).
-set command_flops [get_cells {read_at* to_step_4* write*}]
+set command_flops [get_cells {read_at* write*}]
 set_multicycle_path -setup -end 2 -from $command_flops -to [get_ports {precharge_b wl_en write_en}]
 set_multicycle_path -hold -end 1 -from $command_flops -to [get_ports {precharge_b wl_en write_en}]
 set_multicycle_path -setup -end 3 -from $command_flops -to [get_ports sense_en]

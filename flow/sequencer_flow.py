@@ -40,9 +40,9 @@ set_dont_touch $driver
 """
 
 
-# The sequencer: step register 4, command flops 6, address and data 13. The
+# The sequencer: step register 4, command flops 5, address and data 13. The
 # kept-supply block: sleep register and reset synchroniser.
-SEQUENCER = Design("hc_sequencer", "config.mk", 23, "ce we addr[*] din[*]", WL_EN_DRIVER)
+SEQUENCER = Design("hc_sequencer", "config.mk", 22, "ce we addr[*] din[*]", WL_EN_DRIVER)
 SLEEPCTL = Design("hc_sleepctl", "sleepctl.mk", 3, "sleep ce")
 DESIGNS = (SEQUENCER, SLEEPCTL)
 

@@ -1,13 +1,14 @@
 """Steps of the sequencer's control edges, read from a transient.
 
-    control_edges(t, clk, controls, vdd, after, period, step, delay=None)
+    control_edges(t, clk, controls, vdd, after, period, step, delay=None, wordline_step=1)
         -> (delay, {(name, level): [step, ...]})
 
 Step 0 is the step of CLK's rise, in which no control moves. Every command
-raises precharge_b and wl_en at step 1 through step decodes alone, so step 0
-is taken one step before wl_en's rise, and its delay after CLK is the
-sequencer's own. We count from wl_en and not from precharge_b, which leads it
-by a few tens of ps, so that a precharge release a step early still shows.
+raises wl_en through step decodes alone, a read at step 1 and a write at step
+2, so step 0 is taken that many steps before wl_en's rise, and its delay
+after CLK is the sequencer's own. We count from wl_en and not from
+precharge_b, which leads a read's wordline by a few tens of ps, so that a
+precharge release a step early still shows.
 Each edge is then given the last step edge at most three quarters of a step
 before it. An idle cycle raises nothing, so its step 0 is taken at a delay
 found in the commands around it.
@@ -36,11 +37,11 @@ def _edges(t, v, level, start, stop):
 LAG = 0.75   # of a step: how late after its step edge a control may come
 
 
-def control_edges(t, clk, controls, vdd, after, period, step, delay=None):
+def control_edges(t, clk, controls, vdd, after, period, step, delay=None, wordline_step=1):
     """Edges of one CLK cycle: the CLK rise after `after` starts it.
 
     controls maps a name to its waveform. Without a delay, the cycle must be
-    a command and controls must hold wl_en, whose rise is step 1. Returns the
+    a command and controls must hold wl_en, whose rise is wordline_step. Returns the
     delay from CLK to step 0, and for each (name, level) the steps at which
     that control went to that level within the cycle.
     """
@@ -49,9 +50,9 @@ def control_edges(t, clk, controls, vdd, after, period, step, delay=None):
     clock = crossing(t, clk, half, "rise", after=after, name="CLK")
     if delay is None:
         if "wl_en" not in controls:
-            raise MeasureError("the controls need wl_en, whose rise is step 1")
+            raise MeasureError(f"the controls need wl_en, whose rise is step {wordline_step}")
         wordline = crossing(t, controls["wl_en"], half, "rise", after=clock, before=clock + period, name="wl_en")
-        delay = wordline - step - clock
+        delay = wordline - wordline_step * step - clock
     elif not -step < delay < period:
         raise MeasureError(f"a step-0 delay of {delay * 1e9:.3f} ns is not within the cycle")
     start = clock + delay

@@ -116,7 +116,7 @@ def test_a_started_sequencer_takes_its_first_command_at_the_first_clock():
     text = stimulus.stimulus("t", cycles, {})
     assert "vrst_n_source rst_n_source 0 {vdd}" in text
     flops = [line for line in text.splitlines() if line.startswith(".ic v(xsram.xseq.")]
-    assert len(flops) == len(stimulus.SEQUENCER_FLOPS) == 23
+    assert len(flops) == len(stimulus.SEQUENCER_FLOPS) == 22
     kept = [line for line in text.splitlines() if line.startswith(".ic v(xsram.xsleepctl.")]
     assert len(kept) == len(stimulus.SLEEPCTL_FLOPS) == 3
     assert (".ic v(xsram.xsleepctl.xrunning__DFF_PN0_.net5)={1*vdd} v(xsram.xsleepctl.xrunning__DFF_PN0_.net2)={0*vdd}"
@@ -196,9 +196,9 @@ def test_wake_starts_asleep_with_a_write_in_its_wordline_step():
     text = stimulus.wake("t")
     assert ".ic v(xsram.vvdd)=0 v(xsram.vvdd_seq)=0" in text
     assert ".ic v(xsram.xsleepctl.xasleep__DFF_PN0_.net5)={1*vdd}" in text
-    for flop in ("write__DFF_PN0_", "to_step_4__DFF_PN0_", "s_1___DFF_P_"):
+    for flop in ("write__DFF_PN0_", "s_1___DFF_P_", "s_2___DFF_P_"):
         assert f".ic v(xsram.xseq.x{flop}.net5)={{1*vdd}}" in text
-    for flop in ("s_2___DFF_P_", "read_at_0___DFF_PN0_"):
+    for flop in ("s_3___DFF_P_", "read_at_0___DFF_PN0_"):
         assert f".ic v(xsram.xseq.x{flop}.net5)={{0*vdd}}" in text
     sleep = edge_times(source_of(text, "vsleep_source"))
     assert sleep[0][0] < stimulus.WAKE_FIRST
