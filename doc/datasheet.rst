@@ -59,7 +59,8 @@ sense_step.
 Step   Start (ns)  Read                                         Write
 =====  ==========  ===========================================  =================================
 0      0.000       command captured                             command captured
-1      0.625       precharge off, wordline on                   precharge off, wordline and write driver on
+1      0.625       precharge off, wordline on                   precharge off, write driver on
+2      1.250                                                    wordline on
 k      0.625 k     sense amplifiers on, wordline off
 k + 1              precharge on
 4      2.500                                                    wordline off
@@ -106,12 +107,13 @@ CI run named under Electrical characteristics):
 ==============================  ============  ============
 Check                           Slow          Fast
 ==============================  ============  ============
-Setup slack, 0.5 ns before CLK  0.007 ns      0.305 ns
-Hold slack, 0 ns after CLK      0.038 ns      0.010 ns
+Setup slack, 0.5 ns before CLK  0.082 ns      0.331 ns
+Hold slack, 0 ns after CLK      0.033 ns      0.009 ns
 ==============================  ============  ============
 
-At slow the setup is set by ce through three gates into the read flops, so
-0.49 ns is all that the inputs need there.
+At slow the setup is set by sleep and ce into the sleep control, so 0.42 ns
+is what the inputs need there, and the hold at fast by ce into the
+sequencer's read flops.
 
 The kit's own 256 x 8 macro (RM_IHPSG13_1P_256x8_c3, read from its slow
 Liberty at 62 ps of transition on the clock and the input) asks for no setup

@@ -519,3 +519,49 @@ of those with 200 ps (6.5013 against 6.5012 nA a bit at ff, 0.1714 against
 method ran through but left a ringing of a few nA on the periphery's
 current that the bench's settling check refused, and a relative tolerance
 of 1e-4 ran through in 361 s against about 200 s.
+
+Write delay tripled with the wordline at step 1
+-----------------------------------------------
+
+What failed: once precharge was released at step 1, the write delay bench
+with precharge_b, write_en and the wordline through their control buffers
+and the row decoder, as in the macro, gave 287 ps at ss against the 150 ps
+row (schematic cell and slice, ``signoff sim`` of the writedelay bench). With
+the three on one edge at the cell it was 340 ps at ss, and 323 ps over
+mismatch at sf against our own 150 ps row.
+
+Cause: the write driver turned on together with the precharge release, and
+the wordline came only about 80 ps later at the near end of its row. At the
+wordline's rise both bitlines were still near the supply, so the cell had to
+be written while the driver, through NMOS pass devices only, was still
+pulling its bitline down, and the cell's 0 node dragged the other bitline
+down as well. Before, the bitlines floated from step 0 and the old bench
+split them 0.5 ns before the wordline.
+
+Fix: a write raises its wordline at step 2, a step after its driver, and
+still drops it at step 4. At the wordline's rise the low bitline is then at
+3 mV, and the cell flips 104 ps after it at ss, and 103 ps (mean plus three
+sigma over 40 samples) at sf. Reads keep their wordline at step 1.
+
+Input setup and hold of the command flops
+-----------------------------------------
+
+What failed: with the inputs constrained to the datasheet's 0.5 ns setup
+and zero hold, the flow's timing of the routed sequencer missed by 15 to
+110 ps on the command flops, each time in a different way as the step table
+changed: a path from ce through three gates missed setup at slow, and a
+path from we through one gate missed hold at fast and slow. Registering ce
+and we as they came met both but made the controls' logic a level deeper,
+1.00 ns from clk8 to wl_en at slow against 0.95 ns.
+
+Cause: synthesis chose the gates between the inputs and the command flops
+freely, and the window was narrow (about 0.06 ns at fast for hold, 0.41 ns
+at slow for setup). Hold repair could not help where ce's slow path and we's
+fast path met at the same gate, because any delay there also moved ce's
+setup.
+
+Fix: the command decode (ce AND NOT we, ce AND we, and running with each
+sense_step setting) is a small block of its own, hc_sequencer_command, kept
+apart through synthesis, so both inputs pass exactly two gates. The inputs'
+setup slack is then 0.094 ns at slow and their hold slack 0.009 ns at fast,
+with the controls at 0.91 ns.

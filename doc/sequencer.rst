@@ -18,7 +18,8 @@ k is the sense step, 2 + sense_step[1:0]. The default pins (00) give k = 2.
 Step   Start (ns)  Read                                        Write
 =====  ==========  ==========================================  ====================================
 0      0.000       inputs captured                             inputs captured
-1      0.625       precharge off, wl_en on                     precharge off, wl_en and write_en on
+1      0.625       precharge off, wl_en on                     precharge off, write_en on
+2      1.250                                                   wl_en on
 k      1.25 + ...  sense_en on, wl_en off
 k + 1              precharge on
 4      2.500                                                   wl_en off
@@ -36,13 +37,16 @@ sense_step  sense_en on   wl_en off    precharge on
 ==========  ============  ===========  ==============
 
 No control is active at step 0. Precharge is released at step 1 together
-with the wordline, and the row decoder's two extra gates keep the release
-ahead of the wordline's rise (at ss, -20 C precharge_b reaches its pin about
-45 ps before wl_en, and the far wordline rises about 0.45 ns after
-precharge_b, in the access run). A write turns its driver on at the same
-step. A term that reached into step 0 would depend on the command flops,
-which change on the same CLK edge as the step register, and step 0 is also
-where the register rests when CLK stops, so nothing may be on there.
+with a read's wordline, and the row decoder's two extra gates keep the
+release ahead of the wordline's rise (at ss, -20 C the far wordline rises
+about 0.45 ns after precharge_b reaches its pin, in the access run). A write
+turns its driver on at step 1 but its wordline only at step 2, so the driver
+has a whole step to pull one bitline down once precharge lets go. With the
+wordline at step 1 as well, the cell flipped 287 ps after its wordline at ss
+instead of 104 ps (Design failures). A term that reached into step 0 would
+depend on the command flops, which change on the same CLK edge as the step
+register, and step 0 is also where the register rests when CLK stops, so
+nothing may be on there.
 
 Ports
 -----
@@ -100,10 +104,15 @@ the sequencer's power.
 
 The input registers (ce, we, addr, din) are clocked by CLK itself, so the
 processor sees an ordinary synchronous memory: setup before CLK and zero hold
-after it. Besides addr_q and din_q they load six command flops, each the
-whole cycle's answer to one question: a write, a command whose
-wordline falls at step 4 and whose precharge returns at step 5 (a write, or a
-read at sense step 4), and a read at each of the four sense steps. Every control is then an AND-OR
+after it. Besides addr_q and din_q they load five command flops, each the
+whole cycle's answer to one question: a write, and a read at each of the
+four sense steps. ce and we reach them through exactly two gates. The first
+decodes the command (ce AND NOT we, ce AND we) in a small block of its own,
+hc_sequencer_command, which synthesis keeps apart, and the second takes
+running and the static sense_step pins, decoded in the same block. With one
+gate the inputs missed hold at fast against the CLK tree, and with the three
+that synthesis chose when left free they missed the 0.5 ns setup at slow.
+Every control is then an AND-OR
 of these flops and two-input step decodes (a range of steps such as 1 to 3
 is s1 AND NOT s4), so one gate level sits between a flop and the sense_step
 choice, and nothing but these gates between a flop and hc_ctlbuf. Exactly
@@ -201,7 +210,7 @@ by the falling rail and then creeps back.
 Clock tree
 ----------
 
-CLK reaches the 19 CLK flops through four sg13g2_buf_4 leaves driven straight
+CLK reaches the 18 CLK flops through four sg13g2_buf_4 leaves driven straight
 from the pin: the flow's hook removes the root buffer that CTS places in front
 of them. The tree of five sg13g2_buf_8 in two levels that the flow built
 before drew 0.11 mW at tt on transistors, and its insertion delay brought in

@@ -39,7 +39,7 @@ export LAYER_PARASITICS_FILE = $(HERE)stage.tcl
 # Only CLK gets a tree. clk8 reaches just the four step-register flops, so
 # the clock generator's own driver serves them, and a tree of its own would
 # burn a third of the sequencer's power at 1.6 GHz. Liberty allows a fanout
-# of 8, on clock nets too, so CLK needs four sg13g2_buf_4 leaves for its 22
+# of 8, on clock nets too, and CTS gives CLK four sg13g2_buf_4 leaves for its 18
 # flops. The hook removes the root buffer that CTS puts in front of them, so
 # the pin drives the leaves itself. A buf_8 tree of two levels drew 0.11 mW
 # at tt on transistors and its insertion delay brought in 0.25 ns hold cells.
