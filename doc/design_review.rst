@@ -367,9 +367,11 @@ and reset were found sound.
        0.05 ns to spare at slow. The pulse and its cause are written in the
        sequencer's document, and the datasheet requires rst_n low before the
        clocks stop.
-     - Now: the pattern and access benches run idle-free command streams,
-       so no run shows the pulse. It was seen in the reviewer's timing run
-       and Icarus run, not in CI.
+     - Now: gone with the step-1 precharge release (CR2, RL1). Every
+       precharge_b term starts at step 1, and every step decode is closed at
+       steps 7 and 0, so an idle cycle moves no control. The sequencer
+       bench's idle cycles check that nothing changes in them, and
+       ``benches/check_steps.py`` expects no edge in an idle cycle.
    * - NR2
      - The SDC's multicycle paths from the command flops to precharge_b
        also covered the flops' falls, which end the NR1 pulse at step 0 (1.04
@@ -382,7 +384,9 @@ and reset were found sound.
        multiplier is given against the capture clock (-end), so the hold
        checks stay at the step-0 edge.
      - Now: sequencer_setup_slack and sequencer_hold_slack from
-       ``flow/sequencer_flow.py`` with the corrected SDC.
+       ``flow/sequencer_flow.py``. With the step-1 release the precharge_b
+       paths from the command flops take the same multicycles as wl_en and
+       write_en (setup to step 1, hold at the step-0 edge).
 
 Review of the complete macro
 ----------------------------
@@ -439,10 +443,15 @@ belongs to the later design work and is not built yet.
      - Serious
      - Precharge is released at step 1 together with the wordline (RL1), so
        step 0, where a stopped CLK rests, has no control active.
-     - Later: sequencer bench cases that stop CLK low and high after every
-       kind of command, with clk8 running or stopped, and then issue a read
-       and a write, and a short transistor run at ff, 100 C that stops CLK
-       after a read and reads the same row back after the restart.
+     - Now: the sequencer bench (Icarus) holds CLK low and high with clk8
+       running for 20 steps and for 1, 3 and 40 CLK periods after a read at
+       each sense_step, a write and an idle cycle, and stops both clocks at
+       each of the eight steps of a read and a write, each followed by a
+       read and a write against the model. The clockstop bench at ff,
+       1.32 V, 100 C (extracted core as loads, routed sequencer) writes and
+       reads row 15, holds CLK low for three periods, freezes both clocks at
+       step 0 of a read for three periods and reads the row after each
+       restart: clockstop_read and clockstop_bitline.
    * - CR3
      - The clean-clone CI run took 32.6 min and 177 CPU-minutes on 8 cores
        (the run recorded under RV5 took 38 min and 211), so a 2-core machine
@@ -477,8 +486,11 @@ belongs to the later design work and is not built yet.
      - The SDC constrains the inputs with the setup that the datasheet
        promises (at most 0.5 ns before CLK at the slow Liberty with derate)
        and zero hold, and the flow prints both slacks.
-     - Later: sequencer_setup_slack and sequencer_hold_slack from
-       ``flow/sequencer_flow.py`` with the new SDC.
+     - Now: the SDC gives the inputs 0.5 ns of setup and zero hold, and
+       ``flow/sequencer_flow.py`` prints input_setup_slack and
+       input_hold_slack at slow and fast for both routed blocks. The
+       datasheet's Setup and hold gives them beside the kit's 256 x 8 macro,
+       from its slow Liberty.
    * - CR5
      - The sequencer draws 0.53 mW on vdd_seq against the plan's 0.40 mW,
        more than the array and periphery, and the macro's 0.92 mW leaves 8%
@@ -534,14 +546,17 @@ without easing any requirement.
      - Precharge is released at step 1 with the wordline, and the 4-bit step
        register is kept. Every frozen state then leaves precharge on, a
        wordline up on its own row's bitlines, or the wordline down.
-     - Later: Icarus cases in the sequencer bench that hold CLK high and low
-       for 20 steps after every command and sense_step setting and stop both
-       clocks at each of the eight steps, failing if precharge_b is high at
-       step 0 or sense_en rises again after a restart. On transistors, both
-       clocks stopped at step 0 (or the bitlines started at 0.1 V by
-       ``.ic``), a restart and a read of the row. read_access,
-       bitline_split, write_delay and pattern at every corner with the
-       overlap at step 1.
+     - Now: the sequencer bench's stopped-clock cases (CR2) fail if
+       precharge_b is high while the register reads step 0 or sense_en rises
+       twice in one command. A copy of the RTL with a fifth sample that
+       idles the controls, run once outside CI on the revision before the
+       write's wordline moved to step 2, failed them (3000 failed checks,
+       sense_en rising twice among them). The clockstop bench
+       freezes both clocks at step 0 of a read on transistors. read_access,
+       bitline_split, write_delay, write_delay_mismatch and pattern run at
+       every corner of their rows with the overlap at step 1. The write's
+       wordline moved to step 2 to hold write_delay (Design failures,
+       "Write delay tripled with the wordline at step 1").
    * - RL2
      - With vdd_seq switched off in sleep, the sequencer's flops (command,
        write, read_at, s and addr_q) power up at random. A state such as
@@ -802,8 +817,12 @@ every case that was worked through.
      - Moderate
      - Sleep is registered on CLK in the kept domain and taken only at a
        CLK rise that takes no command, and the datasheet says when it may
-       rise. The split and the multicycles follow the read-path work.
+       rise. The multicycles follow the step-1 release, and the flow prints
+       how far precharge_b's release can lag wl_en's rise at the
+       sequencer's pins at slow and fast (precharge_lag).
      - Now, for sleep: the sequencer bench's sleep case raises sleep in step
        3 of a read and of a write and with ce high through a stream, and
-       every command must finish exactly as the model says. Later: the rest,
-       with the read-path work.
+       every command must finish exactly as the model says. For the
+       multicycles: sequencer_setup_slack and sequencer_hold_slack, and
+       precharge_lag_slow_ns and precharge_lag_fast_ns from
+       ``flow/sequencer_flow.py``. For the isolation: see LR2.
