@@ -1,5 +1,4 @@
 * saoffset: sense amplifier input offset, bisection on the data line difference
-.param edge=80p
 .param common={vdd-50m}
 .csparam common={common}
 
@@ -27,10 +26,12 @@ xsense dl dlb sense_en 0 q q_b vdd 0 vdd hc_senseamp
 xlatch q q_b sense_en dout vdd 0 hc_outlatch
 xcdout dout 0 cparasitic c=10f
 
-* sense enable through a kit buffer
-xbuf_sense_en sense_en sense_en_source vdd 0 sg13g2_buf_4
-xcsense sense_en 0 cparasitic c=9f
-vsense_en sense_en_source 0 pwl(0 0 0.2n 0 {0.2n+edge} {vdd})
+* sense enable with the macro's edge
+* sense_en cuts the isolation devices off on the edge that turns the tail on,
+* so the bench gives it the 10% to 90% rise of xsram.sense_eni at ss, 127.0 ps
+* (sense_en_rise_ps of the access bench at ss, 100 C), as a ramp from 0 to 100%.
+.param sense_rise=127.0p
+vsense_en sense_en 0 pwl(0 0 0.2n 0 {0.2n+sense_rise/0.8} {vdd})
 
 .control
 set wr_singlescale

@@ -5,6 +5,11 @@
     value_at(t, v, when) -> float
     access_time(t, clk, dout, vdd, clk_edge_after, window) -> float
     split_at_edge(t, strobe, a, b, vdd, after) -> float
+    difference_at_edge(t, strobe, a, b, vdd, after, fraction=0.5) -> float
+    widest_split(t, strobe, pairs, vdd, after, fraction=0.5) -> float
+    split_time(t, strobe, a, b, level, vdd, after, before) -> float
+    lowest(t, v, start, stop) -> float
+    rise_time(t, v, vdd, after) -> float
     write_delay(t, wl, node, vdd, after) -> float
     worst(values, kind="max") -> float
     mean_over(t, v, start, stop) -> float
@@ -113,8 +118,62 @@ def access_time(t, clk, dout, vdd, clk_edge_after, window):
 
 def split_at_edge(t, strobe, a, b, vdd, after):
     """Difference |a - b| in volts when strobe first rises through vdd/2 after after."""
-    when = crossing(t, strobe, _half(vdd), "rise", after=after, name="strobe")
-    return abs(value_at(t, a, when) - value_at(t, b, when))
+    return abs(difference_at_edge(t, strobe, a, b, vdd, after))
+
+
+def difference_at_edge(t, strobe, a, b, vdd, after, fraction=0.5):
+    """Signed difference a - b in volts when strobe first rises through fraction of vdd after after."""
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction {fraction} of the supply is not between 0 and 1")
+    when = crossing(t, strobe, 2 * fraction * _half(vdd), "rise", after=after, name="strobe")
+    return value_at(t, a, when) - value_at(t, b, when)
+
+
+def widest_split(t, strobe, pairs, vdd, after, fraction=0.5):
+    """Largest |a - b| over the (a, b) pairs when strobe first rises through fraction of vdd after after."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("no signal pairs to compare")
+    return worst([abs(difference_at_edge(t, strobe, a, b, vdd, after, fraction)) for a, b in pairs], "max")
+
+
+def split_time(t, strobe, a, b, level, vdd, after, before):
+    """Strobe rise through vdd/2 after after to a - b first rising through level, in seconds.
+
+    The difference is signed, so a pair that starts split the other way must
+    first cross zero. It must reach level before before.
+    """
+    if not (math.isfinite(level) and level > 0):
+        raise MeasureError(f"split level {level} V is not a positive voltage")
+    t, a = _checked(t, a)
+    _, b = _checked(t, b)
+    rise = crossing(t, strobe, _half(vdd), "rise", after=after, before=before, name="strobe")
+    difference = a - b
+    if value_at(t, difference, rise) >= level:
+        return 0.0
+    split = crossing(t, difference, level, "rise", after=rise, before=before, name="split")
+    return split - rise
+
+
+def lowest(t, v, start, stop):
+    """Lowest value of v from start to stop, both ends interpolated."""
+    t, v = _checked(t, v)
+    if not stop > start:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s leaves the span {t[0]:.4g} s to {t[-1]:.4g} s")
+    ends = np.interp([start, stop], t, v)
+    return float(np.concatenate((ends, v[(t > start) & (t < stop)])).min())
+
+
+def rise_time(t, v, vdd, after):
+    """10% to 90% of vdd on the first rise through 10% after after, in seconds."""
+    _half(vdd)
+    start = crossing(t, v, 0.1 * vdd, "rise", after=after, name="signal at 10%")
+    stop = crossing(t, v, 0.9 * vdd, "rise", after=start, name="signal at 90%")
+    if find_crossing(t, v, 0.1 * vdd, "fall", after=start, before=stop) is not None:
+        raise MeasureError("the signal falls back through 10% before it reaches 90%")
+    return stop - start
 
 
 def write_delay(t, wl, node, vdd, after):

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.waveform import (access_time, crossing, find_crossing, mean_over, split_at_edge, value_at, worst,
-                              write_delay)
+from measure.waveform import (access_time, crossing, difference_at_edge, find_crossing, lowest, mean_over, rise_time,
+                              split_at_edge, split_time, value_at, widest_split, worst, write_delay)
 
 VDD = 1.2
 NS = 1e-9
@@ -109,6 +109,107 @@ def test_split_at_strobe():
     assert split_at_edge(t, strobe, blb, bl, VDD, 0.0) == pytest.approx(0.205)
     with pytest.raises(MeasureError, match="strobe never rises"):
         split_at_edge(t, strobe, bl, blb, VDD, 2.5 * NS)
+
+
+def test_difference_at_strobe_keeps_its_sign():
+    t = np.linspace(0, 4 * NS, 4001)
+    q = np.full_like(t, VDD)
+    q_b = VDD - 0.1 * t / NS
+    strobe = trapezoid(t, 2 * NS, 3.5 * NS)
+    assert difference_at_edge(t, strobe, q, q_b, VDD, 0.0) == pytest.approx(0.205)
+    assert difference_at_edge(t, strobe, q_b, q, VDD, 0.0) == pytest.approx(-0.205)
+    with pytest.raises(MeasureError, match="strobe never rises"):
+        difference_at_edge(t, strobe, q, q_b, VDD, 2.5 * NS)
+    with pytest.raises(MeasureError, match="points"):
+        difference_at_edge(t, strobe, q[:-1], q_b, VDD, 0.0)
+
+
+def test_widest_split_in_either_order():
+    t = np.linspace(0, 4 * NS, 4001)
+    strobe = trapezoid(t, 2 * NS, 3.5 * NS)
+    high = np.full_like(t, VDD)
+    narrow = VDD - 0.01 * t / NS
+    wide = VDD - 0.03 * t / NS
+    pairs = [(high, narrow), (wide, high)]
+    assert widest_split(t, strobe, pairs, VDD, 0.0) == pytest.approx(0.0615)
+    assert widest_split(t, strobe, pairs[::-1], VDD, 0.0) == pytest.approx(0.0615)
+    # at the foot of the strobe's rise, 10% of the supply, 12 ps after 2 ns
+    assert widest_split(t, strobe, pairs, VDD, 0.0, 0.1) == pytest.approx(0.03 * 2.01)
+    assert widest_split(t, strobe, pairs[::-1], VDD, 0.0, 0.1) == pytest.approx(0.03 * 2.01)
+
+
+def test_widest_split_needs_pairs_and_a_strobe():
+    t = np.linspace(0, 4 * NS, 4001)
+    high = np.full_like(t, VDD)
+    with pytest.raises(MeasureError, match="no signal pairs"):
+        widest_split(t, trapezoid(t, 2 * NS, 3.5 * NS), [], VDD, 0.0)
+    with pytest.raises(MeasureError, match="strobe never rises"):
+        widest_split(t, np.zeros_like(t), [(high, high)], VDD, 0.0)
+    with pytest.raises(MeasureError, match="between 0 and 1"):
+        widest_split(t, trapezoid(t, 2 * NS, 3.5 * NS), [(high, high)], VDD, 0.0, 1.5)
+
+
+def test_split_time_from_a_split_the_wrong_way():
+    # starts 60 mV the wrong way, then opens at 100 mV/ns from the strobe's crossing at 1.05 ns
+    t = np.linspace(0, 4 * NS, 4001)
+    strobe = trapezoid(t, 1 * NS, 3.5 * NS)
+    dl = np.full_like(t, VDD - 0.06)
+    dlb = VDD - 0.1 * np.clip(t - 1.05 * NS, 0, None) / NS
+    assert split_time(t, strobe, dl, dlb, 0.066, VDD, 0.0, 3 * NS) == pytest.approx(1.26 * NS)
+    # the same pair read the other way never reaches the level
+    with pytest.raises(MeasureError, match="split never rises"):
+        split_time(t, strobe, dlb, dl, 0.066, VDD, 0.0, 3 * NS)
+    with pytest.raises(MeasureError, match="split never rises"):
+        split_time(t, strobe, dl, dlb, 0.066, VDD, 0.0, 2 * NS)
+
+
+def test_split_time_rejects_a_bad_level_and_a_short_signal():
+    t = np.linspace(0, 4 * NS, 4001)
+    strobe = trapezoid(t, 1 * NS, 3.5 * NS)
+    with pytest.raises(MeasureError, match="not a positive voltage"):
+        split_time(t, strobe, strobe, strobe, -0.066, VDD, 0.0, 3 * NS)
+    with pytest.raises(MeasureError, match="points"):
+        split_time(t, strobe, strobe[:-1], strobe, 0.066, VDD, 0.0, 3 * NS)
+
+
+def test_lowest_in_a_window():
+    t = np.linspace(0, 4 * NS, 401)
+    dip = VDD - trapezoid(t, 1 * NS, 1.5 * NS, low=0.0, high=1.1) - trapezoid(t, 3 * NS, 3.2 * NS, high=0.5)
+    assert lowest(t, dip, 0.5 * NS, 2.5 * NS) == pytest.approx(0.1)
+    assert lowest(t, dip, 2.5 * NS, 3.9 * NS) == pytest.approx(0.7)
+    # the window's ends are interpolated, not rounded to samples
+    assert lowest(t, dip, 1.005 * NS, 1.035 * NS) == pytest.approx(VDD - 1.1 * 0.35)
+
+
+def test_lowest_rejects_a_window_outside_and_garbled_samples():
+    t = np.linspace(0, 4 * NS, 401)
+    with pytest.raises(MeasureError, match="leaves the span"):
+        lowest(t, np.zeros_like(t), 1 * NS, 5 * NS)
+    with pytest.raises(MeasureError, match="empty"):
+        lowest(t, np.zeros_like(t), 2 * NS, 1 * NS)
+    garbled = np.zeros_like(t)
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        lowest(t, garbled, 0.5 * NS, 2 * NS)
+
+
+def test_rise_time_of_a_ramp_after_a_runt():
+    t = np.linspace(0, 4 * NS, 4001)
+    runt = trapezoid(t, 0.2 * NS, 0.4 * NS, high=0.3)
+    edge = trapezoid(t, 2 * NS, 3.5 * NS, edge=150 * PS)
+    assert rise_time(t, runt + edge, VDD, 1 * NS) == pytest.approx(120 * PS, rel=1e-3)
+    with pytest.raises(MeasureError, match="falls back"):
+        rise_time(t, runt + edge, VDD, 0.0)
+
+
+def test_rise_time_without_a_full_rise_raises():
+    t = np.linspace(0, 4 * NS, 4001)
+    with pytest.raises(MeasureError, match="90%"):
+        rise_time(t, trapezoid(t, 2 * NS, 3.5 * NS, high=0.9), VDD, 0.0)
+    with pytest.raises(MeasureError, match="10%"):
+        rise_time(t, np.zeros_like(t), VDD, 0.0)
+    with pytest.raises(MeasureError, match="positive voltage"):
+        rise_time(t, trapezoid(t, 2 * NS, 3.5 * NS), float("nan"), 0.0)
 
 
 def test_write_delay_both_transitions():
