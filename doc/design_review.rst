@@ -700,8 +700,12 @@ sequencer's pins, the buffered sense_en, the data lines of bit 7 and dout7.
      - The sense amplifier's nodes are restored inside the precharge window:
        the longer precharge that releasing it at step 1 gives, or sense_en
        ended earlier, or reset devices on the precharge signal.
-     - Later: the access bench prints the data lines' difference at each
-       wordline rise, at most 10 mV at every corner.
+     - Now: the access bench prints dataline_start_mv, the largest
+       difference between any bit's data lines as the addressed wordline of
+       each read passes 10% of the supply, against our own dataline_start
+       row (10 mV) at every corner and at -20 and 100 C. The step-1 release
+       alone met it (5.0 mV at ss, -20 C, where the revision before gave
+       120 mV on bit 7); the sense amplifier of LR2 keeps it there.
    * - LR2
      - The isolation turns off two gate delays after the tail turns on, so
        the latch pulls its data line and bitline to 0.105 V before it is cut
@@ -709,8 +713,14 @@ sequencer's pins, the buffered sense_en, the data lines of bit 7 and dout7.
      - Serious
      - The isolation is switched by the same edge as the tail, or ahead of
        it.
-     - Later: sense_en to dout at ss, -20 C and the lowest data line voltage
-       after sense_en, before and after, with read access, split and power.
+     - Now: the isolation device next to each latch node is gated by
+       sense_en itself, the tail's own gate, in series with one on write_en.
+       The access bench prints sense_to_dout_ns, dataline_low_v,
+       latch_split_mv (q - q_b as the tail turns on) and split_time_ns, and
+       saoffset drives sense_en with the macro's rise, measured in the
+       access run (sense_en_rise_ps). The figures before and after are in
+       Design failures, "Sense amplifier cut off two gate delays after its
+       tail".
    * - LR3
      - On a fresh clone ``make`` drew the core and stopped: layout/layout.mk
        was included before ``all``, so its first target was the default goal,
@@ -790,7 +800,10 @@ every case that was worked through.
      - Serious
      - A reset only while sense_en is low, or sense_en ended at the
        precharge step; the step-1 precharge release first.
-     - Later: power at tt and the data lines at each wordline rise (LR1).
+     - Now: no reset on the precharge signal was needed. The step-1 release
+       met LR1 alone. The PMOS that holds the tail at the supply acts only
+       while sense_en is low, so it never fights the tail. The power row at
+       tt and dataline_start (LR1) cover it.
    * - SP5
      - At about 25 fJ a clock edge, the four clk8 flops and the 22 CLK flops
        alone take about 0.27 mW, so the sequencer may end near 0.45 mW and

@@ -565,3 +565,66 @@ sense_step setting) is a small block of its own, hc_sequencer_command, kept
 apart through synthesis, so both inputs pass exactly two gates. The inputs'
 setup slack is then 0.094 ns at slow and their hold slack 0.009 ns at fast,
 with the controls at 0.91 ns.
+
+Reads started with the last read's data on the data lines
+---------------------------------------------------------
+
+What failed: at ss, -20 C every read that followed a read started with its
+data lines apart toward the previous read's data. On bit 7, dl7 was 0.972 V
+against dlb7 1.092 V as the far wordline rose (``signoff sim`` of the access
+bench on the revision before the step-1 release, extracted core, routed
+sequencer).
+
+Cause: sense_en falls at step 7 and the isolation joined the latched nodes,
+one of them at ground, to the data lines, 0.3 ns before precharge was
+released at step 0, and the precharge devices could not restore them
+through the column mux in that time.
+
+Fix: precharge is released at step 1, so the latch nodes have two
+precharged steps after sense_en falls. The largest difference between any
+bit's data lines as a read's wordline passes 10% of the supply then came to
+5.0 mV at ss, -20 C and 3.8 mV at tt in the same bench, against our own
+10 mV row, with no change to the sense amplifier. The reset devices that were
+the other way out were not needed.
+
+Sense amplifier cut off two gate delays after its tail
+------------------------------------------------------
+
+What failed: the isolation devices were switched by a NOR of sense_en and
+write_en and an inverter, so they turned off two gate delays after the
+tail turned on, and the latch pulled its data line and the selected bitline
+toward ground before it was cut off (to 0.19 V at ss, -20 C on bit 7).
+
+Cause: the isolation was driven through gates that the tail was not.
+
+Fix: each data line reaches its latch node through two PMOS in series, one
+gated by write_en at the data line and one by sense_en itself, the tail's
+own gate, at the latch. Two further changes followed, each found on the
+access and saoffset benches. With the data lines cut off on the tail's
+edge, the latch took the input pair's mismatch in full: the offset sigma
+at ss came to 14.9 mV over the 40 samples of the row (15.7 mV over 120
+seeds) against the 15 mV budget, so the pair went from 1.10 to 1.80 um. The
+wider pair's larger nodes then started each read 10.0 mV apart at ss,
+-20 C, so a 0.50/0.13 um PMOS holds the tail at the supply while sense_en
+is low. It is off whenever the tail is on, so it never fights it. Access
+bench at ss, -20 C and saoffset at ss, with the sequencer of the step-1
+release (before the write's wordline moved to step 2):
+
+========================  ==============  ============  ============
+Figure                    Before release  Step 1 alone  New isolation
+========================  ==============  ============  ============
+Read access, ss, -20 C    2.530 ns        2.482 ns      2.507 ns
+Read access, tt           1.997 ns        1.975 ns      1.992 ns
+Split at sense_en         372 mV          334 mV        328 mV
+Data lines at the start   120 mV (bit 7)  5.0 mV        4.9 mV
+sense_en to dout          0.352 ns        0.349 ns      0.371 ns
+Lowest data line          0.19 V          0.20 V        0.23 V
+Offset sigma, ss          11.0 mV         11.0 mV       12.0 mV
+========================  ==============  ============  ============
+
+The latch now sees q - q_b as the tail turns on, 222 mV at ss, -20 C,
+against 328 mV on the data lines at sense_en. With the isolation cut at the
+tail's edge, the lowest data line is set by the cell, which keeps
+discharging its bitline until the wordline falls, and no longer by the
+latch. sense_en to dout grew by about 20 ps, most of it from the tail
+reset, and power at tt came to 0.842 mW against 0.874 mW.

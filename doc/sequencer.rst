@@ -231,9 +231,22 @@ sleep case takes sleep after every kind of command and with ce high, holds
 every flop of the sequencer at X from the entry until clear_n rises, wakes in
 each of the eight steps, with the clocks stopped during sleep and with rst_n
 pulled low in sleep, and checks that every control is 0 until the third CLK
-rise after the wake and follows the model after it. The flow script (``flow/sequencer_flow.py``) takes both blocks through
+rise after the wake and follows the model after it. Its stopped-clock cases
+hold CLK low and high with clk8 running for 20 steps and for one, three and
+forty CLK periods after a read at each sense_step setting, a write and an
+idle cycle, and stop both clocks together after each of the eight steps of
+a read at each setting and of a write. The model then follows the step
+register's resting code, and the bench checks that precharge_b is never high
+while the register reads step 0, that every control is 0 while CLK is held
+low and holds its step-4 value while CLK is held high, that nothing moves
+while both clocks are stopped, and that sense_en rises once in each read.
+Every restart is followed by a read, a write and an idle cycle. The flow script (``flow/sequencer_flow.py``) takes both blocks through
 the kit's stock OpenROAD flow and times each routed design at the slow and
-fast Liberty with a 5% derate. The pattern bench co-simulates the RTL through
+fast Liberty with a 5% derate, and prints the inputs' setup and hold slacks
+and how far precharge_b's release can lag wl_en's rise at the pins. signoff's
+sequencerflow bench times the route that ``make sequencer`` built again and
+fails unless it came from this revision's sources and is the netlist that the
+benches simulate. The pattern bench co-simulates the RTL through
 d_cosim, with hc_sleepctl as its routed netlist, and the access, power,
 leakage and wake benches run both routed netlists as kit cells at transistor
 level (``flow/routed_spice.py`` turns the flow's

@@ -42,7 +42,7 @@ datasheet is `doc/datasheet.rst`.
 | hc_precharge | xschem | two PMOS to VDD and an equaliser on precharge_b |
 | hc_colmux | xschem | transmission gates, one pair for each bitline pair |
 | hc_writedrv | xschem | inverters and NMOS pass devices on write_en |
-| hc_senseamp | xschem | latch type, NMOS tail on sense_en, PMOS isolation off while sense_en or write_en is high; every PMOS in an n-well on its own pin, kept powered in sleep |
+| hc_senseamp | xschem | latch type, input pair 1.80/0.13, NMOS tail on sense_en, each data line to its latch node through two PMOS in series, one off with sense_en itself and one off with write_en, and a PMOS that holds the tail at the supply while sense_en is low; every PMOS in an n-well on its own pin, kept powered in sleep |
 | hc_outlatch | xschem | skewed inverters, then a latch whose nodes are pulled down through one foot device on sense_en, output inverter |
 | hc_predec | xschem | 2:4 predecoder, NAND2 then inverter, active-high lines |
 | hc_wldrv | xschem | NAND3 of two predecode lines and wl_en, then the wordline inverter; an NMOS holds the wordline low while the sequencer is cleared |
@@ -83,13 +83,23 @@ the sequencer's pin after step 2, hc_ctlbuf, the sense amplifier, the output
 latch and dout. The output latch can only move while sense_en is high,
 because both of its pull-downs go through one foot device on sense_en, and
 the sense amplifier's isolation is off while sense_en or write_en is high, so
-neither bitline droop before sensing nor a write can reach dout.
+neither bitline droop before sensing nor a write can reach dout. The
+isolation device next to each latch node is gated by sense_en itself, the
+tail's own gate, so the data lines are cut off on the edge that starts the
+latch and the latch resolves against its own nodes, not against a data line
+and a bitline. Precharge is released at step 1, with a read's wordline, so
+the sense amplifier's nodes have two precharged steps after sense_en falls
+at step 7, and every read starts with its data lines within a few millivolts
+(the dataline_start row). A write raises its wordline a step after its
+driver, at step 2, so the driver has pulled one bitline down before the cell
+is opened.
 
 The sequencer (`doc/sequencer.rst`) takes its step from a shift register of
 CLK samples on clk8, with CLK delayed by a kit delay cell so that its rise is
 never sampled on a clk8 edge, and builds each control from two-input step
 decodes and command flops loaded at CLK. The processor sees a plain
-synchronous memory with zero hold after CLK. After reset the first command is
+synchronous memory with 0.5 ns of setup before CLK and zero hold after it,
+and may stop the clocks at any time (datasheet, Stopped clocks). After reset the first command is
 taken at the third CLK rise.
 
 ### Sleep
@@ -303,7 +313,7 @@ checks the machine's tools, and calls `make test`. Other targets:
 |---|---|
 | `make layout` | runs `layout/hc_core.tcl` in Magic and writes `build/layout/` |
 | `make build/extracted/hc_core_loads.spice` | extracts the core and derives its loads core (`benches/core_loads.py`); every target that runs the macro benches makes it first |
-| `make sequencer` | the sequencer through the stock OpenROAD flow (`flow/sequencer_flow.py`), and its routed netlist as SPICE in `build/sequencer/` |
+| `make sequencer` | the sequencer and the sleep control through the stock OpenROAD flow (`flow/sequencer_flow.py`), and their routed netlists as SPICE in `build/sequencer/`; signoff's sequencerflow bench times this route again and checks that the benches simulate it |
 | `make rules` | the LU.b and wide-line figures of the drawn core |
 | `make pictures` | `doc/hc_core.png` and `doc/hc_bitcell.png` from the GDS |
 | `make crossings` | each block's shortest bench at the crossings, written to `runs/crossings.md` (outside CI) |
@@ -323,8 +333,9 @@ single-threaded, and the bench runs were timed with others beside them:
 | power at tt, loads core, routed sequencer started by .ic | 3 min 21 s | `signoff sim signoff/hagstone.toml power --corner tt -j 1`, beside the same runs |
 | leakage at tt: awake, sleep entry, asleep, wake and two reads; whole extracted core, routed sequencer and sleep control | 3 min 15 s | `signoff sim signoff/hagstone.toml leakage --corner tt -j 1`, alone on the machine |
 | wake at tt: starts asleep from the worst flop state, one read; loads core, routed sequencer and sleep control | 1 min 35 s | `signoff sim signoff/hagstone.toml wake --corner tt -j 1`, alone on the machine |
+| clockstop at tt: a write and a read, CLK held low for three periods, both clocks frozen for three periods, two reads; loads core, routed sequencer and sleep control | 3 min 17 s (3 min 18 s at ff) | `/usr/bin/time signoff sim signoff/hagstone.toml clockstop --corner tt`, beside other runs |
 | model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt`, in an earlier revision with the same model |
-| sequencer bench; sequencer flow with its timing | 1.4 s; 1 min 10 s on 2 cores | `signoff sim signoff/hagstone.toml sequencer sequencerflow`, in an earlier revision with the same sequencer |
+| sequencer bench; sequencer flow with its timing; the timing alone | 1.5 s; 1 min 20 s on 2 cores; 0.8 s | `python3 benches/sequencer.py`; `make sequencer`; `python3 flow/sequencer_flow.py --timing-only`, each in this revision |
 | hc_core: DRC, LVS, extraction, core row and layout fault | 1 min | `signoff run signoff/hc_core.toml` |
 | whole CI (`.ci/run` on a clean clone, 8 cores) | 20 min 6 s wall, 116.1 CPU-minutes (user and system); 21 min 24 s and 125.4 CPU-minutes in a run of commit 7f79b99 | `/usr/bin/time -v .ci/run` with HOME empty, commit 18ee41d |
 | `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded, in an earlier revision whose march decks were the same |
