@@ -170,7 +170,7 @@ def offset_run(run, includes, vdd):
 
 def write_run(run, includes, vdd, capacitance):
     """t_write, the slower of the two writes."""
-    path = deck(run, "model_write.sp", includes + MACRO_SPICE, {"C_BITLINE": farads(capacitance)})
+    path = deck(run, "model_write.sp", includes, {"C_BITLINE": farads(capacitance)})
     simulate(path, ["model_write.dat"])
     vectors = read_vectors(run / "model_write.dat")
     return model_params.write_time(require(vectors, "time"), require(vectors, "v(wl)"),

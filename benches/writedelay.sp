@@ -1,6 +1,5 @@
 * writedelay: bitcell write through the column mux and write driver, wordline to storage node
 .param edge=80p
-.include spice/hc_rowdec.sp
 
 * supply
 vdd_bench vdd 0 {vdd}
@@ -30,7 +29,7 @@ vsel1_b sel1_b 0 {vdd}
 * on at step 1, wl_en on at step 2 and off at step 4, write_en off and
 * precharge on at step 5. The flow gives precharge_b up to 43 ps behind
 * wl_en at slow, so precharge_b and write_en start 50 ps late here. The
-* wordline comes through the row decoder, as in the macro (row 15 addressed).
+* wordline comes through a wordline driver of the row decoder, as in the macro.
 xbuf_precharge_source precharge_b precharge_b_source vdd 0 sg13g2_buf_4
 xbuf_write_en_source write_en write_en_source vdd 0 sg13g2_buf_4
 xbuf_wl_en_source wl_en wl_en_source vdd 0 sg13g2_buf_4
@@ -41,8 +40,12 @@ xcprecharge precharge_bi 0 cparasitic c=9f
 xcwrite write_eni 0 cparasitic c=9f
 xcwlen wl_eni 0 cparasitic c=3f
 xbuf_din din din_source vdd 0 sg13g2_buf_2
-xrowdec vdd vdd vdd vdd wl_eni wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl
-+ vdd 0 0 hc_rowdec
+xwldrv vdd vdd wl_eni wl vdd 0 0 hc_wldrv
+* the other 15 wordline drivers' NAND inputs (0.50 um PMOS, 1.20 um NMOS) and
+* the decoder's 21 um of wl_en wire
+xload_wl_en_n 0 wl_eni 0 0 sg13_lv_nmos w=18.0u l=0.13u ng=1 m=1
+xload_wl_en_p vdd wl_eni vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 m=1
+xcwlen_decoder wl_eni 0 cparasitic c=3.2f
 xcwl wl 0 cparasitic c=9f
 vprecharge_b precharge_b_source 0 pwl(0 0 1.05n 0 {1.05n+edge} {vdd} 3.5n {vdd} {3.5n+edge} 0
 + 5.05n 0 {5.05n+edge} {vdd} 7.5n {vdd} {7.5n+edge} 0
@@ -55,36 +58,13 @@ vwl_en wl_en_source 0 pwl(0 0 1.625n 0 {1.625n+edge} {vdd} 2.875n {vdd} {2.875n+
 + 9.625n 0 {9.625n+edge} {vdd} 10.875n {vdd} {10.875n+edge} 0)
 vdin din_source 0 pwl(0 {vdd} 4.3n {vdd} {4.3n+edge} 0 8.3n 0 {8.3n+edge} {vdd})
 
-* the rest of the precharge row and the other seven bit slices, as loads on the buffers
-xprecharge_load0 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load1 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load2 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load3 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load4 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load5 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load6 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load7 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load8 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load9 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load10 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load11 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load12 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load13 vdd vdd precharge_bi vdd hc_precharge
-xprecharge_load14 vdd vdd precharge_bi vdd hc_precharge
-xwrite_load0 0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense_load0 vdd 0 0 write_eni sa_load_q0 sa_load_qb0 vdd 0 vdd hc_senseamp
-xwrite_load1 0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense_load1 vdd 0 0 write_eni sa_load_q1 sa_load_qb1 vdd 0 vdd hc_senseamp
-xwrite_load2 0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense_load2 vdd 0 0 write_eni sa_load_q2 sa_load_qb2 vdd 0 vdd hc_senseamp
-xwrite_load3 0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense_load3 vdd 0 0 write_eni sa_load_q3 sa_load_qb3 vdd 0 vdd hc_senseamp
-xwrite_load4 0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense_load4 vdd 0 0 write_eni sa_load_q4 sa_load_qb4 vdd 0 vdd hc_senseamp
-xwrite_load5 0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense_load5 vdd 0 0 write_eni sa_load_q5 sa_load_qb5 vdd 0 vdd hc_senseamp
-xwrite_load6 0 write_eni vdd 0 vdd 0 hc_writedrv
-xsense_load6 vdd 0 0 write_eni sa_load_q6 sa_load_qb6 vdd 0 vdd hc_senseamp
+* the rest of the precharge row and the other seven bit slices, as the gates
+* they hang on the buffers: 15 precharge cells of 0.60 + 0.60 + 0.40 um PMOS,
+* and on write_en 7 write drivers' 2 x 1.50 um NMOS and 7 sense amplifiers'
+* 2 x 1.00 um PMOS
+xload_precharge vdd precharge_bi vdd vdd sg13_lv_pmos w=24.0u l=0.13u ng=1 m=1
+xload_write_n 0 write_eni 0 0 sg13_lv_nmos w=21.0u l=0.13u ng=1 m=1
+xload_write_p vdd write_eni vdd vdd sg13_lv_pmos w=14.0u l=0.13u ng=1 m=1
 
 .tran 2p 13n
 

@@ -37,7 +37,10 @@ T {0.50/0.13: raises the tail, and
 through the pair the low latch
 node, while sense_en is low, so
 the latch hands little charge back
-to the data lines after a read} 1860 250 0 0 0.2 0.2 {}
+to the data lines after a read;
+from the kept supply, because in
+sleep it is on and the switched
+rail would sink the bitlines' charge} 1860 250 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 1060 -560 0 0 {name=p1 lab=dl}
 C {devices/iopin.sym} 1740 -560 0 0 {name=p2 lab=dlb}
 C {devices/ipin.sym} 800 -380 0 0 {name=p3 lab=sense_en}
@@ -144,7 +147,7 @@ C {devices/lab_pin.sym} 1690 -480 0 0 {name=l10 sig_type=std_logic lab=vnw}
 C {devices/lab_pin.sym} 1690 -380 0 0 {name=l11 sig_type=std_logic lab=vnw}
 C {devices/lab_pin.sym} 1840 -480 0 1 {name=l12 sig_type=std_logic lab=write_en}
 C {devices/lab_pin.sym} 1840 -380 0 1 {name=l13 sig_type=std_logic lab=sense_en}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l14 sig_type=std_logic lab=vnw}
 C {devices/lab_pin.sym} 1820 310 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1740 240 0 0 {name=l16 sig_type=std_logic lab=sense_en}
 C {devices/lab_pin.sym} 1860 240 0 1 {name=l17 sig_type=std_logic lab=vnw}

@@ -628,3 +628,50 @@ tail's edge, the lowest data line is set by the cell, which keeps
 discharging its bitline until the wordline falls, and no longer by the
 latch. sense_en to dout grew by about 20 ps, most of it from the tail
 reset, and power at tt came to 0.842 mW against 0.874 mW.
+
+Standby current through the sense amplifier's tail reset
+--------------------------------------------------------
+
+What failed: the first clean-clone run with the new sense amplifier drew
+775 nA a bit asleep at ff, 1.32 V, 100 C, 198 uA of it on vdd_array, and the
+periphery's switched rail sat at 10 mV instead of 0.01 mV.
+
+Cause: the PMOS that holds the tail at the supply while sense_en is low took
+its source from the switched rail. In sleep sense_en is low, so it was on,
+and with both isolation devices on too, the precharged bitlines fed the
+grounded rail through the column mux, the latch's input pair and that
+device.
+
+Fix: its source is on the kept supply, like its n-well. The leakage bench at
+ff then gave 6.50 nA a bit asleep (vdd_array 1.343 uA, vdd 0.098 uA), with
+the rail back at 0.01 mV.
+
+Planted narrow pair reported as an error
+----------------------------------------
+
+What failed: with the input pair at 1.80 um, the planted fault that draws it
+at 0.15 um no longer failed sa_offset_budget in the clean-clone run. One of
+the 40 samples offset more than the bench's 100 mV search, the post script
+refused it as unbracketed, and signoff counts a row without a value as an
+error, not as the failure that the fault must cause.
+
+Cause: at 0.15 um the offset sigma came to about 36 mV, so 100 mV was under
+three sigma.
+
+Fix: the fault draws the pair at 0.50 um. The saoffset bench at ss then gave
+22.5 mV over all 40 samples (-64 to 45 mV), past the 15 mV of the row.
+
+Write delay bench over its CPU time
+-----------------------------------
+
+What failed: the write delay bench with the control buffers, the whole row
+decoder and the other bit slices as devices took 20.7 CPU-minutes over its
+41 runs in the clean-clone run, against 2.8 before.
+
+Cause: about 150 more transistors on 2 ps steps over 13 ns.
+
+Fix: the other precharge cells, bit slices and wordline drivers are kit
+devices of the same total gate width on the buffers' outputs, and the
+wordline comes through one wordline driver with the decoder's wire. The
+write delay at ss came to 103.3 ps against 103.4 ps with every device, in
+7 s a run instead of about 30 s.
