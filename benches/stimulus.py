@@ -289,25 +289,28 @@ def stimulus(title, cycles, contents, clk8_pin=True, core_loads=False):
     else:
         lines.append("* reset, released in the first CLK period")
         lines.append(reset())
-    lines.append("")
-    lines.append("* awake throughout")
-    lines.append("vsleep_source sleep_source 0 0")
-    lines.append("")
+    lines.extend(awake_inputs(input_edges(cycles), contents, LIVE_ROWS if core_loads else range(ROWS), started))
+    return "\n".join(lines) + "\n"
+
+
+def awake_inputs(edges, contents, rows, started):
+    """The deck lines of an awake macro: inputs, sense pins, stored words and, when started by .ic, the sequencer."""
+    lines = ["", "* awake throughout", "vsleep_source sleep_source 0 0", ""]
     lines.append("* synchronous inputs, zero hold after CLK")
-    for name, edges in input_edges(cycles).items():
-        lines.append(pwl(f"v{name}_source", f"{name}_source", edges, 0))
+    for name, line in edges.items():
+        lines.append(pwl(f"v{name}_source", f"{name}_source", line, 0))
     lines.append("")
     lines.append("* static sense_step pins")
     lines.extend(sense_pins())
     lines.append("")
     lines.append("* initial cell and output latch contents")
-    lines.extend(cell_conditions(contents, LIVE_ROWS if core_loads else range(ROWS)))
+    lines.extend(cell_conditions(contents, rows))
     lines.extend(latch_conditions())
     if started:
         lines.append("")
         lines.append("* sequencer out of reset, no command, step register at step 0")
         lines.extend(sequencer_conditions())
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def checkerboard():
@@ -585,23 +588,7 @@ def clockstop(title):
     lines.append("")
     lines.append("* reset not asserted, the sequencer's flops start by .ic")
     lines.append("vrst_n_source rst_n_source 0 {vdd}")
-    lines.append("")
-    lines.append("* awake throughout")
-    lines.append("vsleep_source sleep_source 0 0")
-    lines.append("")
-    lines.append("* synchronous inputs, zero hold after CLK")
-    for name, edges in clockstop_inputs(cycles).items():
-        lines.append(pwl(f"v{name}_source", f"{name}_source", edges, 0))
-    lines.append("")
-    lines.append("* static sense_step pins")
-    lines.extend(sense_pins())
-    lines.append("")
-    lines.append("* initial cell and output latch contents")
-    lines.extend(cell_conditions(clockstop_contents(), LIVE_ROWS))
-    lines.extend(latch_conditions())
-    lines.append("")
-    lines.append("* sequencer out of reset, no command, step register at step 0")
-    lines.extend(sequencer_conditions())
+    lines.extend(awake_inputs(clockstop_inputs(cycles), clockstop_contents(), LIVE_ROWS, True))
     return "\n".join(lines) + "\n"
 
 
