@@ -4,7 +4,7 @@
 The pattern bench runs the sequencer's RTL through d_cosim and the access bench
 its routed netlist at transistor level. In the run folders of a signoff run we
 read each cycle's control edges and count them in steps, step 0 being the
-step of CLK's rise and step 1 the one in which precharge_b and wl_en rise,
+step of CLK's rise and step 1 the one in which precharge_b rises,
 and hold them against the step table. An idle cycle must move nothing.
 
 Step 0 itself is checked too. It trails CLK by the sequencer's own delay,
@@ -47,10 +47,8 @@ def run_steps(vectors, cycles, vdd, sense_step=stimulus.SENSE_STEP):
     def check(index, delay=None):
         cycle = cycles[index]
         after = cycle.start(index) - stimulus.PERIOD / 4
-        table = stimulus.control_steps(cycle.operation, sense_step)
-        delay, found = control_edges(t, clk, controls, vdd, after, stimulus.PERIOD, stimulus.STEP, delay,
-                                     table.get(("wl_en", 1), 1))
-        expected = {key: [step] for key, step in table.items()}
+        delay, found = control_edges(t, clk, controls, vdd, after, stimulus.PERIOD, stimulus.STEP, delay)
+        expected = {key: [step] for key, step in stimulus.control_steps(cycle.operation, sense_step).items()}
         if found != expected:
             problems.append(f"cycle {index} ({cycle.operation}): steps {sorted(found.items())}, "
                             f"expected {sorted(expected.items())}")

@@ -1,17 +1,17 @@
 """Steps of the sequencer's control edges, read from a transient.
 
-    control_edges(t, clk, controls, vdd, after, period, step, delay=None, wordline_step=1)
+    control_edges(t, clk, controls, vdd, after, period, step, delay=None)
         -> (delay, {(name, level): [step, ...]})
 
 Step 0 is the step of CLK's rise, in which no control moves. Every command
-raises wl_en through step decodes alone, a read at step 1 and a write at step
-2, so step 0 is taken that many steps before wl_en's rise, and its delay
-after CLK is the sequencer's own. We count from wl_en and not from
-precharge_b, which leads a read's wordline by a few tens of ps, so that a
-precharge release a step early still shows.
-Each edge is then given the last step edge at most three quarters of a step
-before it. An idle cycle raises nothing, so its step 0 is taken at a delay
-found in the commands around it.
+raises precharge_b at step 1, through the same step decode whatever the
+command, so step 0 is taken one step before precharge_b's rise, and its
+delay after CLK is the sequencer's own. A read's wordline and a write's
+driver rise at step 1 too, and a write's wordline at step 2, each through
+other gates, so a precharge release a step early shows as every other
+control a step late. Each edge is then given the last step edge at most
+three quarters of a step before it. An idle cycle raises nothing, so its
+step 0 is taken at a delay found in the commands around it.
 """
 
 import numpy as np
@@ -37,22 +37,23 @@ def _edges(t, v, level, start, stop):
 LAG = 0.75   # of a step: how late after its step edge a control may come
 
 
-def control_edges(t, clk, controls, vdd, after, period, step, delay=None, wordline_step=1):
+def control_edges(t, clk, controls, vdd, after, period, step, delay=None):
     """Edges of one CLK cycle: the CLK rise after `after` starts it.
 
     controls maps a name to its waveform. Without a delay, the cycle must be
-    a command and controls must hold wl_en, whose rise is wordline_step. Returns the
-    delay from CLK to step 0, and for each (name, level) the steps at which
-    that control went to that level within the cycle.
+    a command and controls must hold precharge_b, whose rise is step 1.
+    Returns the delay from CLK to step 0, and for each (name, level) the
+    steps at which that control went to that level within the cycle.
     """
     t, clk = _checked(t, clk)
     half = _half(vdd)
     clock = crossing(t, clk, half, "rise", after=after, name="CLK")
     if delay is None:
-        if "wl_en" not in controls:
-            raise MeasureError(f"the controls need wl_en, whose rise is step {wordline_step}")
-        wordline = crossing(t, controls["wl_en"], half, "rise", after=clock, before=clock + period, name="wl_en")
-        delay = wordline - wordline_step * step - clock
+        if "precharge_b" not in controls:
+            raise MeasureError("the controls need precharge_b, whose rise is step 1")
+        release = crossing(t, controls["precharge_b"], half, "rise", after=clock, before=clock + period,
+                           name="precharge_b")
+        delay = release - step - clock
     elif not -step < delay < period:
         raise MeasureError(f"a step-0 delay of {delay * 1e9:.3f} ns is not within the cycle")
     start = clock + delay

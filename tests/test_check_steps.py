@@ -84,7 +84,7 @@ def test_precharge_at_step_0_is_reported():
     start = CYCLES[1].start(1) + 0.35e-9
     data["v(xsram.precharge_b)"] = np.maximum(data["v(xsram.precharge_b)"], pulses(t, [(start, start + STEP)]))
     _, problems = check_steps.run_steps(data, CYCLES, VDD)
-    assert len(problems) == 1 and problems[0].startswith("cycle 1 (write)")
+    assert problems[0].startswith("cycle 1 (write)") and "more than" in problems[1]
 
 
 def test_a_command_a_whole_step_late_is_reported():

@@ -61,7 +61,7 @@ def test_precharge_released_a_step_early_is_seen():
     t, clk, controls = read_cycle(0.35e-9)
     controls["precharge_b"] = pulses(t, [(PERIOD + 0.35e-9, PERIOD + 0.35e-9 + 3 * STEP)])
     _, steps = control_edges(t, clk, controls, VDD, PERIOD / 2, PERIOD, STEP)
-    assert steps[("precharge_b", 1)] == [0]
+    assert steps[("precharge_b", 1)] == [1] and steps[("wl_en", 1)] == [2]
 
 
 def idle_cycle(delay):
@@ -99,16 +99,16 @@ def test_a_whole_step_late_is_seen():
     assert steps[("sense_en", 1)] == [3]
 
 
-def test_missing_wordline_rise_fails():
+def test_missing_precharge_release_fails():
     t, clk, controls = read_cycle(0.2e-9)
-    controls["wl_en"] = np.zeros_like(t)
+    controls["precharge_b"] = np.zeros_like(t)
     with pytest.raises(MeasureError):
         control_edges(t, clk, controls, VDD, PERIOD / 2, PERIOD, STEP)
 
 
-def test_without_wl_en_fails():
+def test_without_precharge_b_fails():
     t, clk, controls = read_cycle(0.2e-9)
-    del controls["wl_en"]
+    del controls["precharge_b"]
     with pytest.raises(MeasureError):
         control_edges(t, clk, controls, VDD, PERIOD / 2, PERIOD, STEP)
 
