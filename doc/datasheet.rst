@@ -13,7 +13,7 @@ figure per bit in this datasheet is over those 256 bits.
 
 The processor sees an ordinary synchronous memory. It presents a command,
 an address and data before CLK rises, holds them for zero time after it, and
-reads dout in the same cycle, 1.7 to 2.4 ns after CLK depending on the
+reads dout in the same cycle, 1.7 to 2.5 ns after CLK depending on the
 corner.
 
 Pins
@@ -78,8 +78,8 @@ sense_step  Sense step   Use
 ==========  ===========  ====================================================
 
 A read at the default setting, with the controls drawn at their step edges
-(each reaches the sequencer's pin its delay later: 0.3 ns at tt and 0.5 ns at
-ss in the access runs, and at most 0.90 ns at the slow Liberty)::
+(each reaches the sequencer's pin its delay later: 0.4 ns at tt and 0.65 ns
+at ss in the access runs, and at most 0.91 ns at the slow Liberty)::
 
     CLK          ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾
     clk8         /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
@@ -201,11 +201,11 @@ sequencer and sleep control):
 ==========================  ==========
 Pin                         Power
 ==========================  ==========
-vdd_array                   0.099 mW
-vdd                         0.237 mW
-vdd_seq                     0.476 mW
-CLK and clk8 pins           0.062 mW
-Total                       0.874 mW
+vdd_array                   0.090 mW
+vdd                         0.221 mW
+vdd_seq                     0.466 mW
+CLK and clk8 pins           0.059 mW
+Total                       0.836 mW
 ==========================  ==========
 
 Standby is sleep with the clocks stopped (see Sleep). At ff, 1.32 V, 100 C
@@ -216,10 +216,10 @@ command, which is the standby current without sleep:
 ==========================  ============  ============  ============  ============
 Pin                         Asleep        Per bit       Awake         Per bit
 ==========================  ============  ============  ============  ============
-vdd_array                   1.394 uA      5.45 nA       1.316 uA      5.14 nA
-vdd                         0.047 uA      0.18 nA       1.361 uA      5.32 nA
-vdd_seq                     0.223 uA      0.87 nA       1.700 uA      6.64 nA
-All pins                    1.664 uA      6.50 nA       4.376 uA      17.10 nA
+vdd_array                   1.343 uA      5.25 nA       1.266 uA      4.95 nA
+vdd                         0.098 uA      0.38 nA       1.338 uA      5.22 nA
+vdd_seq                     0.223 uA      0.87 nA       1.765 uA      6.89 nA
+All pins                    1.665 uA      6.50 nA       4.368 uA      17.06 nA
 ==========================  ============  ============  ============  ============
 
 Asleep, the four headers leak 35 nA in all, the switched rails sit within
@@ -229,6 +229,7 @@ both columns of each mux pair reach their data line and the write drivers'
 pass devices leak from both data lines to the dead rail. The specification's
 10 nA a bit is met asleep only: awake with the clocks stopped the macro draws
 17.1 nA a bit, so a processor that wants the standby figure must use sleep.
+These figures come from the clean-clone run of commit dad9506.
 
 .. include:: datasheet_tables.rst
 

@@ -23,8 +23,9 @@ SOURCES = {
     "power": "extracted core with unaddressed rows as loads, schematic periphery, routed sequencer",
     "leakage": "extracted core, schematic periphery and power switches, routed sequencer and sleep control",
     "wake": "extracted core with unaddressed rows as loads, schematic periphery and power switches, routed sequencer and sleep control",
+    "clockstop": "extracted core with unaddressed rows as loads, schematic periphery and power switches, routed sequencer and sleep control",
     "rnm": "schematic cell",
-    "writedelay": "schematic cell and bit slice",
+    "writedelay": "schematic cell and bit slice, controls through their buffers and a wordline driver",
     "saoffset": "schematic sense amplifier and bit slice",
     "model": "model, parameters from block runs at the corner",
     "sequencer": "sequencer RTL in Icarus",
@@ -115,7 +116,7 @@ def electrical(rows, values):
             limit = (f"{bound} {row.get('unit', '')}".strip() if bound else "no limit") if index == 0 else ""
             verdict = ", not met" if missed(row, value) else ""
             lines += [f"   * - {title}", f"     - {limit}", f"     - {where}",
-                      f"     - {number(value)} {unit}{verdict}", f"     - {SOURCES.get(bench, bench)}"]
+                      f"     - {number(value)} {unit}{verdict}", f"     - {SOURCES[bench]}"]
     return lines, missing
 
 

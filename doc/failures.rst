@@ -675,3 +675,24 @@ devices of the same total gate width on the buffers' outputs, and the
 wordline comes through one wordline driver with the decoder's wire. The
 write delay at ss came to 103.3 ps against 103.4 ps with every device, in
 7 s a run instead of about 30 s.
+
+Typical read access past its stretch row
+----------------------------------------
+
+What failed: in the clean-clone run of commit dad9506 read access at tt came
+to 2.004 ns against the 2.0 ns stretch row (read_access_typical, which gates
+nothing), after 1.997 ns in the revision before the step-1 release. The
+binding 3.0 ns row holds with 2.53 ns at ss, -20 C.
+
+Cause: two changes of this revision each cost a little of the read. The
+routed sequencer raises wl_en and sense_en later than before, about 0.16 and
+0.05 ns at ss, -20 C, because the write's wordline term at step 2 and the
+command decode block changed what synthesis built for the controls. And the
+sense amplifier's tail reset and isolation in series added about 20 ps from
+sense_en to dout.
+
+Fix: none in this revision; the row stays missed and is printed as such. A
+write's wordline from a clk8 flop of its own, tried to keep wl_en's logic as
+it was, left no time for the flop's input within one step at slow (setup
+slack -0.19 ns) and was not kept. Ending sense_en at the precharge step would
+let the tail reset go.

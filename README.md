@@ -148,7 +148,8 @@ run by signoff.
 ## Results
 
 The figures below come from the full `make test` of this revision (commit
-18ee41d, whose circuits, benches and logic are those of this revision) on a
+dad9506, whose circuits, benches and logic are those of this revision; the
+step check that followed it failed there and was corrected after it) on a
 clean clone (`.ci/run`, 8 cores), which ended in `SIGNOFF PASS` for the drawn core
 and for the macro. The macro
 benches ran on the extracted core (array and precharge row from
@@ -166,80 +167,103 @@ parameters from block runs at the same corner. The datasheet
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | Pattern, bits wrong out of 128 | 0 | 0 | every corner | extracted core (loads core), sequencer RTL |
-| Read access, clock to dout | 3.0 ns | 2.53 ns | ss, -20 C (1.73 to 2.53 ns over all corners and both temperatures) | extracted core (loads core), routed sequencer |
-| Read access at typical (stretch) | 2.0 ns | 1.997 ns, met by 3 ps | tt | extracted core (loads core), routed sequencer |
-| Bitline split at sense_en | six offset sigmas | 377 mV | ss | extracted core (loads core), routed sequencer |
-| Sense amplifier offset sigma | 15 mV (our own row, the plan's budget) | 11.0 mV | ss, 40 samples | schematic |
-| Split over offset sigma (goal) | 6 | 34.2 | ss | |
+| Read access, clock to dout | 3.0 ns | 2.53 ns | ss, -20 C (1.75 to 2.53 ns over all corners and both temperatures) | extracted core (loads core), routed sequencer |
+| Read access at typical (stretch) | 2.0 ns | 2.004 ns, missed by 4 ps | tt | extracted core (loads core), routed sequencer |
+| Bitline split at sense_en | six offset sigmas | 217 mV | ss | extracted core (loads core), routed sequencer |
+| Sense amplifier offset sigma | 15 mV (our own row, the plan's budget) | 12.0 mV | ss, 40 samples | schematic |
+| Split over offset sigma (goal) | 6 | 18.1 | ss | |
+| Data lines apart at a read's start (our own row) | 10 mV | 7.3 mV | ss, 100 C (3.2 to 7.3 mV over all corners and both temperatures) | extracted core (loads core), routed sequencer |
 | Read noise margin, mean minus 3 sigma | 60 mV | 137 mV | fs, 1.08 V, 40 samples | schematic cell |
-| Write delay (stretch) | 150 ps | 89 ps | ss | schematic cell and slice |
-| Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 92 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell and slice |
-| Leakage per bit asleep, every supply pin over 256 bits | 10 nA | 6.50 nA | ff, 1.32 V, 100 C (0.08 to 6.50 nA over the corners) | extracted core, routed sequencer and sleep control |
+| Write delay (stretch) | 150 ps | 103 ps | ss | schematic cell and slice, controls through their buffers and a wordline driver |
+| Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 102 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell and slice, as above |
+| Leakage per bit asleep, every supply pin over 256 bits | 10 nA | 6.50 nA | ff, 1.32 V, 100 C (0.04 to 6.50 nA over the corners) | extracted core, routed sequencer and sleep control |
 | The same, our own standby row | 8 nA | 6.50 nA | ff | extracted core, routed sequencer and sleep control |
 | Two stored words read back after sleep and the wake (our own row) | 0 bits | 0 | every corner | extracted core, routed sequencer and sleep control |
-| Highest control before the third CLK rise after a wake from the worst flop state (our own row) | 100 mV | 55 mV | ff (15 to 55 mV over the corners) | extracted core (loads core), routed sequencer and sleep control |
+| Highest control before the third CLK rise after a wake from the worst flop state (our own row) | 100 mV | 19 mV | ff (12 to 19 mV over the corners) | extracted core (loads core), routed sequencer and sleep control |
 | Far word read back after that wake (our own row) | 0 bits | 0 | every corner | extracted core (loads core), routed sequencer and sleep control |
-| Power, alternating read and write, sequencer included | 1 mW | 0.874 mW | tt | extracted core (loads core), routed sequencer |
-| Model read access | | 1.95 ns | tt | model |
-| Model error against transistors (goal) | 15% | 2.5% | tt | |
+| Row 15 read back after CLK held low three periods and after both clocks frozen at step 0 of a read (our own row) | 0 bits | 0 | ff, 1.32 V, 100 C | extracted core (loads core), routed sequencer and sleep control |
+| Lowest bitline while the clocks are stopped, from two steps into each stop | | 1.320 V | ff | as above |
+| Power, alternating read and write, sequencer included | 1 mW | 0.836 mW | tt | extracted core (loads core), routed sequencer |
+| Model read access | | 1.97 ns | tt | model |
+| Model error against transistors (goal) | 15% | 1.6% | tt | |
 | Full-array march on the model (our own row) | 0 | 0 of 160 reads failed | tt | model and sequencer RTL |
 | Sequencer bench, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | sequencer and sleep control RTL in Icarus |
-| Setup, hold and pulse-width slack of the sequencer and the sleep control, slow and fast Liberty with 5% derate | 0 ns | 0.044, 0.009 and 0.057 ns | | routed sequencer and sleep control |
+| Setup, hold and pulse-width slack of the sequencer and the sleep control, slow and fast Liberty with 5% derate, inputs 0.5 ns before CLK and 0 ns after it | 0 ns | 0.038, 0.009 and 0.056 ns | | routed sequencer and sleep control |
 | Route violations of both blocks | 0 | 0 | | routed sequencer and sleep control |
-| Far-cell split after one step, core alone (our own row, `signoff/hc_core.toml`) | 90 mV | 740 mV | ss | extracted core |
+| Far-cell split after one step, core alone (our own row, `signoff/hc_core.toml`) | 90 mV | 709 mV | ss | extracted core |
 
-The power row splits as 0.10 mW on the array's pin (vdd_array), 0.24 mW on
-the periphery's (vdd), 0.48 mW on the sequencer's (vdd_seq, with the sleep
+The power row splits as 0.09 mW on the array's pin (vdd_array), 0.22 mW on
+the periphery's (vdd), 0.47 mW on the sequencer's (vdd_seq, with the sleep
 control and the header drivers) and 0.06 mW for the charge that the clock
 generator puts into the CLK and clk8 pins. The sequencer's own part came down
-from 0.53 to 0.48 mW with a lighter CLK tree and smaller hold cells, and the
-0.33 mW of the plan is out of reach of the flow: its 26 flops alone take 0.33
-mW on transistors (Design failures, "The sequencer's power cut short of its
-aim"), so the macro ends at 0.87 mW against the 0.75 mW aim.
+from 0.53 to 0.48 mW with a lighter CLK tree and smaller hold cells, and to
+0.47 mW with two command flops fewer. The 0.33 mW of the plan is out of reach
+of the flow: its flops alone took 0.33 mW on transistors (Design failures,
+"The sequencer's power cut short of its aim"), so the macro ends at 0.84 mW
+against the 0.75 mW aim.
 
-Asleep at ff, 1.32 V, 100 C the macro draws 1.394 uA on vdd_array, 0.047 uA
+The read moved with the step-1 precharge release and the new isolation.
+At ss, -20 C the data lines start each read 6.3 mV apart (120 mV on bit 7
+before), sense_en to dout takes 0.38 ns, the lowest data line during sensing
+is 0.40 V (0.19 V before), and the latch sees q - q_b = 122 mV as its tail
+turns on, against 223 mV on the data lines at sense_en and 72 mV for six
+offset sigmas. The data lines reach a split of six sigmas 0.16 ns after the
+far wordline rises and sense_en comes 0.33 ns after it, so a finer sense step
+would have about 0.16 ns of room there; the sense step is not changed in this
+revision. The split is smaller than before (217
+against 377 mV at ss) because the routed sequencer now raises wl_en about
+0.16 ns later at step 1 than it did, and read access at tt rose from 1.997
+to 2.004 ns, 4 ps over the stretch row (Design failures, "Typical read
+access past its stretch row").
+
+Asleep at ff, 1.32 V, 100 C the macro draws 1.343 uA on vdd_array, 0.098 uA
 on vdd and 0.223 uA on vdd_seq, 6.50 nA a bit against 10 nA (and 8 nA, our
 own row). Awake with the clocks stopped, the standby current without sleep,
-it draws 17.1 nA a bit (1.316, 1.361 and 1.700 uA). The array draws more
+it draws 17.1 nA a bit (1.266, 1.338 and 1.765 uA). The array draws more
 asleep than awake, because both columns of each mux pair then reach their
 data line. The headers' own off-current is 17 nA on each rail, the switched
 rails sit at 0.01 and 0.02 mV asleep, and they are back within 5% of the
 supply 2.0 ns (ff) to 4.4 ns (ss) after the wake. At ss, -20 C the headers
-add 48 and 44 mV of droop to the periphery's and the sequencer's rails in the
-access run, where read access is 2.53 ns against 2.44 ns before sleep, the
-rest of the difference being the running gates in the sequencer's controls
-(Design failures).
+add 48 and 41 mV of droop to the periphery's and the sequencer's rails in the
+access run.
 
 The sequencer's flow prints 0.91 ns from clk8 to the latest control at the
-slow Liberty with derate (budget 0.95 ns), 0.33 ns on the step register's
-shift path, 66 ps of clock slew at the flops (limit 80 ps) and 1.36 mW from
+slow Liberty with derate (budget 0.95 ns), 0.34 ns on the step register's
+shift path, 66 ps of clock slew at the flops (limit 80 ps), input setup
+slacks of 0.082 ns (slow) and 0.331 ns (fast) against 0.5 ns before CLK, input
+hold slacks of 0.033 and 0.009 ns against 0 ns after it, precharge_b's release
+at most 18 ps (slow) and 3 ps (fast) behind wl_en's rise at the pins, and 1.32 mW from
 the typical Liberty, which counts internal power far above what its
 transistors draw.
 
 Four planted faults are caught: the open sense-amplifier tail
 (`tests/faults/sa_open_tail.patch`) fails read_access_tt, the narrow
 sense-amplifier pair (`tests/faults/sa_narrow_pair.patch`) fails
-sa_offset_budget and moves the model's offset sigma from 11.4 to 34.9 mV
-(`runs/fault_model_figure.md`), the sense_en decode slip
+sa_offset_budget with 22.5 mV (in an earlier revision, with the pair at
+1.10 um and the fault at its narrowest, it moved the model's offset sigma
+from 11.4 to 34.9 mV, `runs/fault_model_figure.md`), the sense_en decode slip
 (`tests/faults/sequencer_sense_decode.patch`) fails the sequencer bench, and
 the missing bitline via (`tests/faults/bitcell_bitline_via.patch`) fails LVS
 of the drawn core. `benches/check_steps.py` found every control of the 48
 co-simulated pattern commands at every corner and of the routed access runs at
-its step, with the routed step 0 0.30 ns behind the co-simulated one at tt.
+its step, with the routed step 0 0.35 ns behind the co-simulated one at tt
+(checked on the run folders of commit dad9506 after the step check was
+corrected, and again by the clean-clone run named under CI time).
 
-Recorded runs outside CI: the full-array march on transistors at tt found no
-failure (`runs/march.md`, 288 march cycles in nine chunks, recorded before its
-scripts moved from `benches/` to `records/`, so it names them in `benches/`), the sense_step
-sweep at ss is in `runs/sense_step.md` (read access 2.49, 3.12, 3.74 and 4.39
-ns at sense steps 2 to 5 at 100 C, so only the default step meets 3.0 ns at ss), and
-leakage against temperature at ff in `runs/leakage_temperature.md`.
-`runs/crossings.md` holds the crossings of this revision (ss cold, ff hot at
-1.08 V, passives against transistors), with the sleep rows. Every row was met
-there: leakage asleep came to 5.53 nA a bit at ff, 1.08 V, 100 C and 6.51 nA
-at 1.32 V, read access to 1.76 to 2.53 ns, worst at ss cold, and the highest
-control before the third CLK rise after a wake to 13 to 53 mV.
-`runs/standby_split.md` splits the standby current at ff, 1.32 V, 100 C by
-block and supply terminal, awake with the clocks stopped and asleep.
+Recorded runs outside CI were made on earlier revisions and were not run
+again for this one, whose step table (precharge released at step 1, a
+write's wordline at step 2) and sense amplifier differ: the full-array march
+on transistors at tt, which found no failure (`runs/march.md`, 288 march
+cycles in nine chunks, recorded before its scripts moved from `benches/` to
+`records/`, so it names them in `benches/`), leakage against temperature at
+ff in `runs/leakage_temperature.md`, the standby split by block at ff
+(`runs/standby_split.md`) and the crossings (`runs/crossings.md`, ss cold,
+ff hot at 1.08 V, passives against transistors, with the sleep rows, every
+row met, commit 18ee41d). The sense_step sweep at ss in `runs/sense_step.md`
+was made again with the circuits of commit dad9506 (read access 2.50, 3.11,
+3.81 and 4.40 ns at sense steps 2 to 5 at 100 C, so only the default step
+meets 3.0 ns at ss), and the datasheet's read and sense-step plots come from
+that sweep.
 
 ### Read path at the sequencer's delay
 
@@ -419,6 +443,19 @@ leakage runs 2.9 to 3.4 min and the five wake runs 1.2 to 1.4 min, all
 beside each other on 8 cores. A 2-core machine would need about 65 to 70
 minutes.
 
+
+The stopped clocks, the clean read start and the inputs' setup were paid for
+in the same budget. The clockstop bench adds one run at ff (3.3 CPU-minutes),
+signoff's sequencerflow bench now times the route that `make sequencer`
+built instead of running the flow a second time (about 1.7 CPU-minutes
+less), and the write delay bench, which now drives its controls through
+their buffers and a wordline driver, was kept at about 7 s a run by giving
+the other slices and wordline drivers as kit devices of the same gate width
+(Design failures, "Write delay bench over its CPU time"). The clean-clone
+run of commit dad9506 took 22 min 19 s and 128.9 CPU-minutes, the five
+pattern runs 45.5 of them and the twelve access runs 32.0, both about a
+tenth above the same runs of the revision before. The run of the final
+commit of this revision, CI3_LINE
 
 ## Layout of the repository
 
