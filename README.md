@@ -361,7 +361,7 @@ single-threaded, and the bench runs were timed with others beside them:
 | model bench at one corner | 3 min 2 s | `signoff sim signoff/hagstone.toml model --corner tt`, in an earlier revision with the same model |
 | sequencer bench; sequencer flow with its timing; the timing alone | 1.5 s; 1 min 20 s on 2 cores; 0.8 s | `python3 benches/sequencer.py`; `make sequencer`; `python3 flow/sequencer_flow.py --timing-only`, each in this revision |
 | hc_core: DRC, LVS, extraction, core row and layout fault | 1 min | `signoff run signoff/hc_core.toml` |
-| whole CI (`.ci/run` on a clean clone, 8 cores) | 20 min 6 s wall, 116.1 CPU-minutes (user and system); 21 min 24 s and 125.4 CPU-minutes in a run of commit 7f79b99 | `/usr/bin/time -v .ci/run` with HOME empty, commit 18ee41d |
+| whole CI (`.ci/run` on a clean clone, 8 cores) | 21 min 30 s wall, 125.4 CPU-minutes (user and system); 22 min 19 s and 128.9 CPU-minutes in a run of commit dad9506 | `/usr/bin/time -v .ci/run` with HOME empty, commit 391b5cd |
 | `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded, in an earlier revision whose march decks were the same |
 | `make sensestep` | 4 min 36 s wall, 17 CPU-minutes | eight access runs at ss, `-j 4` |
 
@@ -454,8 +454,13 @@ the other slices and wordline drivers as kit devices of the same gate width
 (Design failures, "Write delay bench over its CPU time"). The clean-clone
 run of commit dad9506 took 22 min 19 s and 128.9 CPU-minutes, the five
 pattern runs 45.5 of them and the twelve access runs 32.0, both about a
-tenth above the same runs of the revision before. The run of the final
-commit of this revision, CI3_LINE
+tenth above the same runs of the revision before. The clean-clone run of
+commit 391b5cd, whose circuits, benches and logic are those of this revision
+and whose figures are the same to the last digit, took 21 min 30 s and 125.4
+CPU-minutes (`/usr/bin/time -v .ci/run` with HOME empty), with the pattern
+runs at 42.1 and the access runs at 30.7 CPU-minutes. Runs of one revision
+on this machine have spread over about 10 CPU-minutes, so the budget has
+little room left.
 
 ## Layout of the repository
 
