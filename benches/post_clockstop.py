@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError
 from measure.pattern import sample_bits
 from measure.report import check_conditions, emit, run_post
-from measure.waveform import find_crossing
+from measure.waveform import find_crossing, lowest
 from measure.wrdata import read_vectors, require
 import stimulus
 
@@ -111,17 +111,9 @@ def main(run, vdd):
 
     emit("bits_wrong", read_errors(t, douts, vdd, cycles), ".0f")
 
-    # samples inside each stop and the values at its ends, where a falling
-    # bitline is lowest
-    lowest = []
-    for start, stop in stimulus.clockstop_windows():
-        window = (t >= start + SETTLE) & (t <= stop)
-        if not window.any():
-            raise MeasureError(f"no sample between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-        for name in BITLINES:
-            bitline = require(vectors, name)
-            lowest.append(min(bitline[window].min(), *np.interp([start + SETTLE, stop], t, bitline)))
-    emit("bitline_low_v", float(np.min(lowest)), ".4f")
+    # each stop with its ends interpolated, where a falling bitline is lowest
+    emit("bitline_low_v", min(lowest(t, require(vectors, name), start + SETTLE, stop)
+                              for start, stop in stimulus.clockstop_windows() for name in BITLINES), ".4f")
 
     for note in stop_notes(t, vectors, vdd) + wordline_notes(t, vectors, vdd, cycles):
         print(note, file=sys.stderr)

@@ -138,12 +138,17 @@ def input_edges(cycles):
     A cycle at the first CLK rise has no rise before it, so its levels are
     given from time 0.
     """
+    times = [cycle.start(index - 1) + HOLD - EDGE / 2 for index, cycle in enumerate(cycles)]
+    times = [f"{when:.6e}" if when > 0 else "0" for when in times]
+    return command_inputs(cycles, times, f"{cycles[0].start(len(cycles) - 1) + HOLD - EDGE / 2:.6e}")
+
+
+def command_inputs(cycles, times, end):
+    """ce, we, address and data of each cycle from its time in times, and ce low from end."""
     lines = {"ce": [], "we": []}
     lines.update({f"a{bit}": [] for bit in range(5)})
     lines.update({f"din{bit}": [] for bit in range(BITS)})
-    for index, cycle in enumerate(cycles):
-        when = cycle.start(index - 1) + HOLD - EDGE / 2
-        when = f"{when:.6e}" if when > 0 else "0"
+    for when, cycle in zip(times, cycles):
         lines["ce"].append((when, 1))
         lines["we"].append((when, int(cycle.operation == "write")))
         for bit in range(5):
@@ -151,8 +156,7 @@ def input_edges(cycles):
         for bit in range(BITS):
             level = (cycle.data >> bit) & 1 if cycle.operation == "write" else 0
             lines[f"din{bit}"].append((when, level))
-    when = f"{cycles[0].start(len(cycles) - 1) + HOLD - EDGE / 2:.6e}"
-    lines["ce"].append((when, 0))
+    lines["ce"].append((end, 0))
     return lines
 
 
@@ -550,20 +554,8 @@ def clockstop_clocks(stop):
 
 def clockstop_inputs(cycles):
     """Each command's inputs from HOLD after the CLK rise before it, ce low after the last."""
-    lines = {"ce": [], "we": []}
-    lines.update({f"a{bit}": [] for bit in range(5)})
-    lines.update({f"din{bit}": [] for bit in range(BITS)})
     times = ["0"] + [f"{cycle.start(0) + HOLD - EDGE / 2:.6e}" for cycle in cycles]
-    for when, cycle in zip(times, cycles):
-        lines["ce"].append((when, 1))
-        lines["we"].append((when, int(cycle.operation == "write")))
-        for bit in range(5):
-            lines[f"a{bit}"].append((when, (cycle.word >> bit) & 1))
-        for bit in range(BITS):
-            level = (cycle.data >> bit) & 1 if cycle.operation == "write" else 0
-            lines[f"din{bit}"].append((when, level))
-    lines["ce"].append((times[-1], 0))
-    return lines
+    return command_inputs(cycles, times, times[-1])
 
 
 def clockstop_contents():

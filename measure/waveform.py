@@ -155,13 +155,19 @@ def split_time(t, strobe, a, b, level, vdd, after, before):
     return split - rise
 
 
-def lowest(t, v, start, stop):
-    """Lowest value of v from start to stop, both ends interpolated."""
+def _window(t, v, start, stop):
+    """t and v checked, with start to stop a window inside t."""
     t, v = _checked(t, v)
     if not stop > start:
         raise MeasureError(f"window {start:.4g} s to {stop:.4g} s is empty")
     if start < t[0] or stop > t[-1]:
         raise MeasureError(f"window {start:.4g} s to {stop:.4g} s leaves the span {t[0]:.4g} s to {t[-1]:.4g} s")
+    return t, v
+
+
+def lowest(t, v, start, stop):
+    """Lowest value of v from start to stop, both ends interpolated."""
+    t, v = _window(t, v, start, stop)
     ends = np.interp([start, stop], t, v)
     return float(np.concatenate((ends, v[(t > start) & (t < stop)])).min())
 
@@ -201,11 +207,7 @@ def worst(values, kind="max"):
 
 def mean_over(t, v, start, stop):
     """Time average of v from start to stop by the trapezoid rule, both ends interpolated."""
-    t, v = _checked(t, v)
-    if not stop > start:
-        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s is empty")
-    if start < t[0] or stop > t[-1]:
-        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s leaves the span {t[0]:.4g} s to {t[-1]:.4g} s")
+    t, v = _window(t, v, start, stop)
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
