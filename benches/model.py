@@ -65,7 +65,7 @@ def deck(run, template, includes, fields):
     return path
 
 
-def simulate(path, outputs):
+def simulate(path, outputs, timeout=SIMULATION_TIMEOUT):
     """Run ngspice on a deck in its folder; every output file must be written afresh, and the log hold no error."""
     for output in outputs:
         (path.parent / output).unlink(missing_ok=True)
@@ -74,9 +74,9 @@ def simulate(path, outputs):
     with log.open("w") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT)
+                                    stderr=subprocess.STDOUT, timeout=timeout)
         except subprocess.TimeoutExpired:
-            raise MeasureError(f"{path.name}: ngspice ran over {SIMULATION_TIMEOUT} s") from None
+            raise MeasureError(f"{path.name}: ngspice ran over {timeout} s") from None
     errors = [line for line in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", line, re.I)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"

@@ -33,7 +33,8 @@ widths changed (junction areas scaled with the widths):
   seeds each, mean minus three sigma, at its worst corner (fs for every
   candidate);
 * write delay: the writedelay bench at ss, and over 40 mismatch seeds at sf,
-  1.08 V, -20 C (mean plus three sigma);
+  1.08 V, -20 C (mean plus three sigma), with the cell alone on a wordline
+  loaded by 9 fF;
 * leakage: the leakage bench at ff, 1.32 V, 100 C, with the first cut's
   estimated wire loads in the core. Those runs took the current of the
   macro's vdd pin alone and divided it by 512 bits. The column gives the same
@@ -76,12 +77,15 @@ Choice
 We chose G (0.40 / 0.30 / 0.30). Every device takes a straight contacted
 Activ with no dogbone, so the drawn devices are plain rectangles and the
 schematic's widths are the drawn ones. Among such cells it has the lowest
-leakage and the smallest gate load on the wordline, and its margins keep a
-wide guard band for what the schematic does not see (contact and well
-proximity, corner rounding, the extracted wiring): 136.8 mV of read noise
-margin against 60 mV, and 92 ps of write delay at the write-worst corner
-against 150 ps. The narrower cells would save leakage only, at the cost of
-dogbone diffusions and a smaller read margin.
+leakage and the smallest gate load on the wordline, and its read noise
+margin, 136.8 mV against 60 mV, keeps a wide guard band for what the
+schematic does not see (contact and well proximity, corner rounding). Its
+write delay, 92 ps at the write-worst corner against 150 ps, is of the
+schematic cell on a wordline loaded by one cell and 9 fF, where the macro's
+wordline carries 16 cells and its drawn wiring. On the macro with the drawn,
+extracted core, the write delay at ss misses the 150 ps stretch row. The
+narrower cells would save leakage only, at the cost of dogbone diffusions
+and a smaller read margin.
 
 The write delay over mismatch at sf, -20 C, 1.08 V is kept as a row of our own
 (write_delay_mismatch in ``signoff/hagstone.toml``), and the read noise margin

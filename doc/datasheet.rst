@@ -23,7 +23,7 @@ Pins
 Pin                Dir     Function
 =================  ======  ===========================================================
 clk                in      CLK, 200 MHz, 50% duty. Commands are captured at its rise
-clk8               in      step clock, 1.6 GHz, rising edges aligned with CLK's
+clk8               in      step clock, 1.6 GHz, rising edges with CLK's (skew: Timing)
 rst_n              in      asynchronous reset, active low
 ce                 in      chip enable: 1 for a read or a write, 0 for an idle cycle
 we                 in      1 for a write, 0 for a read
@@ -52,6 +52,17 @@ Every command is captured at the rise of CLK (step 0). Step n starts n clk8
 edges later. A read puts data on dout at the read access time after CLK, and
 dout then holds until the next read's sense step. Writes never disturb dout.
 
+CLK and clk8 must come from one clock generator. At the pins, clk8's rising
+edge may lead CLK's by at most 121 ps (ss, -20 C) and lag it by at most 186 ps
+(ff, -20 C), from ``make clockskew`` (``runs/clock_skew.md``: the sequencer's
+side of the macro with its switched rail, ss at 1.08 V and ff at 1.32 V, -20
+and 100 C). Outside that window the step register takes an edge of CLK a step
+early or late, so the controls leave the step table below and no figure of
+the electrical table applies. With clk8 ahead, CLK's fall slips first, and
+from about 170 ps at ss its rise as well, which moves every control a step
+later. A CLK made by dividing clk8 in a flop lags clk8 by that flop's delay,
+and must be kept inside the window.
+
 The step table gives the controls inside the macro. k is the sense step, 2 +
 sense_step.
 
@@ -68,14 +79,14 @@ k + 1              precharge on
 7      4.375       sense amplifiers off
 =====  ==========  ===========================================  =================================
 
-==========  ===========  ====================================================
+==========  ===========  =============================================================
 sense_step  Sense step   Use
-==========  ===========  ====================================================
+==========  ===========  =============================================================
 00          2 (1.25 ns)  default, used for every row of the electrical table
-01          3 (1.88 ns)  more split, read access about 0.6 ns longer
+01          3 (1.88 ns)  more split, read access about 0.6 ns longer, over 3 ns at ss
 10          4 (2.50 ns)  margin for a weak cell, read access over 3 ns at ss
 11          5 (3.13 ns)  characterisation only
-==========  ===========  ====================================================
+==========  ===========  =============================================================
 
 A read at the default setting, with the controls drawn at their step edges
 (each reaches the sequencer's pin its delay later: 0.4 ns at tt and 0.65 ns
@@ -153,10 +164,11 @@ Every one of these leaves the bitlines precharged, or a wordline on the
 bitlines of its own row, or the wordline down, so no state harms the array.
 When the clocks start again, a command that was in flight runs its remaining
 steps as if nothing had happened, and dout holds its last read. The clocks
-must restart as they run: CLK and clk8 with their rising edges aligned, and
-CLK with its 50% duty from its next edge. clk8 may stop only together with
-CLK, never while CLK keeps running, which the benches do not cover. To cut
-the standby current as well, put the macro to sleep first (see Sleep).
+must restart as they run: CLK and clk8 with their rising edges within the
+skew given under Timing, and CLK with its 50% duty from its next edge. clk8
+may stop only together with CLK, never while CLK keeps running, which the
+benches do not cover. To cut the standby current as well, put the macro to
+sleep first (see Sleep).
 
 Sleep
 -----

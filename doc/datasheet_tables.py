@@ -25,12 +25,20 @@ SOURCES = {
     "wake": "extracted core with unaddressed rows as loads, schematic periphery and power switches, routed sequencer and sleep control",
     "clockstop": "extracted core with unaddressed rows as loads, schematic periphery and power switches, routed sequencer and sleep control",
     "rnm": "schematic cell",
-    "writedelay": "schematic cell and bit slice, controls through their buffers and a wordline driver",
+    "writedelay": "schematic cell on a wordline loaded by one cell and 9 fF, and bit slice, controls through "
+                  "their buffers and a wordline driver",
     "saoffset": "schematic sense amplifier and bit slice",
     "model": "model, parameters from block runs at the corner",
     "sequencer": "sequencer RTL in Icarus",
     "sequencerflow": "routed sequencer, slow and fast Liberty",
     "coresplit": "extracted core",
+}
+
+# What a reader must know of a bench's rows, printed under the table
+NOTES = {
+    "writedelay": "The write delay rows are of the schematic cell on a wordline loaded by one cell and 9 fF. "
+                  "On the macro with the drawn, extracted core, the write delay at ss misses the 150 ps "
+                  "stretch row.",
 }
 
 # Periphery estimate: every device drawn as W x (L + 2 x 0.48 um of
@@ -272,6 +280,8 @@ def main():
             f"give the statistic of their row (sigma, or mean plus or minus three sigma) over fixed-seed "
             f"samples.", ""]
     text += table
+    benches = {row["figure"].split(".")[0] for row in rows if row["name"] in values}
+    text += [line for bench, note in NOTES.items() if bench in benches for line in ("", note)]
     text += ["", "Goals, worked out from the worst value of each row:", ""]
     text += goal_lines(goals, values)
     if missing:

@@ -696,3 +696,19 @@ write's wordline from a clk8 flop of its own, tried to keep wl_en's logic as
 it was, left no time for the flop's input within one step at slow (setup
 slack -0.19 ns) and was not kept. Ending sense_en at the precharge step would
 let the tail reset go.
+
+Write delay on the drawn macro past its stretch row
+---------------------------------------------------
+
+What failed: on the macro with the drawn, extracted core, the write delay at
+ss misses the 150 ps stretch row (write_delay, which gates nothing), while
+the writedelay bench meets it.
+
+Cause: the writedelay bench puts the schematic cell alone on a wordline
+loaded by 9 fF, where the macro's wordline carries 16 cells and its drawn
+wiring, so the wordline rises more slowly in the macro.
+
+Fix: none in this revision. The README, the datasheet and the bitcell
+document say which wordline their write delay figures are of. The writes
+still land, since the wordline stays up for two steps: the pattern bench on
+the extracted core reads back 0 wrong bits at every corner.

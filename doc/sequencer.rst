@@ -5,9 +5,10 @@ The sequencer (``rtl/hc_sequencer.sv``) turns each 200 MHz cycle into the
 macro's control edges. It runs from clk8, a clock at eight times the macro
 rate, and issues precharge_b, wl_en, write_en and sense_en on 625 ps steps.
 CLK (200 MHz) and clk8 come from one clock generator with their rising edges
-aligned at step 0. It sits on a rail that is switched off in sleep, so the
-reset synchroniser and the sleep register are a block of their own,
-hc_sleepctl (``rtl/hc_sleepctl.sv``), on the kept supply.
+aligned at step 0, within the skew that the datasheet gives under Timing. It
+sits on a rail that is switched off in sleep, so the reset synchroniser and
+the sleep register are a block of their own, hc_sleepctl
+(``rtl/hc_sleepctl.sv``), on the kept supply.
 
 Step table
 ----------
@@ -42,11 +43,12 @@ release ahead of the wordline's rise (at ss, -20 C the far wordline rises
 about 0.45 ns after precharge_b reaches its pin, in the access run). A write
 turns its driver on at step 1 but its wordline only at step 2, so the driver
 has a whole step to pull one bitline down once precharge lets go. With the
-wordline at step 1 as well, the cell flipped 287 ps after its wordline at ss
-instead of 104 ps (Design failures). A term that reached into step 0 would
-depend on the command flops, which change on the same CLK edge as the step
-register, and step 0 is also where the register rests when CLK stops, so
-nothing may be on there.
+wordline at step 1 as well, the cell of the writedelay bench (one cell and 9
+fF on its wordline) flipped 287 ps after its wordline at ss instead of 104 ps
+(Design failures). A term that reached into step 0 would depend on the
+command flops, which change on the same CLK edge as the step register, and
+step 0 is also where the register rests when CLK stops, so nothing may be on
+there.
 
 Ports
 -----

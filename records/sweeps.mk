@@ -3,7 +3,7 @@
 
 SWEEPS := build/sweeps
 
-.PHONY: sensestep leakagetemp butterfly datasheet-plots standbysplit
+.PHONY: sensestep leakagetemp butterfly datasheet-plots standbysplit clockskew
 
 # signoff sim exits 1 when a row misses its limit, as read access does by
 # design at the late sense steps, so its status is ignored. The table writer
@@ -36,3 +36,10 @@ standbysplit: netlists layout $(SEQUENCER_NETLIST) $(VENV)/ready
 	  echo "Written by \`make standbysplit\` (records/standby_split.py on the leakage run at ff, 1.32 V, 100 C;"; \
 	  echo "extracted core, schematic periphery and power switches, routed sequencer and sleep control)."; \
 	  echo; cat $(SWEEPS)/standby_split.md; } > runs/standby_split.md
+
+# How far clk8 may lead or lag CLK at the pins, at the slow corner (1.08 V),
+# which sets the lead, and the fast one (1.32 V), which sets the lag
+clockskew: netlists $(SEQUENCER_NETLIST) $(VENV)/ready
+	@mkdir -p $(SWEEPS) runs
+	signoff sim records/clock_skew.toml clockskew --corner ss,ff --at temp=-20,100 --out $(SWEEPS)/clockskew -j 4
+	$(PYTHON) records/clock_skew.py record $(SWEEPS)/clockskew/spec runs/clock_skew.md

@@ -174,8 +174,8 @@ parameters from block runs at the same corner. The datasheet
 | Split over offset sigma (goal) | 6 | 18.1 | ss | |
 | Data lines apart at a read's start (our own row) | 10 mV | 7.3 mV | ss, 100 C (3.2 to 7.3 mV over all corners and both temperatures) | extracted core (loads core), routed sequencer |
 | Read noise margin, mean minus 3 sigma | 60 mV | 137 mV | fs, 1.08 V, 40 samples | schematic cell |
-| Write delay (stretch) | 150 ps | 103 ps | ss | schematic cell and slice, controls through their buffers and a wordline driver |
-| Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 102 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell and slice, as above |
+| Write delay (stretch) | 150 ps | 103 ps | ss | schematic cell on a wordline loaded by one cell and 9 fF, and the slice, controls through their buffers and a wordline driver |
+| Write delay over mismatch, mean plus 3 sigma (our own row) | 150 ps | 102 ps | sf, 1.08 V, -20 C, 40 samples | schematic cell on a wordline loaded by one cell and 9 fF, as above |
 | Leakage per bit asleep, every supply pin over 256 bits | 10 nA | 6.50 nA | ff, 1.32 V, 100 C (0.04 to 6.50 nA over the corners) | extracted core, routed sequencer and sleep control |
 | The same, our own standby row | 8 nA | 6.50 nA | ff | extracted core, routed sequencer and sleep control |
 | Two stored words read back after sleep and the wake (our own row) | 0 bits | 0 | every corner | extracted core, routed sequencer and sleep control |
@@ -191,6 +191,11 @@ parameters from block runs at the same corner. The datasheet
 | Setup, hold and pulse-width slack of the sequencer and the sleep control, slow and fast Liberty with 5% derate, inputs 0.5 ns before CLK and 0 ns after it | 0 ns | 0.038, 0.009 and 0.056 ns | | routed sequencer and sleep control |
 | Route violations of both blocks | 0 | 0 | | routed sequencer and sleep control |
 | Far-cell split after one step, core alone (our own row, `signoff/hc_core.toml`) | 90 mV | 709 mV | ss | extracted core |
+
+The write delay rows are of the schematic cell on a wordline loaded by one
+cell and 9 fF (the writedelay bench), where the macro's wordline carries 16
+cells and its drawn wiring. On the macro with the drawn, extracted core, the
+write delay at ss misses the 150 ps stretch row.
 
 The power row splits as 0.09 mW on the array's pin (vdd_array), 0.22 mW on
 the periphery's (vdd), 0.47 mW on the sequencer's (vdd_seq, with the sleep
@@ -263,7 +268,10 @@ row met, commit 18ee41d). The sense_step sweep at ss in `runs/sense_step.md`
 was made again with the circuits of commit dad9506 (read access 2.50, 3.11,
 3.81 and 4.40 ns at sense steps 2 to 5 at 100 C, so only the default step
 meets 3.0 ns at ss), and the datasheet's read and sense-step plots come from
-that sweep.
+that sweep. The skew allowed between CLK and clk8 at the pins was recorded
+on this revision (`make clockskew`, `runs/clock_skew.md`, the sequencer's
+side of the macro with its switched rail at ss and ff), and the datasheet
+gives the window under Timing.
 
 ### Read path at the sequencer's delay
 
@@ -344,6 +352,7 @@ checks the machine's tools, and calls `make test`. Other targets:
 | `make march` | the full-array march on transistors at tt, written to `runs/march.md` (outside CI) |
 | `make sensestep`, `make leakagetemp` | the sense_step sweep at ss and leakage against temperature at ff, written to `runs/` (outside CI) |
 | `make standbysplit` | the standby current of each block at ff, awake and asleep, written to `runs/standby_split.md` (outside CI) |
+| `make clockskew` | how far clk8's rising edge may lead or lag CLK's at the pins, at ss and ff, written to `runs/clock_skew.md` (outside CI) |
 | `make butterfly datasheet-plots` | the butterfly runs and the datasheet's plots in `doc/` |
 | `make datasheet-tables RUN="..."` | the datasheet's electrical and area tables (`doc/datasheet_tables.rst`) from the last `make test` |
 
@@ -364,6 +373,7 @@ single-threaded, and the bench runs were timed with others beside them:
 | whole CI (`.ci/run` on a clean clone, 8 cores) | 21 min 30 s wall, 125.4 CPU-minutes (user and system); 22 min 19 s and 128.9 CPU-minutes in a run of commit dad9506 | `/usr/bin/time -v .ci/run` with HOME empty, commit 391b5cd |
 | `make march` | 27 min 31 s wall on 8 cores | nine chunks of 32 or 33 cycles, about 11 min each single-threaded, in an earlier revision whose march decks were the same |
 | `make sensestep` | 4 min 36 s wall, 17 CPU-minutes | eight access runs at ss, `-j 4` |
+| `make clockskew` | 35 min 15 s wall, 124 CPU-minutes | four runs at ss and ff, `-j 4`, each 28 to 35 min single-threaded (three sweeps of 16 to 25 CLK cycles), in this revision |
 
 ### CI time
 
