@@ -470,7 +470,13 @@ and whose figures are the same to the last digit, took 21 min 30 s and 125.4
 CPU-minutes (`/usr/bin/time -v .ci/run` with HOME empty), with the pattern
 runs at 42.1 and the access runs at 30.7 CPU-minutes. Runs of one revision
 on this machine have spread over about 10 CPU-minutes, so the budget has
-little room left.
+little room left. The clean-clone run of commit bbc54b8, which changes
+documents, a recorded run and unit tests but no bench of CI, took 33 min 34 s
+and 190.4 CPU-minutes with every figure the same to the last digit (its
+datasheet tables come out as committed). In that session the wake bench at
+tt took 134 s alone on the machine against the 1 min 35 s of the run-time
+table, so the machine ran about 40% slower, and the budget is read from the
+run of 391b5cd.
 
 ## Layout of the repository
 
