@@ -19,6 +19,7 @@ from measure.report import emit, fail  # noqa: E402
 from measure.waveform import crossing, value_at  # noqa: E402
 from measure.wrdata import read_vectors, require  # noqa: E402
 from model import simulate  # noqa: E402
+from stimulus import EDGE, HOLD, PERIOD, STEP  # noqa: E402
 
 MACRO = ROOT / "spice/hc_sram.sp"
 SEQUENCER = ROOT / "build/sequencer/hc_sequencer_routed.sp"
@@ -31,10 +32,6 @@ MACRO_INSTANCES = ("xsleepctl", "xinv_clear", "xdrive_seq", "xheader_seq0", "xhe
                    "xdecap_seq0", "xdecap_seq1", "xdelay_clk", "xseq",
                    "xbuf_precharge", "xbuf_wl_en", "xbuf_write_en", "xbuf_sense_en")
 
-STEP = 625e-12
-PERIOD = 8 * STEP
-EDGE = 80e-12
-HOLD = 100e-12        # inputs change this long after CLK's rise, as from the processor's flops
 FIRST = 1e-9          # first clk8 edge at the source
 LEAD_IN = 4           # aligned cycles while the sleep control wakes and the register fills
 SETTLE = 560e-12      # a step register sample is read this long after its clk8 edge
@@ -178,9 +175,8 @@ def cycles(run, vdd, skews, name):
                   crossing(t, clk_d, vdd / 2, "fall", after=clock + PERIOD / 4, name="clk_d")
                   - crossing(t, clk, vdd / 2, "fall", after=clock, name="CLK"))
         results.append((edges[0] - clock, taken, delays))
-    for index, (_, taken, _) in enumerate(results[LEAD_IN - 1:LEAD_IN], start=LEAD_IN - 1):
-        if not all(taken.values()):
-            raise MeasureError(f"aligned lead-in cycle {index}: the register did not take CLK at its steps")
+    if not all(results[LEAD_IN - 1][1].values()):
+        raise MeasureError(f"aligned lead-in cycle {LEAD_IN - 1}: the register did not take CLK at its steps")
     return results[LEAD_IN:], float(rail[t > FIRST + LEAD_IN * PERIOD].min())
 
 
